@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------------------
+# sizes.py  Reader and checks for the bitcell sizes file
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import yaml
+
+# ---------------------------------------------------------------------------
+# Cell definition
+# ---------------------------------------------------------------------------
+
+CELL = "sram10t"
+
+PORTS = ("DIN", "DOUT", "W", "WB", "R", "RB", "VDD", "VSS")
+
+PORT_DIRECTIONS = {
+    "DIN":  "in",
+    "DOUT": "out",
+    "W":    "in",
+    "WB":   "in",
+    "R":    "in",
+    "RB":   "in",
+    "VDD":  "inout",
+    "VSS":  "inout",
+}
+
+INTERNAL_NETS = ("Q", "QB", "X")
+
+
+class Terminals(NamedTuple):
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+# The layout generator and the fault patches read this table, so every
+# connection of the cell is kept here and nowhere else.
+CONNECTIVITY = {
+    "MN1": Terminals(drain="QB", gate="Q",  source="VSS",  body="VSS"),
+    "MP1": Terminals(drain="QB", gate="Q",  source="VDD",  body="VDD"),
+    "MN2": Terminals(drain="X",  gate="QB", source="VSS",  body="VSS"),
+    "MP2": Terminals(drain="X",  gate="QB", source="VDD",  body="VDD"),
+    "MNH": Terminals(drain="Q",  gate="WB", source="X",    body="VSS"),
+    "MPH": Terminals(drain="Q",  gate="W",  source="X",    body="VDD"),
+    "MNW": Terminals(drain="Q",  gate="W",  source="DIN",  body="VSS"),
+    "MPW": Terminals(drain="Q",  gate="WB", source="DIN",  body="VDD"),
+    "MNR": Terminals(drain="Q",  gate="R",  source="DOUT", body="VSS"),
+    "MPR": Terminals(drain="Q",  gate="RB", source="DOUT", body="VDD"),
+}
+
+DEVICE_NAMES = tuple(CONNECTIVITY)
+
+# ---------------------------------------------------------------------------
+# Kit limits
+# ---------------------------------------------------------------------------
+
+FLAVOURS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
+MODEL_PREFIX = "sky130_fd_pr__"
+
+W_MIN_UM = 0.42
+L_MIN_UM = 0.35
+GRID_UM = 0.01
+TOLERANCE_UM = 1e-9
+
+DEVICE_KEYS = ("flavour", "w", "l")
+TOP_KEYS = ("cell", "devices")
+
+
+class SizesError(ValueError):
+    def __init__(self, message, path=None, device=None, key=None):
+        self.path = path
+        self.device = device
+        self.key = key
+        where = [str(part) for part in (path, device, key) if part is not None]
+        super().__init__(": ".join(where + [message]))
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    flavour: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return MODEL_PREFIX + self.flavour
+
+    @property
+    def kind(self):
+        return self.flavour[:4]
+
+    @property
+    def terminals(self):
+        return CONNECTIVITY[self.name]
+
+
+@dataclass(frozen=True)
+class Sizes:
+    cell: str
+    devices: dict
+    path: Path | None = None
+
+    def __iter__(self):
+        return iter(self.devices.values())
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+# ---------------------------------------------------------------------------
+# YAML loading
+# ---------------------------------------------------------------------------
+
+class _StrictLoader(yaml.SafeLoader):
+    pass
+
+
+def _mapping_without_duplicates(loader, node):
+    seen = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node)
+        if key in seen:
+            raise yaml.constructor.ConstructorError(
+                None, None, f"duplicate key {key!r}", key_node.start_mark)
+        seen.add(key)
+    return loader.construct_mapping(node)
+
+
+_StrictLoader.add_constructor(
+    yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_duplicates)
+
+
+def expected_kind(name):
+    return "nfet" if name.startswith("MN") else "pfet"
+
+
+def _is_on_grid(value):
+    return abs(value - round(value / GRID_UM) * GRID_UM) <= TOLERANCE_UM
+
+
+def _check_length(path, name, key, value, minimum):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizesError(f"{value!r} is not a number", path, name, key)
+    if not math.isfinite(value):
+        raise SizesError(f"{value!r} is not a finite number", path, name, key)
+    if value < minimum - TOLERANCE_UM:
+        raise SizesError(
+            f"{value} um is under the minimum of {minimum} um", path, name, key)
+    if not _is_on_grid(value):
+        raise SizesError(
+            f"{value} um is off the {GRID_UM} um grid", path, name, key)
+    return float(value)
+
+
+def _check_device(path, name, entry):
+    if not isinstance(entry, dict):
+        raise SizesError("expected a mapping of flavour, w and l", path, name)
+
+    for key in entry:
+        if key not in DEVICE_KEYS:
+            raise SizesError(
+                f"unknown key, expected one of {', '.join(DEVICE_KEYS)}",
+                path, name, key)
+    for key in DEVICE_KEYS:
+        if key not in entry:
+            raise SizesError("missing key", path, name, key)
+
+    flavour = entry["flavour"]
+    if flavour not in FLAVOURS:
+        raise SizesError(
+            f"{flavour!r} is not one of {', '.join(FLAVOURS)}",
+            path, name, "flavour")
+    kind = expected_kind(name)
+    if not flavour.startswith(kind):
+        raise SizesError(
+            f"{flavour} on a {kind} position", path, name, "flavour")
+
+    width = _check_length(path, name, "w", entry["w"], W_MIN_UM)
+    length = _check_length(path, name, "l", entry["l"], L_MIN_UM)
+    return Device(name=name, flavour=flavour, w=width, l=length)
+
+
+def parse(text, path=None):
+    try:
+        data = yaml.load(text, Loader=_StrictLoader)
+    except yaml.YAMLError as error:
+        raise SizesError(f"YAML does not parse: {error}", path) from None
+
+    if not isinstance(data, dict):
+        raise SizesError("expected a mapping with cell and devices", path)
+    for key in data:
+        if key not in TOP_KEYS:
+            raise SizesError(
+                f"unknown key, expected one of {', '.join(TOP_KEYS)}",
+                path, key=key)
+    for key in TOP_KEYS:
+        if key not in data:
+            raise SizesError("missing key", path, key=key)
+    if data["cell"] != CELL:
+        raise SizesError(f"{data['cell']!r} is not {CELL}", path, key="cell")
+
+    entries = data["devices"]
+    if not isinstance(entries, dict):
+        raise SizesError("expected a mapping of device names", path,
+                         key="devices")
+    for name in entries:
+        if name not in CONNECTIVITY:
+            raise SizesError(
+                f"unknown device, expected {' '.join(DEVICE_NAMES)}",
+                path, device=name)
+    for name in DEVICE_NAMES:
+        if name not in entries:
+            raise SizesError("missing device", path, device=name)
+
+    devices = {name: _check_device(path, name, entries[name])
+               for name in DEVICE_NAMES}
+    return Sizes(cell=CELL, devices=devices,
+                 path=Path(path) if path is not None else None)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizesError("file not found", path) from None
+    except OSError as error:
+        raise SizesError(f"cannot read: {error.strerror}", path) from None
+    return parse(text, path)
