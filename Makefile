@@ -6,14 +6,15 @@ PYTHON    ?= python3.11
 VENV      ?= .venv
 
 BIN       := $(VENV)/bin
+# The source tree goes ahead of the installed package, so that a fault's
+# patched copy of the project builds from its own source.
+TOOL      := PYTHONPATH=src $(BIN)/python -m alybitsizer.cli
 STAMP     := $(VENV)/.installed
 SIZES     := design/sram10t.sizes.yaml
 SOURCE    := $(wildcard src/alybitsizer/*.py src/alybitsizer/templates/*.j2)
-LAYOUT    := $(wildcard src/alybitsizer/layout/*.py)
 
 SCHEMATIC := views/xschem/sram10t.sch
 NETLIST   := build/netlist/sram10t.spice
-GDS       := build/gds/sram10t.gds
 
 .PHONY: all venv views schematic netlist layout test clean
 
@@ -40,17 +41,17 @@ schematic: $(SCHEMATIC)
 
 netlist: $(NETLIST)
 
-layout: $(GDS)
+# The layout is redrawn on every call, because it takes under a second and
+# a fault's build must never find a stale GDS.
+layout: $(STAMP)
+	$(TOOL) layout --sizes $(SIZES) --out build/gds
 
 # The symbol is written together with the schematic.
 $(SCHEMATIC): $(SIZES) $(SOURCE) $(STAMP)
-	$(BIN)/alybitsizer schematic --sizes $(SIZES) --out views/xschem
+	$(TOOL) schematic --sizes $(SIZES) --out views/xschem
 
 $(NETLIST): $(SCHEMATIC) $(STAMP)
-	$(BIN)/alybitsizer netlist --schematic $(SCHEMATIC) --out build/netlist
-
-$(GDS): $(SIZES) $(LAYOUT) $(STAMP)
-	$(BIN)/alybitsizer layout --sizes $(SIZES) --out build/gds
+	$(TOOL) netlist --schematic $(SCHEMATIC) --out build/netlist
 
 # ---------------------------------------------------------------------------
 # Checks

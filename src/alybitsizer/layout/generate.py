@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# generate.py  Layout of the bitcell from the sizes file
+# generate.py  Layouts of the bitcell and its arrays
 # ---------------------------------------------------------------------------
 
 import os
@@ -7,28 +7,52 @@ import sys
 import tempfile
 from pathlib import Path
 
+import klayout.db as kdb
+
 from .. import sizes as sizes_module
-from . import sram10t
+from . import array, sram10t
+
+ARRAYS = ((2, 2),)
 
 
-def write_gds(devices, path):
-    layout, plan = sram10t.build(devices)
+def _write_atomic(path, writer):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=path.parent)
+    handle, temporary = tempfile.mkstemp(suffix=path.suffix, dir=path.parent)
     os.close(handle)
     try:
-        layout.write(temporary)
+        writer(temporary)
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):
             os.unlink(temporary)
+
+
+def write_gds(devices, out_dir, netlist_dir="build/netlist"):
+    """Write the bitcell and each mirrored array; returns the cell's plan."""
+    layout, plan = sram10t.build(devices)
+    bitcell = layout.cell("sram10t")
+    _write_atomic(Path(out_dir) / "sram10t.gds", lambda path: _write_cell(layout, bitcell, path))
+
+    for rows, columns in ARRAYS:
+        top = array.build_array(layout, bitcell, plan, rows, columns)
+        name = array.array_name(rows, columns)
+        _write_atomic(Path(out_dir) / f"{name}.gds", lambda path: _write_cell(layout, top, path))
+        text = array.netlist(rows, columns)
+        _write_atomic(Path(netlist_dir) / f"{name}.spice", lambda path: Path(path).write_text(text))
     return plan
 
 
-def main(sizes_path, out_dir):
+def _write_cell(layout, cell, path):
+    options = kdb.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    options.format = "GDS2"
+    layout.write(path, options)
+
+
+def main(sizes_path, out_dir, netlist_dir="build/netlist"):
     sizes = sizes_module.load(sizes_path)
-    plan = write_gds(sizes.devices, Path(out_dir) / "sram10t.gds")
+    plan = write_gds(sizes.devices, out_dir, netlist_dir)
     print(f"sram10t  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
     return 0
 

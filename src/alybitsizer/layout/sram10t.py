@@ -32,9 +32,11 @@ STEP_CLEAR = rule("poly.7") + rule("poly.4") + 0.005  # gate to gate where width
 GAP_PAD_STEP = 0.42                                 # c1 pad centre to c2 pad centre
 NPC_HALF = HALF_LICON + rule("licon.15")
 
-RAIL = 0.26                                         # half rail inside the cell
-BAND_N = 0.805                                      # cell edge to nfet diffusion
-BAND_P = 0.85                                       # pfet diffusion to cell edge
+RAIL = 0.30                                         # half rail inside the cell
+RAIL_MCON = 0.18                                    # keeps mcon.2 to a mirrored copy
+RAIL_VIA = 0.16                                     # keeps via.2 to a mirrored copy
+BAND_N = 0.845                                      # cell edge to nfet diffusion
+BAND_P = 0.89                                       # pfet diffusion to cell edge
 TAP_EDGE_N = rule("difftap.10")                     # n-tap inside the nwell edge
 TAP_EDGE_P = rule("difftap.3") / 2
 TAP_HEIGHT = 0.29
@@ -394,15 +396,15 @@ def draw(plan, canvas):
     canvas.label("met1", "VDD", width / 2, height - RAIL / 2)
     x = tap_x0 + 0.2
     while x + HALF_LICON + 0.1 < tap_x1:
-        _mcon(canvas, x, 0.13)
-        _mcon(canvas, x, height - 0.13)
+        _mcon(canvas, x, RAIL_MCON)
+        _mcon(canvas, x, height - RAIL_MCON)
         x += 0.38
 
     # supply met2 on both side edges
     canvas.box("met2", 0, 0, EDGE_MET2, height)
     canvas.box("met2", width - EDGE_MET2, 0, width, height)
-    _via1(canvas, EDGE_MET2 / 2, 0.13)
-    _via1(canvas, width - EDGE_MET2 / 2, height - 0.13)
+    _via1(canvas, EDGE_MET2 / 2, RAIL_VIA)
+    _via1(canvas, width - EDGE_MET2 / 2, height - RAIL_VIA)
 
     # -----------------------------------------------------------------------
     # Data lines
