@@ -11,14 +11,11 @@ BIN       := $(VENV)/bin
 TOOL      := PYTHONPATH=src $(BIN)/python -m alybitsizer.cli
 STAMP     := $(VENV)/.installed
 SIZES     := design/sram10t.sizes.yaml
-SOURCE    := $(wildcard src/alybitsizer/*.py src/alybitsizer/templates/*.j2)
+CONFIG    := signoff/sram10t.toml
 
-SCHEMATIC := views/xschem/sram10t.sch
-NETLIST   := build/netlist/sram10t.spice
+.PHONY: all venv views schematic netlist layout figures update-views test clean
 
-.PHONY: all venv views schematic netlist layout test clean
-
-all: views layout
+all: views layout figures
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -35,23 +32,26 @@ $(STAMP): pyproject.toml
 # Views
 # ---------------------------------------------------------------------------
 
+# Every view is rebuilt on each call from the committed sizes file, because
+# each takes about a second and a fault's build must never find a stale one.
 views: schematic netlist
 
-schematic: $(SCHEMATIC)
+schematic: $(STAMP)
+	$(TOOL) schematic --sizes $(SIZES) --out build/xschem
 
-netlist: $(NETLIST)
+netlist: schematic
+	$(TOOL) netlist --schematic build/xschem/sram10t.sch --out build/netlist
 
-# The layout is redrawn on every call, because it takes under a second and
-# a fault's build must never find a stale GDS.
 layout: $(STAMP)
 	$(TOOL) layout --sizes $(SIZES) --out build/gds
 
-# The symbol is written together with the schematic.
-$(SCHEMATIC): $(SIZES) $(SOURCE) $(STAMP)
-	$(TOOL) schematic --sizes $(SIZES) --out views/xschem
+figures: $(STAMP)
+	$(TOOL) check-sizes $(SIZES)
 
-$(NETLIST): $(SCHEMATIC) $(STAMP)
-	$(TOOL) netlist --schematic $(SCHEMATIC) --out build/netlist
+# Copies the views just built over the committed ones, after a change of
+# sizes or generator. signoff's rebuilt check holds the two equal.
+update-views: schematic
+	cp build/xschem/sram10t.sch build/xschem/sram10t.sym views/xschem/
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -61,8 +61,8 @@ $(NETLIST): $(SCHEMATIC) $(STAMP)
 # returns signoff's status. SIGNOFF OPEN exits 0.
 test: views layout
 	$(BIN)/pytest -q tests
-	status=0; signoff run signoff/sram10t.toml || status=$$?; \
-	cat signoff/pending; exit $$status
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

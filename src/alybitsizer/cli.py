@@ -41,8 +41,9 @@ def run_check_sizes(arguments):
 
 def run_schematic(arguments):
     design = sizes.load(arguments.sizes)
-    command = command_line("schematic", "--sizes", arguments.sizes,
-                           "--out", arguments.out)
+    # The folder is left out, so that a view built into build/ equals the
+    # committed one.
+    command = command_line("schematic", "--sizes", arguments.sizes)
     for path in schematic.write(design, arguments.out, command):
         print(f"wrote {path}")
 
