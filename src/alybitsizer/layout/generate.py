@@ -12,7 +12,7 @@ import klayout.db as kdb
 from .. import sizes as sizes_module
 from . import array, sram10t
 
-ARRAYS = ((2, 2),)
+ARRAYS = ((2, 2), (3, 3))
 
 
 def _write_atomic(path, writer):

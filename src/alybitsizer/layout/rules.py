@@ -30,6 +30,7 @@ _RULES = [
     Rule("poly.1a",     0.15,   "poly width"),
     Rule("poly.2",      0.21,   "poly spacing"),
     Rule("poly.4",      0.075,  "poly on field spacing to diff"),
+    Rule("poly.5",      0.055,  "poly spacing to tap (Magic)"),
     Rule("poly.7",      0.25,   "source and drain length beyond gate"),
     Rule("poly.8",      0.13,   "poly endcap beyond diff"),
 
@@ -51,6 +52,7 @@ _RULES = [
     Rule("lvtn.1a",     0.38,   "lvtn width and spacing"),
     Rule("lvtn.3a",     0.18,   "lvtn spacing to gate"),
     Rule("lvtn.3b",     0.235,  "lvtn spacing to pfet source and drain"),
+    Rule("lvtn.3c",     0.415,  "lvtn spacing to a standard FET in the S/D direction (Magic)"),
     Rule("lvtn.4b",     0.18,   "lvtn enclosure of gate"),
 
     # Local interconnect

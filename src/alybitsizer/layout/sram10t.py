@@ -21,7 +21,7 @@ HALF_LICON = LICON / 2
 DIFF_ENC = rule("licon.5c")
 GATE_CLEAR = rule("licon.11") + HALF_LICON          # gate edge to contact centre
 CONTACT_CLEAR = 2 * rule("li.1")                   # poly-pad centre to strap centre
-LVT_CLEAR = rule("lvtn.4b") + rule("lvtn.3a")       # gate to gate where lvtn steps
+LVT_CLEAR = rule("lvtn.4b") + rule("lvtn.3c")       # gate to gate where lvtn steps
 END_EXT = HALF_LICON + DIFF_ENC                     # contact centre to island end
 EDGE_DIFF = rule("difftap.8")                       # nwell edge of a lone cell
 ISLAND_GAP = rule("difftap.3")
@@ -105,7 +105,7 @@ class Plan:
             a = self.column_devices(left)[row]
             b = self.column_devices(right)[row]
             if _is_lvt(a) != _is_lvt(b):
-                clear = max(clear, LVT_CLEAR / 2 + 0.02)
+                clear = max(clear, snap(LVT_CLEAR / 2))
             if abs(a.w - b.w) > 1e-9:
                 clear = max(clear, STEP_CLEAR / 2)
         return clear
@@ -208,6 +208,7 @@ def _row(canvas, plan, islands, bottom, kind):
     """Diffusion, gates and contact strips of one row."""
     contacts = plan.contacts
     strips = {}
+    implant_boxes = []
     island_contacts = ((0, 1, 2, 3, 4), (5, 6))
     column = 0
     for names, indices in zip(islands, island_contacts):
@@ -241,6 +242,7 @@ def _row(canvas, plan, islands, bottom, kind):
             strips[index] = _licon_column(canvas, contacts[index], bottom, bottom + min(neighbours))
 
         # threshold implant over low-threshold devices
+        boxes = []
         for position, name in enumerate(names):
             device = plan.devices[name]
             if not _is_lvt(device):
@@ -251,10 +253,32 @@ def _row(canvas, plan, islands, bottom, kind):
                 x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
             if position == len(names) - 1 or _is_lvt(plan.devices[names[position + 1]]):
                 x1 = contacts[indices[position + 1]] + (END_EXT if position == len(names) - 1 else 0)
-            canvas.box("lvtn", x0, bottom - rule("lvtn.4b"),
-                       x1, bottom + max(widths) + rule("lvtn.4b"))
+            boxes.append([x0, x1, max(widths)])
+        implant_boxes += _merge_spans(boxes)
         column += len(names)
+
+    # lvtn reaches the side edges from an end device, so that mirrored copies
+    # merge rather than fall inside lvtn.2, and bridges a narrow gap
+    implant_boxes = _merge_spans(implant_boxes, bridge=rule("lvtn.1a"))
+    if implant_boxes and abs(implant_boxes[0][0] - (contacts[0] - END_EXT)) < 1e-9:
+        implant_boxes[0][0] = 0
+    if implant_boxes and abs(implant_boxes[-1][1] - (contacts[6] + END_EXT)) < 1e-9:
+        implant_boxes[-1][1] = plan.width
+    for x0, x1, height in implant_boxes:
+        canvas.box("lvtn", x0, bottom - rule("lvtn.4b"), x1, bottom + height + rule("lvtn.4b"))
     return strips
+
+
+def _merge_spans(boxes, bridge=0.0):
+    """Join [x0, x1, height] spans that touch or lie closer than bridge."""
+    merged = []
+    for box in sorted(boxes):
+        if merged and box[0] - merged[-1][1] < bridge + 1e-9:
+            merged[-1][1] = max(merged[-1][1], box[1])
+            merged[-1][2] = max(merged[-1][2], box[2])
+        else:
+            merged.append(list(box))
+    return merged
 
 
 def _gap_gate(canvas, plan, column, n_device, p_device):
@@ -378,7 +402,8 @@ def draw(plan, canvas):
     # Taps and rails
     # -----------------------------------------------------------------------
     tap_x0 = EDGE_DIFF
-    tap_x1 = snap(gates[2] - HALF_LICON - 0.085 - rule("li.3") - 0.05)
+    tap_x1 = snap(min(gates[2] - HALF_LICON - 0.085 - rule("li.3") - 0.05,
+                      gates[2] - plan.column_length(2) / 2 - rule("poly.5") - 0.05))
     _tap(canvas, tap_x0, tap_x1, TAP_EDGE_P, TAP_EDGE_P + TAP_HEIGHT,
          implant="psdm", implant_box=(0, 0, tap_x1 + rule("nsd.enc"), TAP_EDGE_P + TAP_HEIGHT + rule("nsd.enc")),
          li_to=0)

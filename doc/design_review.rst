@@ -1,0 +1,160 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's reviews and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+Design Review Status
+=====================
+
+1. First review
+===============
+
+The plan was reviewed once before any design work, for ordinary operation
+(O), limits, errors and mode changes (L), and budgets (B). The project's
+answer to each finding is given in the following table. "Open" means that the
+part which covers the finding is not built yet, and its row stands on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 30 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1, L2
+     - high
+     - A pfet_01v8_lvt at L = 0.35 um leaks 2.44 nA when off at tt and 27 C,
+       so read-stable sizes break the 1 nA hold leakage row.
+     - The first-cut sizes use a long low-threshold pfet wherever one is off
+       in hold (one pull-up, MPW) and a standard pfet for MPR. The fit grid
+       and the tests between grid points come with the fits.
+     - Open: the leakage bench (sram10t:spec:hold_leakage) and the fits
+       (alybitsizer:characterise).
+   * - O2
+     - high
+     - A tile built by mirroring has VDD rails only in row pairs, so its LVS
+       fails.
+     - The cell carries VDD and VSS in met2 on its side edges beside the
+       DIN and DOUT met2 lines, and a mirrored 2x2 array is built.
+     - signoff's drc and lvs of sram10t_2x2 (40 devices, 14 ports) in every
+       run of make test. The 8x8 tile is open (alybitsizer:sram10t_8x8).
+   * - O3
+     - medium
+     - The write of a 1 at ss and -40 C takes 0.42 ns, and 1.04 ns once the
+       pfets are 0.7 um long.
+     - The first cut keeps MPW wide and of moderate length.
+     - Open: the write bench, both edges (sram10t:spec:write_time).
+   * - O4, L4
+     - medium
+     - The retention sweep passes through a butterfly with one lobe, which
+       the extractor treated as an error.
+     - The extractor reports a one-lobe butterfly as a measured SNM of zero,
+       flagged monostable.
+     - Open: the SNM extractor and its unit cases
+       (alybitsizer:fault:snm_larger_lobe, sram10t:spec:hold_snm).
+   * - O5
+     - low
+     - report.json holds only each row's worst value, so a prediction table
+       by corner read from it shows a false miss.
+     - The prediction table reads spec/values.csv of a signoff run.
+     - Open: the prediction table (alybitsizer:predict).
+   * - L1
+     - high
+     - A cell that holds its read at the three CI corners flips at sf and
+       -40 C.
+     - Sizing and prediction work at all seven corners of both locked files.
+     - Open: the sizing stage (alybitsizer:size) and make full
+       (alybitsizer:make_full).
+   * - L3
+     - high
+     - The pull-down and write-gate faults cannot fail their rows in a sound
+       design, and an uncaught fault keeps the verdict from PASS.
+     - Both entries are kept as the specification names them and stay
+       pending with their figures. The design is never weakened to catch
+       them.
+     - Open: the hold bench and the write bench
+       (alybitsizer:fault:pulldown_min_width,
+       alybitsizer:fault:write_gate_long).
+   * - L5
+     - medium
+     - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has
+       not settled when TH closes.
+     - The write bench holds W for exactly 1.0 ns and checks that the bit
+       holds 5 ns after W falls.
+     - Open: the write bench (sram10t:spec:write_time).
+   * - L6
+     - low
+     - The spec file had no L, so L of at least 0.35 um was never checked.
+       ngspice simulates an nfet_01v8 at 0.30 um without complaint.
+     - The sizes reader refuses a W under 0.42 um, an L under 0.35 um, a size
+       off the 0.01 um grid, an unknown flavour and an nfet flavour on a pfet
+       position, every time the file is read.
+     - tests/test_sizes.py (W of 0.41 um, L of 0.34 um, W of 0.425 um,
+       exactly 0.42 um and 0.35 um accepted), and make refuses a bad file.
+   * - B1
+     - medium
+     - Without a maximum step the 640 ns pattern transient runs 9 to 19
+       minutes a corner.
+     - Every transient will give an explicit maximum step.
+     - Open: the pattern bench (sram10t:spec:pattern_errors).
+   * - B2
+     - medium
+     - Liberty rebuilt in CI had no budget.
+     - Liberty holds single values or 2 by 2 tables on the extracted cell.
+     - Open: the views (alybitsizer:views).
+   * - B3
+     - low
+     - The default make goal ran the optimiser and would overwrite a fault's
+       patched sizes file.
+     - make builds from the committed sizes file. No goal that CI or a
+       fault's build calls runs a sizing, and every fault's build is make
+       layout.
+     - The Makefile (no size goal exists yet).
+   * - B4
+     - low
+     - The kit's sky130A_mr.drc has no poly.4, so the poly_diff_spacing fault
+       is caught only by Magic's full rules.
+     - Device rules come from sky130A.lydrc and Magic's tech file, in one
+       table (layout/rules.py), and the fault names drc.
+     - The poly_diff_spacing fault, caught by Magic's poly.4 in every run.
+
+2. Second review
+================
+
+A second review read the plan and the specification and simulated nothing.
+Each of its three cases held for the plan, and each is listed in the
+following table with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the part that covers it
+     - State
+   * - 1
+     - Read stability and the write hand-over are checked on one nominal
+       cell per corner, so a cell 10 mV from the trip point passes while
+       mismatch would flip it.
+     - read_disturb and write run with seeded mismatch samples at 1.2 V at
+       their worst corners, in sizing and on the extracted cell, with no flip
+       or lost write and a 4-sigma margin of Q to the trip point.
+     - Not built yet, listed as alybitsizer:mismatch_read_write.
+   * - 2
+     - A read straight after a write can restore the old bit, because X has
+       not settled when R rises, and no bench tries it.
+     - A minimum gap from W falling to R rising is defined, simulated at
+       every corner with DOUT at the old value, and published in the
+       Liberty, Verilog and datasheet views.
+     - Not built yet, listed as alybitsizer:write_to_read_gap.
+   * - 3
+     - A release can pass make test without the extracted cell being checked
+       at sf and -40 C, or on the 500-sample rows.
+     - A release needs SIGNOFF PASS from both make test and make full on the
+       release commit, and a pending row stands until the full run has passed
+       on the current layout.
+     - Still open, listed as alybitsizer:make_full.

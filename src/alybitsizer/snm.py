@@ -1,0 +1,204 @@
+# ---------------------------------------------------------------------------
+# snm.py  Butterfly static noise margin
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MIN_POINTS = 10
+SPAN_TOLERANCE = 0.02
+
+# Differences under 1 uV count as a touch, so that solver noise where the
+# curves meet at a rail corner can neither open a lobe nor add a crossing.
+TOUCH_V = 1e-6
+
+USAGE = ("usage: python -m alybitsizer.snm NAME FORWARD_FILE BACKWARD_FILE "
+         "[FORWARD_FILE BACKWARD_FILE ...]")
+
+
+class SnmError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Result:
+    snm_v: float
+    lobes: tuple
+    monostable: bool
+    crossings: int
+
+
+# ---------------------------------------------------------------------------
+# Input checks
+# ---------------------------------------------------------------------------
+
+def _curve(name, curve):
+    try:
+        vin, vout = (np.asarray(column, dtype=float) for column in curve)
+    except (TypeError, ValueError):
+        raise SnmError(f"{name} curve is not a pair of number arrays") from None
+
+    if vin.ndim != 1 or vin.shape != vout.shape:
+        raise SnmError(f"{name} curve has vin and vout of different shapes "
+                       f"{vin.shape} and {vout.shape}")
+    if vin.size < MIN_POINTS:
+        raise SnmError(f"{name} curve has {vin.size} points, "
+                       f"at least {MIN_POINTS} are needed")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise SnmError(f"{name} curve holds values that are not finite")
+
+    step = np.diff(vin)
+    if np.all(step < 0):
+        vin, vout = vin[::-1], vout[::-1]
+    elif not np.all(step > 0):
+        raise SnmError(f"{name} curve has a vin that is not monotonic")
+    return vin, vout
+
+
+def _check_span(name, vin, vdd):
+    slack = SPAN_TOLERANCE * vdd
+    if vin[0] > slack or vin[-1] < vdd - slack:
+        raise SnmError(f"{name} curve sweeps {vin[0]:.4g} V to {vin[-1]:.4g} V, "
+                       f"not 0 V to {vdd:.4g} V within {SPAN_TOLERANCE:.0%}")
+
+
+def _rotate(x, y):
+    return (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
+
+
+# ---------------------------------------------------------------------------
+# Butterfly
+# ---------------------------------------------------------------------------
+
+def snm(forward, backward):
+    q, qb_of_q = _curve("forward", forward)
+    qb, q_of_qb = _curve("backward", backward)
+
+    vdd = max(q[-1], qb[-1])
+    if vdd <= 0:
+        raise SnmError(f"sweeps end at {vdd:.4g} V, below 0 V")
+    _check_span("forward", q, vdd)
+    _check_span("backward", qb, vdd)
+
+    # Curve A is (Q, f1(Q)) and curve B is (f2(QB), QB)
+    u_a, w_a = _rotate(q, qb_of_q)
+    u_b, w_b = _rotate(q_of_qb[::-1], qb[::-1])
+    for name, u in (("forward", u_a), ("backward", u_b)):
+        if not np.all(np.diff(u) > 0):
+            raise SnmError(f"{name} curve rises faster than its sweep, "
+                           "so it is not an inverter transfer curve")
+
+    # Common rotated grid
+    low, high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    grid = np.union1d(u_a, u_b)
+    grid = grid[(grid >= low) & (grid <= high)]
+    if grid.size < 2:
+        raise SnmError("the two curves have no common range after rotation")
+    difference = np.interp(grid, u_b, w_b) - np.interp(grid, u_a, w_a)
+
+    # Intersections, one per touch or sign change
+    sign = np.where(np.abs(difference) <= TOUCH_V, 0.0, np.sign(difference))
+    collapsed = sign[np.r_[True, sign[1:] != sign[:-1]]]
+    crossings = int(np.sum(collapsed == 0)
+                    + np.sum(collapsed[1:] * collapsed[:-1] < 0))
+
+    # A lobe is a run of one sign that meets the metastable crossing, where
+    # the difference turns from negative to positive. Curve A lies beyond
+    # curve B in the lobe of Q = 0, and B beyond A in the lobe of Q = 1.
+    # Runs on the far side of a stable crossing are open regions, not lobes,
+    # which keeps a low-gain butterfly with one central crossing at zero.
+    nonzero = np.flatnonzero(sign)
+    starts = np.flatnonzero(np.diff(sign[nonzero])) + 1
+    runs = np.split(nonzero, starts)
+    diagonal_q0 = diagonal_q1 = 0.0
+    for left, right in zip(runs, runs[1:]):
+        if sign[left[0]] < 0 < sign[right[0]]:
+            diagonal_q0 = max(diagonal_q0, -difference[left].min())
+            diagonal_q1 = max(diagonal_q1, difference[right].max())
+
+    lobes = (diagonal_q0 / math.sqrt(2), diagonal_q1 / math.sqrt(2))
+    return Result(snm_v=min(lobes), lobes=lobes,
+                  monostable=min(lobes) == 0.0, crossings=crossings)
+
+
+# ---------------------------------------------------------------------------
+# ngspice wrdata files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SnmError(f"{path}: file not found") from None
+    except UnicodeDecodeError:
+        raise SnmError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise SnmError(f"{path}: {error.strerror}") from None
+
+    rows = []
+    width = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SnmError(f"{path}, line {number}: not a row of numbers: "
+                           f"{line.strip()!r}") from None
+        if len(values) % 2:
+            raise SnmError(f"{path}, line {number}: {len(values)} columns, "
+                           "expected pairs of sweep and value")
+        if width is not None and len(values) != width:
+            raise SnmError(f"{path}, line {number}: {len(values)} columns, "
+                           f"earlier lines have {width}")
+        width = len(values)
+        rows.append(values[:2])
+
+    if not rows:
+        raise SnmError(f"{path}: empty, no rows of numbers")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else list(argv)
+    if len(args) < 3 or len(args) % 2 == 0 or not args[0].isidentifier():
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    name, files = args[0], args[1:]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    results = []
+    try:
+        for forward_file, backward_file in zip(files[0::2], files[1::2]):
+            forward = read_wrdata(folder / forward_file)
+            backward = read_wrdata(folder / backward_file)
+            try:
+                results.append(snm(forward, backward))
+            except SnmError as error:
+                raise SnmError(f"{forward_file}, {backward_file}: {error}") from None
+    except SnmError as error:
+        print(f"snm: {error}", file=sys.stderr)
+        return 1
+
+    # Lobe lines start with '*' so that signoff does not read them as figures
+    for result in results:
+        print("* lobes " + " ".join(f"{side * 1e3:.1f}" for side in result.lobes))
+    print(f"{name} = {min(result.snm_v for result in results) * 1e3:.1f}")
+    print(f"monostable = {int(any(result.monostable for result in results))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

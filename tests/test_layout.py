@@ -1,0 +1,137 @@
+# ---------------------------------------------------------------------------
+# test_layout.py  Bitcell layout generator and mirrored array
+# ---------------------------------------------------------------------------
+
+import copy
+
+import klayout.db as kdb
+import pytest
+
+from alybitsizer import cli, sizes
+from alybitsizer.layout import array, generate, sram10t
+from alybitsizer.layout.layers import LAYERS
+from conftest import COMMITTED_SIZES, VALID_DEVICES
+
+PORT_LAYERS = {
+    "DIN": "met2_label", "DOUT": "met2_label",
+    "W": "met3_label", "WB": "met3_label", "R": "met3_label", "RB": "met3_label",
+    "VDD": "met1_label", "VSS": "met1_label",
+    "Q": "met1_label", "QB": "li_label", "X": "li_label",
+}
+
+
+def _devices(table):
+    return {name: sizes.Device(name=name, **values) for name, values in table.items()}
+
+
+def _read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def _labels(layout, cell):
+    found = {}
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = name
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Bitcell
+# ---------------------------------------------------------------------------
+
+def test_area_of_plan_equals_gds_bounding_box(tmp_path):
+    design = sizes.load(COMMITTED_SIZES)
+    plan = generate.write_gds(design.devices, tmp_path, tmp_path)
+    layout = _read(tmp_path / "sram10t.gds")
+    box = layout.top_cell().dbbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() == pytest.approx(plan.width, abs=1e-6)
+    assert box.height() == pytest.approx(plan.height, abs=1e-6)
+    assert plan.area == pytest.approx(box.width() * box.height(), rel=1e-9)
+
+
+def test_every_port_is_labelled_on_its_metal(tmp_path):
+    design = sizes.load(COMMITTED_SIZES)
+    generate.write_gds(design.devices, tmp_path, tmp_path)
+    layout = _read(tmp_path / "sram10t.gds")
+    assert _labels(layout, layout.cell("sram10t")) == PORT_LAYERS
+
+
+def test_shapes_stay_on_grid(tmp_path):
+    design = sizes.load(COMMITTED_SIZES)
+    layout, _ = sram10t.build(design.devices)
+    cell = layout.cell("sram10t")
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_box():
+                box = shape.box
+                assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+
+
+@pytest.mark.parametrize("change", ["smallest", "largest", "mixed_flavours"])
+def test_other_sizes_draw_and_grow_the_cell(change):
+    table = copy.deepcopy(VALID_DEVICES)
+    if change == "smallest":
+        for values in table.values():
+            values.update(w=0.42, l=0.35)
+    elif change == "largest":
+        for values in table.values():
+            values.update(w=2.0, l=1.4)
+    reference = sram10t.Plan(devices=_devices(VALID_DEVICES)).solve()
+    plan = sram10t.Plan(devices=_devices(table)).solve()
+    if change == "smallest":
+        assert plan.area < reference.area
+    elif change == "largest":
+        assert plan.area > reference.area
+    sram10t.build(_devices(table))
+
+
+def test_wider_device_widens_its_row_only():
+    table = copy.deepcopy(VALID_DEVICES)
+    base = sram10t.Plan(devices=_devices(table)).solve()
+    table["MP2"]["w"] = 1.6
+    taller = sram10t.Plan(devices=_devices(table)).solve()
+    assert taller.height == pytest.approx(base.height + 0.1, abs=0.006)
+    assert taller.n_top == base.n_top
+
+
+def test_layout_command_refuses_bad_sizes_and_writes_nothing(tmp_path, capsys, write_sizes, valid_sizes):
+    valid_sizes["devices"]["MN1"]["l"] = 0.34
+    out = tmp_path / "gds"
+    status = cli.main(["layout", "--sizes", str(write_sizes(valid_sizes)), "--out", str(out)])
+    assert status == 2
+    assert "MN1" in capsys.readouterr().err
+    assert not out.exists() or not any(out.iterdir())
+
+
+# ---------------------------------------------------------------------------
+# Mirrored array
+# ---------------------------------------------------------------------------
+
+def test_array_netlist_shares_lines_by_row_and_column():
+    text = array.netlist(2, 2)
+    assert ".subckt sram10t_2x2 DIN0 DOUT0 DIN1 DOUT1 W0 WB0 R0 RB0 W1 WB1 R1 RB1 VDD VSS" in text
+    assert "xcell_1_0 DIN0 DOUT0 W1 WB1 R1 RB1 VDD VSS sram10t" in text
+    assert "xcell_0_1 DIN1 DOUT1 W0 WB0 R0 RB0 VDD VSS sram10t" in text
+    assert sum(line.startswith("xcell_") for line in text.splitlines()) == 4
+    assert " m=" not in text
+
+
+def test_array_gds_places_mirrored_copies_and_labels_ports(tmp_path):
+    design = sizes.load(COMMITTED_SIZES)
+    plan = generate.write_gds(design.devices, tmp_path, tmp_path)
+    layout = _read(tmp_path / "sram10t_2x2.gds")
+    top = layout.cell("sram10t_2x2")
+    transforms = sorted((inst.trans.angle, inst.trans.is_mirror()) for inst in top.each_inst())
+    assert transforms == [(0, False), (0, True), (2, False), (2, True)]
+    box = top.dbbox()
+    assert box.width() == pytest.approx(2 * plan.width, abs=1e-6)
+    assert box.height() == pytest.approx(2 * plan.height, abs=1e-6)
+    assert set(_labels(layout, top)) == set(array.array_ports(2, 2))

@@ -1,0 +1,40 @@
+# alybitsizer
+
+alybitsizer sizes transmission-gate SRAM bitcells on SKY130 at a supply of 1.2 V. Its first cell, sram10t, is the process-variation tolerant 10T cell of Singh, Mathew, Mohanty and Pradhan (section III). Two inverters hold the bit, a hold gate (TH) closes the loop in hold and read, a write gate (TW) drives Q from Data_In, and a read gate (TR) connects Q to Data_Out at full swing, so the cell needs no precharge and no sense amplifier. A logic-rule 6T cell will follow as the reference peer.
+
+## 1. Design
+
+The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and a mirrored 2x2 array are all built from it.
+
+The cell ports are listed in the following table, in the order of the subcircuit.
+
+| Port | Direction | Function |
+|---|---|---|
+| DIN | input | Data_In line of the column, vertical met2 |
+| DOUT | output | Data_Out line, driven only while R is asserted, vertical met2 |
+| W, WB | input | write select and its complement, horizontal met3 |
+| R, RB | input | read select and its complement, horizontal met3 |
+| VDD, VSS | supply | 1.2 V and ground, met1 rails on the top and bottom edges and met2 on the side edges |
+
+The layout places the nfets in one row and the pfets in an N-well row, each with its own tap, so a lone cell is tied and the cell is clean when mirrored about any edge. The storage nodes carry the labels Q, QB and X for probing.
+
+## 2. Use
+
+Two commands cover the daily work. Both create the virtual environment in .venv on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of the default design into build/ from the committed sizes file (schematic, netlist, layouts of the cell and of the 2x2 array) and prints the sizes |
+| `make test` | runs the unit tests, then `signoff run signoff/sram10t.toml` whole, then prints signoff/pending |
+
+`make update-views` copies the schematic and symbol just built over the committed ones in views/xschem after a change of sizes or generator. No make goal runs a sizing.
+
+## 3. Sign-off
+
+The project needs the `signoff` command of the machine. It runs the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with R and C, netgen's LVS with device sizes, the benches on the extracted netlists and the planted faults of tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on signoff/pending with its reason, and such a commit is not signed off.
+
+The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_full.limits.toml, which are copies of the shared lock and are never edited here.
+
+## 4. Requirements
+
+The machine must provide Python 3.11, xschem, ngspice, Magic, netgen, KLayout, `signoff` and the sky130A kit under $PDK_ROOT. The Python packages are installed into .venv from pyproject.toml.
