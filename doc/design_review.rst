@@ -51,10 +51,13 @@ signoff/pending.
      - medium
      - The retention sweep passes through a butterfly with one lobe, which
        the extractor treated as an error.
-     - The extractor reports a one-lobe butterfly as a measured SNM of zero,
-       flagged monostable.
-     - Open: the SNM extractor and its unit cases
-       (alybitsizer:fault:snm_larger_lobe, sram10t:spec:hold_snm).
+     - The extractor (alybitsizer.snm) reports a butterfly with no lobe
+       beside a metastable crossing as a measured SNM of zero, flagged
+       monostable, and keeps errors for bad input.
+     - tests/test_snm.py: test_one_central_crossing_is_monostable,
+       test_lobe_at_the_limit (a 10 mV lobe against a monostable curve
+       20 mV further), test_bad_curve_fails and test_bad_file_fails. The
+       retention bench itself is open (alybitsizer:benches).
    * - O5
      - low
      - report.json holds only each row's worst value, so a prediction table
@@ -75,9 +78,10 @@ signoff/pending.
      - Both entries are kept as the specification names them and stay
        pending with their figures. The design is never weakened to catch
        them.
-     - Open: the hold bench and the write bench
-       (alybitsizer:fault:pulldown_min_width,
-       alybitsizer:fault:write_gate_long).
+     - Open. The pull-downs of the first cut are already 0.42 um wide, so
+       pulldown_min_width has nothing to change yet
+       (alybitsizer:fault:pulldown_min_width). write_gate_long comes with
+       the write bench (alybitsizer:fault:write_gate_long).
    * - L5
      - medium
      - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has

@@ -28,7 +28,7 @@ class SnmError(ValueError):
 @dataclass(frozen=True)
 class Result:
     snm_v: float
-    lobes: tuple
+    lobes: tuple        # sides of the lobes of Q = 0 and Q = 1
     monostable: bool
     crossings: int
 
@@ -44,8 +44,8 @@ def _curve(name, curve):
         raise SnmError(f"{name} curve is not a pair of number arrays") from None
 
     if vin.ndim != 1 or vin.shape != vout.shape:
-        raise SnmError(f"{name} curve has vin and vout of different shapes "
-                       f"{vin.shape} and {vout.shape}")
+        raise SnmError(f"{name} curve needs vin and vout as flat arrays "
+                       f"of one length, not {vin.shape} and {vout.shape}")
     if vin.size < MIN_POINTS:
         raise SnmError(f"{name} curve has {vin.size} points, "
                        f"at least {MIN_POINTS} are needed")
@@ -107,23 +107,23 @@ def snm(forward, backward):
     crossings = int(np.sum(collapsed == 0)
                     + np.sum(collapsed[1:] * collapsed[:-1] < 0))
 
-    # A lobe is a run of one sign that meets the metastable crossing, where
-    # the difference turns from negative to positive. Curve A lies beyond
-    # curve B in the lobe of Q = 0, and B beyond A in the lobe of Q = 1.
-    # Runs on the far side of a stable crossing are open regions, not lobes,
-    # which keeps a low-gain butterfly with one central crossing at zero.
+    # A lobe is a run of one sign beside the metastable crossing, where the
+    # difference turns from negative to positive. A run beyond a stable
+    # crossing is an open region, so a low-gain butterfly that crosses once
+    # in the middle has no lobe at all.
     nonzero = np.flatnonzero(sign)
-    starts = np.flatnonzero(np.diff(sign[nonzero])) + 1
-    runs = np.split(nonzero, starts)
-    diagonal_q0 = diagonal_q1 = 0.0
+    runs = np.split(nonzero, np.flatnonzero(np.diff(sign[nonzero])) + 1)
+    diagonals = [0.0, 0.0]
+    bistable = False
     for left, right in zip(runs, runs[1:]):
         if sign[left[0]] < 0 < sign[right[0]]:
-            diagonal_q0 = max(diagonal_q0, -difference[left].min())
-            diagonal_q1 = max(diagonal_q1, difference[right].max())
+            bistable = True
+            diagonals[0] = max(diagonals[0], -float(difference[left].min()))
+            diagonals[1] = max(diagonals[1], float(difference[right].max()))
 
-    lobes = (diagonal_q0 / math.sqrt(2), diagonal_q1 / math.sqrt(2))
+    lobes = tuple(diagonal / math.sqrt(2) for diagonal in diagonals)
     return Result(snm_v=min(lobes), lobes=lobes,
-                  monostable=min(lobes) == 0.0, crossings=crossings)
+                  monostable=not bistable, crossings=crossings)
 
 
 # ---------------------------------------------------------------------------

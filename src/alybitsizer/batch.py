@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# batch.py  ngspice runs of the project's decks on the schematic
+# ---------------------------------------------------------------------------
+# The bench decks carry no models and no cells, as signoff supplies them.
+# A run here puts the kit's models, the temperature, vdd and the cell
+# netlists ahead of the deck, in a folder of its own, with one thread.
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class BatchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BatchError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise BatchError(f"{path}: kit model library not found")
+    return path
+
+
+def _body(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise BatchError(f"{path}: empty deck")
+    # the title line goes, and so does a closing .end
+    return [line for line in lines[1:] if line.strip().lower() != ".end"]
+
+
+def run(deck, netlists, corner, folder):
+    """Run deck at corner in folder; returns the log text."""
+    if corner.process not in PROCESSES:
+        raise BatchError(f"{corner.process}: no such process corner in the kit")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {Path(deck).name} at {corner.name}",
+             f".lib {library()} {corner.process}",
+             f".temp {corner.temp}",
+             f".param vdd={corner.vdd}"]
+    for netlist in netlists:
+        lines += _body(netlist)
+    lines += _body(deck)
+    lines.append(".end")
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise BatchError(f"ngspice failed in {folder}: {first}")
+    return log
