@@ -12,8 +12,9 @@ TOOL      := PYTHONPATH=src $(BIN)/python -m alybitsizer.cli
 STAMP     := $(VENV)/.installed
 SIZES     := design/sram10t.sizes.yaml
 CONFIG    := signoff/sram10t.toml
+FULL      := signoff/sram10t_full.toml
 
-.PHONY: all venv views schematic netlist layout figures update-views test clean
+.PHONY: all venv views schematic netlist layout figures update-views test full clean
 
 all: views layout figures
 
@@ -62,6 +63,12 @@ update-views: schematic
 test: views layout
 	$(BIN)/pytest -q tests
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The seven corners of both locked files and the 500-sample rows, about a
+# minute on 8 cores. CI runs make test only.
+full: views layout
+	status=0; signoff run $(FULL) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

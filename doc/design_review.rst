@@ -69,8 +69,9 @@ signoff/pending.
      - A cell that holds its read at the three CI corners flips at sf and
        -40 C.
      - Sizing and prediction work at all seven corners of both locked files.
-     - Open: the sizing stage (alybitsizer:size) and make full
-       (alybitsizer:make_full).
+     - Open: the sizing stage (alybitsizer:size). make full runs the hold
+       rows at all seven corners after extraction, and the read rows wait for
+       their bench (sram10t_full:spec:read_no_flip).
    * - L3
      - high
      - The pull-down and write-gate faults cannot fail their rows in a sound
@@ -161,4 +162,6 @@ following table with its state.
      - A release needs SIGNOFF PASS from both make test and make full on the
        release commit, and a pending row stands until the full run has passed
        on the current layout.
-     - Still open, listed as alybitsizer:make_full.
+     - Still open, listed as alybitsizer:make_full. make full now runs
+       signoff/sram10t_full.toml on the extracted cells, and its unmet rows
+       stand under sram10t_full on the pending list.
