@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from alybitsizer import netlist, schematic, sizes
+from alybitsizer import netlist, schematic, sizes, spec
 
 DEFAULT_SIZES = "design/sram10t.sizes.yaml"
 DEFAULT_VIEWS = "views/xschem"
@@ -54,6 +54,11 @@ def run_netlist(arguments):
     command = command_line("netlist", "--schematic", arguments.schematic,
                            "--out", arguments.out)
     print(f"wrote {netlist.build(arguments.schematic, arguments.out, command)}")
+
+
+def run_spec(arguments):
+    for line in spec.describe(spec.load(arguments.spec)):
+        print(line)
 
 
 # ---------------------------------------------------------------------------
@@ -104,6 +109,10 @@ def parser():
     layout.add_argument("--out", default=DEFAULT_GDS_DIR)
     layout.set_defaults(run=run_layout)
 
+    conditions = commands.add_parser("spec", help="check the spec file and print its corners and rows")
+    conditions.add_argument("--spec", help="spec file, the embedded default if not given")
+    conditions.set_defaults(run=run_spec)
+
     return top
 
 
@@ -111,7 +120,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (sizes.SizesError, InputError) as error:
+    except (sizes.SizesError, spec.SpecError, InputError) as error:
         print(f"alybitsizer: {error}", file=sys.stderr)
         return EXIT_BAD_INPUT
     except netlist.NetlistError as error:

@@ -12,8 +12,6 @@ from pathlib import Path
 from alybitsizer.atomic import write_files
 from alybitsizer.sizes import CELL, DEVICE_NAMES, PORTS
 
-XSCHEM_TIMEOUT_S = 120
-
 # Model and end lines are dropped because signoff and the testbenches
 # supply the kit models themselves.
 DROPPED_LINE = re.compile(r"^\s*\.(lib|include|inc|end)\b", re.IGNORECASE)
@@ -93,11 +91,7 @@ def build(schematic, out_dir, command):
     name = f"{schematic.stem}.spice"
     with tempfile.TemporaryDirectory(prefix="alybitsizer-netlist-") as scratch:
         arguments = xschem_command(schematic, scratch, name)
-        try:
-            result = subprocess.run(arguments, capture_output=True, text=True,
-                                    timeout=XSCHEM_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise NetlistError(f"xschem ran over {XSCHEM_TIMEOUT_S} s") from None
+        result = subprocess.run(arguments, capture_output=True, text=True)
         raw = Path(scratch) / name
         if result.returncode != 0 or not raw.is_file():
             raise NetlistError(

@@ -108,6 +108,9 @@ def _mapping_without_duplicates(loader, node):
     seen = set()
     for key_node, _ in node.value:
         key = loader.construct_object(key_node)
+        if not isinstance(key, (str, int, float, bool, type(None))):
+            raise yaml.constructor.ConstructorError(
+                None, None, "a key must be a plain value", key_node.start_mark)
         if key in seen:
             raise yaml.constructor.ConstructorError(
                 None, None, f"duplicate key {key!r}", key_node.start_mark)
@@ -412,7 +415,8 @@ def parse(text, path=None):
         raise SpecError(f"expected a file name, not {limits_name!r}", path, "limits")
     limits_path = _resolve(limits_name)
     if not limits_path.is_file():
-        raise SpecError(f"{limits_name} not found", path, "limits")
+        where = "" if Path(limits_name).is_absolute() else " in the project root"
+        raise SpecError(f"{limits_name} not found{where}", path, "limits")
     locked_corners, rows, goals = _read_limits(path, limits_path)
     _check_against_locked(path, corners, vdd, locked_corners)
 
@@ -474,10 +478,10 @@ def describe(spec):
                      f"{corner.temp:>8g} {corner.vdd:>7g}")
 
     lines += ["", "flavours  " + " ".join(spec.flavours), "",
-              f"{"row":<22} {"figure":<20} {'limit':<12} conditions"]
+              f"{'row':<22} {'figure':<20} {'limit':<12} conditions"]
     for row in spec.binding_rows:
         lines.append(f"{row.name:<22} {row.figure:<20} {_limit(row):<12} {_conditions(row)}")
     for goal in spec.goals:
         limit = _limit(Row(name=goal.figure, figure=goal.value, min=goal.min, max=goal.max))
-        lines.append(f"{goal.figure:<22} {"goal":<20} {limit:<12} {goal.value}")
+        lines.append(f"{goal.figure:<22} {'goal':<20} {limit:<12} {goal.value}")
     return lines
