@@ -29,10 +29,14 @@ signoff/pending.
      - A pfet_01v8_lvt at L = 0.35 um leaks 2.44 nA when off at tt and 27 C,
        so read-stable sizes break the 1 nA hold leakage row.
      - The first-cut sizes use a long low-threshold pfet wherever one is off
-       in hold (one pull-up, MPW) and a standard pfet for MPR. The fit grid
-       and the tests between grid points come with the fits.
-     - Open: the leakage bench (sram10t:spec:hold_leakage) and the fits
-       (alybitsizer:characterise).
+       in hold (one pull-up, MPW) and a standard pfet for MPR. The fits
+       give log IOFF in 1/L and 1/W, and are held to fresh ngspice runs of
+       pfet_01v8_lvt between the grid points (L = 0.38, 0.55, 0.65 um).
+     - tests/test_characterise.py: test_between_grid_points (on current and
+       off current between grid points), test_operating_point and
+       test_fresh_run_matches_committed_fit. The leakage bench is open
+       (sram10t:spec:hold_leakage), and the fits that miss their stated
+       worst error stand as alybitsizer:fit rows.
    * - O2
      - high
      - A tile built by mirroring has VDD rails only in row pairs, so its LVS

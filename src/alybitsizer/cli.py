@@ -81,6 +81,74 @@ def run_layout(arguments):
 
 
 # ---------------------------------------------------------------------------
+# Characterisation and fits
+# ---------------------------------------------------------------------------
+
+DEFAULT_CHARACTERISE_DIR = "build/characterise"
+DEFAULT_FITS = "design/fits.json"
+DEFAULT_FITS_DOC = "doc/fits.md"
+
+
+def _pick(names, wanted, kind):
+    unknown = [name for name in wanted or () if name not in names]
+    if unknown:
+        raise InputError(f"{', '.join(unknown)}: no such {kind} in the spec file, "
+                         f"expected one of {', '.join(names)}")
+    return [name for name in names if not wanted or name in wanted]
+
+
+def run_characterise(arguments):
+    import time
+
+    from alybitsizer import batch, characterise
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load()
+    flavours = _pick(list(conditions.flavours), arguments.flavour, "flavour")
+    names = _pick([corner.name for corner in conditions.corners], arguments.corner, "corner")
+    corners = [corner for corner in conditions.corners if corner.name in names]
+
+    words = ["characterise"]
+    for flavour in arguments.flavour or ():
+        words += ["--flavour", flavour]
+    for name in arguments.corner or ():
+        words += ["--corner", name]
+    words += ["--out", arguments.out]
+
+    started = time.monotonic()
+    try:
+        results = characterise.run_all(flavours, corners, arguments.out,
+                                       command_line(*words), arguments.jobs)
+    except batch.BatchError as error:
+        print(f"alybitsizer: {error}", file=sys.stderr)
+        return EXIT_FAILED
+    except characterise.CharacteriseError as error:
+        raise InputError(str(error)) from None
+    for folder, seconds in results:
+        print(f"wrote {folder}  ({seconds:.1f} s)")
+    print(f"{len(results)} runs in {time.monotonic() - started:.1f} s wall time")
+
+
+def run_fit(arguments):
+    from alybitsizer import characterise, fit
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load()
+    names = [corner.name for corner in conditions.corners]
+    command = command_line("fit", "--in", arguments.input, "--out", arguments.out,
+                           "--doc", arguments.doc)
+    try:
+        runs = characterise.read_all(arguments.input, conditions.flavours, names)
+        fits = fit.fit_all(runs)
+    except (characterise.CharacteriseError, fit.FitError) as error:
+        raise InputError(str(error)) from None
+
+    print(fit.table(fits))
+    for path in fit.write(fits, arguments.out, arguments.doc, command):
+        print(f"wrote {path}")
+
+
+# ---------------------------------------------------------------------------
 # Parser
 # ---------------------------------------------------------------------------
 
@@ -112,6 +180,19 @@ def parser():
     conditions = commands.add_parser("spec", help="check the spec file and print its corners and rows")
     conditions.add_argument("--spec", help="spec file, the embedded default if not given")
     conditions.set_defaults(run=run_spec)
+
+    sweep = commands.add_parser("characterise", help="DC sweeps of every flavour at every corner")
+    sweep.add_argument("--flavour", action="append", help="one flavour, repeatable")
+    sweep.add_argument("--corner", action="append", help="one corner by name, repeatable")
+    sweep.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
+    sweep.add_argument("--out", default=DEFAULT_CHARACTERISE_DIR)
+    sweep.set_defaults(run=run_characterise)
+
+    fits = commands.add_parser("fit", help="fit the sweeps and write the fits file")
+    fits.add_argument("--in", dest="input", default=DEFAULT_CHARACTERISE_DIR)
+    fits.add_argument("--out", default=DEFAULT_FITS)
+    fits.add_argument("--doc", default=DEFAULT_FITS_DOC)
+    fits.set_defaults(run=run_fit)
 
     return top
 
