@@ -11,12 +11,13 @@ BIN       := $(VENV)/bin
 TOOL      := PYTHONPATH=src $(BIN)/python -m alybitsizer.cli
 STAMP     := $(VENV)/.installed
 SIZES     := design/sram10t.sizes.yaml
+PEER      := design/sram6t.sizes.yaml
 CONFIG    := signoff/sram10t.toml
 FULL      := signoff/sram10t_full.toml
 
-.PHONY: all venv views schematic netlist layout figures update-views test full clean
+.PHONY: all venv views schematic netlist layout figures predict size update-views test full clean
 
-all: views layout figures
+all: views layout figures predict
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -39,9 +40,11 @@ views: schematic netlist
 
 schematic: $(STAMP)
 	$(TOOL) schematic --sizes $(SIZES) --out build/xschem
+	$(TOOL) schematic --sizes $(PEER) --out build/xschem
 
 netlist: schematic
 	$(TOOL) netlist --schematic build/xschem/sram10t.sch --out build/netlist
+	$(TOOL) netlist --schematic build/xschem/sram6t.sch --out build/netlist
 
 layout: $(STAMP)
 	$(TOOL) layout --sizes $(SIZES) --out build/gds
@@ -49,10 +52,28 @@ layout: $(STAMP)
 figures: $(STAMP)
 	$(TOOL) check-sizes $(SIZES)
 
+# Hand figures beside the schematic in ngspice, and beside the extracted
+# figures of the last signoff run where one has been made.
+predict: $(STAMP)
+	$(TOOL) predict --sizes $(SIZES)
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+# Rewrites the sizes file and the committed views. Neither CI nor a fault's
+# build calls it, because it takes many minutes and would overwrite a
+# planted sizes patch.
+size: $(STAMP)
+	$(TOOL) size --start $(SIZES) --compare doc/sizing.md --out $(SIZES)
+	$(TOOL) size --cell sram6t --out $(PEER)
+	$(MAKE) update-views
+
 # Copies the views just built over the committed ones, after a change of
 # sizes or generator. signoff's rebuilt check holds the two equal.
 update-views: schematic
-	cp build/xschem/sram10t.sch build/xschem/sram10t.sym views/xschem/
+	cp build/xschem/sram10t.sch build/xschem/sram10t.sym \
+	   build/xschem/sram6t.sch build/xschem/sram6t.sym views/xschem/
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -49,7 +49,9 @@ signoff/pending.
      - medium
      - The write of a 1 at ss and -40 C takes 0.42 ns, and 1.04 ns once the
        pfets are 0.7 um long.
-     - The first cut keeps MPW wide and of moderate length.
+     - The sizing holds the hand model's write of each edge 0.2 ns inside
+       the limit at every corner, with MPW a low-threshold pfet of moderate
+       length (0.42 um).
      - Open: the write bench, both edges (sram10t:spec:write_time).
    * - O4, L4
      - medium
@@ -67,15 +69,18 @@ signoff/pending.
      - report.json holds only each row's worst value, so a prediction table
        by corner read from it shows a false miss.
      - The prediction table reads spec/values.csv of a signoff run.
-     - Open: the prediction table (alybitsizer:predict).
+     - alybitsizer.predict.read_values, with
+       tests/test_predict.py: test_values_of_a_signoff_run,
+       test_garbled_values_file_fails and test_predict_prints_the_table.
    * - L1
      - high
      - A cell that holds its read at the three CI corners flips at sf and
        -40 C.
      - Sizing and prediction work at all seven corners of both locked files.
-     - Open: the sizing stage (alybitsizer:size). make full runs the hold
-       rows at all seven corners after extraction, and the read rows wait for
-       their bench (sram10t_full:spec:read_no_flip).
+     - alybitsizer size judges every candidate at the seven corners, on the
+       hand model's read excursion and in ngspice where a bench exists. make
+       full runs the hold rows at all seven corners after extraction, and the
+       read rows wait for their bench (sram10t_full:spec:read_no_flip).
    * - L3
      - high
      - The pull-down and write-gate faults cannot fail their rows in a sound
@@ -83,7 +88,7 @@ signoff/pending.
      - Both entries are kept as the specification names them and stay
        pending with their figures. The design is never weakened to catch
        them.
-     - Open. The pull-downs of the first cut are already 0.42 um wide, so
+     - Open. The pull-downs of the sized cell are already 0.42 um wide, so
        pulldown_min_width has nothing to change yet
        (alybitsizer:fault:pulldown_min_width). write_gate_long comes with
        the write bench (alybitsizer:fault:write_gate_long).
@@ -91,9 +96,13 @@ signoff/pending.
      - medium
      - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has
        not settled when TH closes.
-     - The write bench holds W for exactly 1.0 ns and checks that the bit
-       holds 5 ns after W falls.
-     - Open: the write bench (sram10t:spec:write_time).
+     - The hand model adds the settling of QB and X to the write of Q, and
+       the sizing holds the sum 0.2 ns inside the 1.0 ns of W. The write
+       bench holds W for exactly 1.0 ns and checks that the bit holds 5 ns
+       after W falls.
+     - alybitsizer.model.write_edges with tests/test_model.py:
+       test_write_with_constant_currents. The write bench is open
+       (sram10t:spec:write_time).
    * - L6
      - low
      - The spec file had no L, so L of at least 0.35 um was never checked.

@@ -41,3 +41,24 @@ def write_sizes(tmp_path):
             path.write_text(yaml.safe_dump(data, sort_keys=False))
         return path
     return write
+
+
+# ---------------------------------------------------------------------------
+# 6T peer
+# ---------------------------------------------------------------------------
+
+COMMITTED_PEER_SIZES = ROOT / "design" / "sram6t.sizes.yaml"
+
+VALID_PEER_DEVICES = {
+    "MN1": {"flavour": "nfet_01v8",     "w": 0.84, "l": 0.35},
+    "MP1": {"flavour": "pfet_01v8",     "w": 0.42, "l": 0.35},
+    "MN2": {"flavour": "nfet_01v8",     "w": 0.84, "l": 0.35},
+    "MP2": {"flavour": "pfet_01v8",     "w": 0.42, "l": 0.35},
+    "MA1": {"flavour": "nfet_01v8_lvt", "w": 0.42, "l": 0.40},
+    "MA2": {"flavour": "nfet_01v8_lvt", "w": 0.42, "l": 0.40},
+}
+
+
+@pytest.fixture
+def valid_peer_sizes():
+    return {"cell": "sram6t", "devices": copy.deepcopy(VALID_PEER_DEVICES)}

@@ -4,8 +4,10 @@
 
 import shutil
 
+import pytest
+
 from alybitsizer import netlist, schematic, sizes
-from conftest import COMMITTED_SIZES
+from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES
 
 
 def test_netlist_port_order(tmp_path, monkeypatch):
@@ -46,3 +48,23 @@ def test_clean_drops_model_lines():
     assert text.splitlines() == ["* note",
                                  ".subckt sram10t DIN DOUT W WB R RB VDD VSS",
                                  ".ends"]
+
+
+def test_peer_netlist_ports_and_devices(tmp_path, monkeypatch):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+
+    views = tmp_path / "views"
+    schematic.write(sizes.load(COMMITTED_PEER_SIZES), views, "alybitsizer schematic")
+    text = netlist.build(views / "sram6t.sch", tmp_path / "netlist",
+                         "alybitsizer netlist").read_text()
+
+    subckt = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert subckt == [[".subckt", "sram6t", "BL", "BLB", "WL", "VDD", "VSS"]]
+    instances = sorted(line.split()[0] for line in text.splitlines() if line.startswith("X"))
+    assert instances == sorted(f"X{name}" for name in sizes.PEER_DEVICE_NAMES)
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(netlist.NetlistError, match="sram8t"):
+        netlist.check(".subckt sram8t A B\n.ends\n", "sram8t")

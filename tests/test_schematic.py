@@ -4,8 +4,8 @@
 
 import re
 
-from alybitsizer import schematic, sizes
-from conftest import COMMITTED_SIZES
+from alybitsizer import cli, schematic, sizes
+from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES, ROOT
 
 INSTANCE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} [-\d.]+ [-\d.]+ \d \d \{(.*?)\}",
                       re.MULTILINE | re.DOTALL)
@@ -71,3 +71,37 @@ def test_symbol_pin_order(tmp_path):
 def test_generator_note_is_escaped():
     note = schematic.xschem_text("alybitsizer schematic --out 'a{b}\\c'")
     assert note == "alybitsizer schematic --out 'a\\{b\\}\\\\c'"
+
+
+# ---------------------------------------------------------------------------
+# 6T peer
+# ---------------------------------------------------------------------------
+
+def test_peer_views(tmp_path):
+    design = sizes.load(COMMITTED_PEER_SIZES)
+    paths = schematic.write(design, tmp_path, "alybitsizer schematic")
+    assert sorted(path.name for path in paths) == ["sram6t.sch", "sram6t.sym"]
+    text = (tmp_path / "sram6t.sch").read_text()
+    symbol = (tmp_path / "sram6t.sym").read_text()
+
+    found = {attributes(block)["name"]: (kind, attributes(block))
+             for kind, block in INSTANCE.findall(text)}
+    assert sorted(found) == sorted(sizes.PEER_DEVICE_NAMES)
+    for device in design:
+        kind, values = found[device.name]
+        assert kind == device.flavour
+        assert (float(values["W"]), float(values["L"])) == (device.w, device.l)
+
+    assert {"Q", "QB"} <= set(re.findall(r"lab=(\w+)", text))
+    ports = re.findall(r"^C \{(ipin|opin|iopin)\.sym\} .*lab=(\w+)\}", text, re.MULTILINE)
+    assert ports == [("iopin", "BL"), ("iopin", "BLB"), ("ipin", "WL"),
+                     ("iopin", "VDD"), ("iopin", "VSS")]
+    assert SYMBOL_PIN.findall(symbol) == [("BL", "inout"), ("BLB", "inout"), ("WL", "in"),
+                                          ("VDD", "inout"), ("VSS", "inout")]
+
+
+def test_committed_peer_views_are_current():
+    command = cli.command_line("schematic", "--sizes", "design/sram6t.sizes.yaml")
+    views = schematic.render(sizes.load(COMMITTED_PEER_SIZES), command)
+    for name, text in views.items():
+        assert (ROOT / "views" / "xschem" / name).read_text() == text, name

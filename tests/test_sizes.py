@@ -6,7 +6,7 @@ import pytest
 
 from alybitsizer import sizes
 from alybitsizer.sizes import SizesError
-from conftest import COMMITTED_SIZES
+from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES
 
 
 def refused(path, device=None, key=None):
@@ -174,3 +174,57 @@ def test_length_off_grid_is_refused(write_sizes, valid_sizes):
     valid_sizes["devices"]["MPW"]["l"] = 0.555
     message = refused(write_sizes(valid_sizes), device="MPW", key="l")
     assert "grid" in message
+
+
+# ---------------------------------------------------------------------------
+# 6T peer and cell names
+# ---------------------------------------------------------------------------
+
+def test_peer_file_is_read(write_sizes, valid_peer_sizes):
+    for path in (COMMITTED_PEER_SIZES, write_sizes(valid_peer_sizes)):
+        design = sizes.load(path)
+        assert design.cell == "sram6t"
+        assert [device.name for device in design] == list(sizes.PEER_DEVICE_NAMES)
+    access = sizes.load(write_sizes(valid_peer_sizes))["MA2"]
+    assert (access.flavour, access.w, access.l) == ("nfet_01v8_lvt", 0.42, 0.40)
+    assert access.terminals == ("QB", "WL", "BLB", "VSS")
+
+
+def test_peer_connectivity_matches_device_table():
+    table = {
+        "MN1": ("QB", "Q", "VSS", "VSS"),   "MP1": ("QB", "Q", "VDD", "VDD"),
+        "MN2": ("Q", "QB", "VSS", "VSS"),   "MP2": ("Q", "QB", "VDD", "VDD"),
+        "MA1": ("Q", "WL", "BL", "VSS"),    "MA2": ("QB", "WL", "BLB", "VSS"),
+    }
+    assert {name: tuple(terminals)
+            for name, terminals in sizes.PEER_CONNECTIVITY.items()} == table
+    assert sizes.CELLS["sram6t"].ports == ("BL", "BLB", "WL", "VDD", "VSS")
+    assert [sizes.expected_kind(name, "sram6t") for name in table] == \
+        ["nfet", "pfet", "nfet", "pfet", "nfet", "nfet"]
+
+
+def test_unknown_cell_is_refused(write_sizes, valid_peer_sizes):
+    valid_peer_sizes["cell"] = "sram8t"
+    message = refused(write_sizes(valid_peer_sizes), key="cell")
+    assert "sram8t" in message
+
+
+def test_10t_device_in_peer_file_is_refused(write_sizes, valid_peer_sizes):
+    valid_peer_sizes["devices"]["MNH"] = {"flavour": "nfet_01v8", "w": 0.42, "l": 0.35}
+    refused(write_sizes(valid_peer_sizes), device="MNH")
+
+
+def test_peer_device_in_10t_file_is_refused(write_sizes, valid_sizes):
+    valid_sizes["devices"]["MA1"] = {"flavour": "nfet_01v8", "w": 0.42, "l": 0.35}
+    refused(write_sizes(valid_sizes), device="MA1")
+
+
+def test_pfet_on_access_position_is_refused(write_sizes, valid_peer_sizes):
+    valid_peer_sizes["devices"]["MA1"]["flavour"] = "pfet_01v8"
+    refused(write_sizes(valid_peer_sizes), device="MA1", key="flavour")
+
+
+def test_cell_other_than_the_one_needed_is_refused(write_sizes, valid_peer_sizes):
+    with pytest.raises(SizesError) as caught:
+        sizes.load(write_sizes(valid_peer_sizes), cell="sram10t")
+    assert caught.value.key == "cell"

@@ -44,8 +44,11 @@ def _body(path):
     return [line for line in lines[1:] if line.strip().lower() != ".end"]
 
 
-def run(deck, netlists, corner, folder):
-    """Run deck at corner in folder; returns the log text."""
+def run(deck, netlists, corner, folder, params=None):
+    """Run deck at corner in folder; returns the log text.
+
+    params adds .param lines after vdd, as signoff adds a row's at values.
+    """
     if corner.process not in PROCESSES:
         raise BatchError(f"{corner.process}: no such process corner in the kit")
     folder = Path(folder)
@@ -54,6 +57,7 @@ def run(deck, netlists, corner, folder):
              f".lib {library()} {corner.process}",
              f".temp {corner.temp}",
              f".param vdd={corner.vdd}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     for netlist in netlists:
         lines += _body(netlist)
     lines += _body(deck)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import shlex
 import sys
 from pathlib import Path
@@ -87,6 +88,8 @@ def run_layout(arguments):
 DEFAULT_CHARACTERISE_DIR = "build/characterise"
 DEFAULT_FITS = "design/fits.json"
 DEFAULT_FITS_DOC = "doc/fits.md"
+DEFAULT_CONFIG = "signoff/sram10t.toml"
+DEFAULT_VALUES = "build/signoff/sram10t/spec/values.csv"
 
 
 def _pick(names, wanted, kind):
@@ -149,6 +152,156 @@ def run_fit(arguments):
 
 
 # ---------------------------------------------------------------------------
+# Prediction and sizing
+# ---------------------------------------------------------------------------
+
+def _cores(jobs):
+    return jobs if jobs else max(1, len(os.sched_getaffinity(0)))
+
+
+def run_predict(arguments):
+    from alybitsizer import fit, model, predict, sim
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load(arguments.spec)
+    design = sizes.load(arguments.sizes)
+    try:
+        fits = fit.load(arguments.fits)
+        bench_list = sim.benches(arguments.config)
+        values = predict.read_values(arguments.values)
+        found = predict.lines(design.devices, fits, conditions, bench_list,
+                              arguments.work, values, _cores(arguments.jobs))
+    except (fit.FitError, model.ModelError, predict.PredictError) as error:
+        raise InputError(str(error)) from None
+    except sim.SimError as error:
+        print(f"alybitsizer: {error}", file=sys.stderr)
+        return EXIT_FAILED
+
+    if values is None:
+        print(f"note: {arguments.values} not found, so the extracted column is empty "
+              f"(run signoff first)")
+    for line in predict.table(found):
+        print(line)
+    missed = predict.misses(found)
+    for line in missed:
+        print(f"miss: hold_snm at {line.corner}: hand {line.hand:.1f} mV, "
+              f"ngspice {line.schematic:.1f} mV ({line.schematic_pct:+.1f}%, "
+              f"more than {predict.HOLD_MISS_PCT:g}% away)")
+    print(f"{len(missed)} hold SNM misses")
+
+
+# Defaults of the size options for each cell. An option that a cell has no
+# entry for does not apply to it and is refused.
+SIZE_OPTIONS = ("config", "hand_count", "population", "generations", "start", "compare",
+                "out", "work")
+SIZE_DEFAULTS = {
+    sizes.CELL: {"config": DEFAULT_CONFIG, "hand_count": 3000, "population": 8,
+                 "generations": 4, "start": None, "compare": None, "out": DEFAULT_SIZES,
+                 "work": "build/size"},
+    sizes.PEER_CELL: {"hand_count": 2000, "out": "design/sram6t.sizes.yaml",
+                      "work": "build/size_sram6t"},
+}
+
+
+def _size_defaults(arguments):
+    defaults = SIZE_DEFAULTS[arguments.cell]
+    for option in SIZE_OPTIONS:
+        value = getattr(arguments, option)
+        if option in defaults:
+            if value is None:
+                setattr(arguments, option, defaults[option])
+        elif value is not None:
+            raise InputError(f"--{option.replace('_', '-')} does not apply to {arguments.cell}")
+
+
+def run_size(arguments):
+    _size_defaults(arguments)
+    if arguments.cell == sizes.PEER_CELL:
+        return run_peer_size(arguments)
+
+    from alybitsizer import atomic, fit, model, sim
+    from alybitsizer import size as sizing
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load(arguments.spec)
+    words = ["size", "--hand-count", arguments.hand_count, "--population", arguments.population,
+             "--generations", arguments.generations, "--seed", arguments.seed]
+    if arguments.spec:
+        words += ["--spec", arguments.spec]
+    if arguments.start:
+        words += ["--start", arguments.start]
+    if arguments.compare:
+        words += ["--compare", arguments.compare]
+    words += ["--out", arguments.out]
+    command = command_line(*words)
+    settings = sizing.Settings(arguments.hand_count, arguments.population,
+                               arguments.generations, arguments.seed)
+    try:
+        fits = fit.load(arguments.fits)
+        problem = sizing.Problem(spec=conditions, fits=fits,
+                                 choices=sizing.flavour_choices(conditions.flavours),
+                                 bench_list=sim.benches(arguments.config),
+                                 folder=Path(arguments.work), command=command,
+                                 workers=_cores(arguments.jobs))
+        start = [sizes.load(arguments.start).devices] if arguments.start else []
+        best, refiner, ranked = sizing.size(problem, settings, start)
+        blind = sizing.black_box(problem, settings) if arguments.compare else None
+    except (fit.FitError, model.ModelError) as error:
+        raise InputError(str(error)) from None
+    except sizing.SizeError as error:
+        print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
+        return EXIT_FAILED
+    except sim.SimError as error:
+        print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
+        return EXIT_FAILED
+
+    lines = sizing.header(best, command, len(ranked), refiner, settings.seed,
+                          sizing.not_judged(problem))
+    text = sim.render_sizes(best.devices, lines)
+    out = Path(arguments.out)
+    atomic.write_files({out.name: text}, out.parent)
+    print(text, end="")
+    print(f"wrote {arguments.out}")
+    if blind is not None:
+        compare = Path(arguments.compare)
+        atomic.write_files({compare.name: sizing.comparison_text(
+            command, settings, refiner, blind, len(ranked))}, compare.parent)
+        print(f"wrote {arguments.compare}")
+
+
+def run_peer_size(arguments):
+    import time
+
+    from alybitsizer import atomic, fit, model, peer, sim
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load(arguments.spec)
+    words = ["size", "--cell", arguments.cell, "--hand-count", arguments.hand_count,
+             "--seed", arguments.seed]
+    if arguments.spec:
+        words += ["--spec", arguments.spec]
+    words += ["--out", arguments.out]
+    command = command_line(*words)
+
+    started = time.monotonic()
+    try:
+        fits = fit.load(arguments.fits)
+        result = peer.size(conditions, fits, arguments.hand_count, arguments.seed,
+                           Path(arguments.work), command, _cores(arguments.jobs))
+    except (fit.FitError, model.ModelError) as error:
+        raise InputError(str(error)) from None
+    except (peer.PeerError, sim.SimError) as error:
+        print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
+        return EXIT_FAILED
+
+    text = sim.render_sizes(result.devices, peer.header(result, command), sizes.PEER_CELL)
+    out = Path(arguments.out)
+    atomic.write_files({out.name: text}, out.parent)
+    print(text, end="")
+    print(f"wrote {arguments.out}  ({time.monotonic() - started:.0f} s wall time)")
+
+
+# ---------------------------------------------------------------------------
 # Parser
 # ---------------------------------------------------------------------------
 
@@ -193,6 +346,32 @@ def parser():
     fits.add_argument("--out", default=DEFAULT_FITS)
     fits.add_argument("--doc", default=DEFAULT_FITS_DOC)
     fits.set_defaults(run=run_fit)
+
+    table = commands.add_parser("predict", help="hand figures beside ngspice and the last signoff run")
+    table.add_argument("--sizes", default=DEFAULT_SIZES)
+    table.add_argument("--spec", help="spec file, the embedded default if not given")
+    table.add_argument("--fits", default=DEFAULT_FITS)
+    table.add_argument("--config", default=DEFAULT_CONFIG, help="signoff configuration that lists the benches")
+    table.add_argument("--values", default=DEFAULT_VALUES, help="spec/values.csv of a signoff run")
+    table.add_argument("--work", default="build/predict")
+    table.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
+    table.set_defaults(run=run_predict)
+
+    search = commands.add_parser("size", help="size the cell, hand model first, then ngspice")
+    search.add_argument("--cell", choices=tuple(SIZE_DEFAULTS), default=sizes.CELL)
+    search.add_argument("--spec", help="spec file, the embedded default if not given")
+    search.add_argument("--fits", default=DEFAULT_FITS)
+    search.add_argument("--config", help="signoff configuration that lists the benches (sram10t only)")
+    search.add_argument("--start", help="a sizes file to add to the first stage's candidates (sram10t only)")
+    search.add_argument("--hand-count", type=int, help="candidates of the hand stage")
+    search.add_argument("--population", type=int, help="candidates per generation in ngspice (sram10t only)")
+    search.add_argument("--generations", type=int, help="generations after the first in ngspice (sram10t only)")
+    search.add_argument("--seed", type=int, default=1)
+    search.add_argument("--compare", help="also run the black-box search and write its comparison here (sram10t only)")
+    search.add_argument("--out", help="sizes file, design/CELL.sizes.yaml if not given")
+    search.add_argument("--work", help="folder of the ngspice runs")
+    search.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
+    search.set_defaults(run=run_size)
 
     return top
 

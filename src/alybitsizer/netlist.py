@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from alybitsizer.atomic import write_files
-from alybitsizer.sizes import CELL, DEVICE_NAMES, PORTS
+from alybitsizer.sizes import CELL, CELLS
 
 # Model and end lines are dropped because signoff and the testbenches
 # supply the kit models themselves.
@@ -59,17 +59,20 @@ def clean(text, note):
 
 
 def check(text, cell=CELL):
+    table = CELLS.get(cell)
+    if table is None:
+        raise NetlistError(f"{cell} is not a known cell, expected one of {', '.join(CELLS)}")
     ports = subckt_ports(text, cell)
     if ports is None:
         raise NetlistError(f"no .subckt {cell} in the netlist")
-    if [port.upper() for port in ports] != list(PORTS):
+    if [port.upper() for port in ports] != list(table.ports):
         raise NetlistError(
             f".subckt {cell} has ports {' '.join(ports)}, "
-            f"expected {' '.join(PORTS)}")
+            f"expected {' '.join(table.ports)}")
 
     instances = {line.split()[0].upper() for line in text.splitlines()
                  if line[:1] in "xX" and line.split()}
-    missing = [name for name in DEVICE_NAMES if f"X{name}" not in instances]
+    missing = [name for name in table.device_names if f"X{name}" not in instances]
     if missing:
         raise NetlistError(f"devices missing from the netlist: {' '.join(missing)}")
 

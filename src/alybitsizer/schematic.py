@@ -5,7 +5,7 @@
 import jinja2
 
 from alybitsizer.atomic import write_files
-from alybitsizer.sizes import CELL, PORTS, PORT_DIRECTIONS
+from alybitsizer.sizes import CELL, CELLS, PEER_CELL
 
 # ---------------------------------------------------------------------------
 # Drawing grid
@@ -13,6 +13,7 @@ from alybitsizer.sizes import CELL, PORTS, PORT_DIRECTIONS
 
 COLUMNS = (("MP1", "MN1"), ("MP2", "MN2"), ("MPH", "MNH"),
            ("MPW", "MNW"), ("MPR", "MNR"))
+PEER_COLUMNS = (("MP1", "MN1"), ("MP2", "MN2"), (None, "MA1"), (None, "MA2"))
 COLUMN_X0 = 200
 COLUMN_PITCH = 280
 PFET_Y = -340
@@ -42,6 +43,22 @@ SYMBOL_PINS = {
     "VDD":  (0, -100),
     "VSS":  (0, 100),
 }
+PEER_SYMBOL_PINS = {
+    "BL":   (-100, -60),
+    "BLB":  (100, -60),
+    "WL":   (-100, 0),
+    "VDD":  (0, -100),
+    "VSS":  (0, 100),
+}
+
+DRAWINGS = {
+    CELL:      (COLUMNS, SYMBOL_PINS),
+    PEER_CELL: (PEER_COLUMNS, PEER_SYMBOL_PINS),
+}
+
+# Every cell is drawn from the same pair of templates
+SCHEMATIC_TEMPLATE = "bitcell.sch.j2"
+SYMBOL_TEMPLATE = "bitcell.sym.j2"
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("alybitsizer", "templates"),
@@ -74,11 +91,13 @@ def generator_note(command):
 # Placement
 # ---------------------------------------------------------------------------
 
-def _placed_devices(sizes):
+def _placed_devices(sizes, columns):
     placed = []
-    for column, names in enumerate(COLUMNS):
+    for column, names in enumerate(columns):
         x = COLUMN_X0 + column * COLUMN_PITCH
         for name, y in zip(names, (PFET_Y, NFET_Y)):
+            if name is None:
+                continue
             device = sizes[name]
             offsets = PIN_OFFSETS[device.kind]
             terminals = device.terminals
@@ -95,16 +114,16 @@ def _placed_devices(sizes):
     return placed
 
 
-def _placed_ports():
-    return [{"name": name, "symbol": PORT_SYMBOLS[PORT_DIRECTIONS[name]],
+def _placed_ports(table):
+    return [{"name": name, "symbol": PORT_SYMBOLS[table.port_directions[name]],
              "x": PORT_X, "y": PORT_Y0 + index * PORT_PITCH}
-            for index, name in enumerate(PORTS)]
+            for index, name in enumerate(table.ports)]
 
 
-def _symbol_pins():
+def _symbol_pins(table, positions):
     pins = []
-    for name in PORTS:
-        x, y = SYMBOL_PINS[name]
+    for name in table.ports:
+        x, y = positions[name]
         if x < 0:
             stub = (SYMBOL_BOX["left"], y)
             text = (SYMBOL_BOX["left"] + 5, y - 6, 0)
@@ -117,7 +136,7 @@ def _symbol_pins():
         else:
             stub = (x, SYMBOL_BOX["bottom"])
             text = (x + 5, SYMBOL_BOX["bottom"] - 16, 0)
-        pins.append({"name": name, "direction": PORT_DIRECTIONS[name],
+        pins.append({"name": name, "direction": table.port_directions[name],
                      "x": x, "y": y, "stub_x": stub[0], "stub_y": stub[1],
                      "text_x": text[0], "text_y": text[1],
                      "text_flip": text[2]})
@@ -129,13 +148,15 @@ def _symbol_pins():
 # ---------------------------------------------------------------------------
 
 def render(sizes, command):
+    table = CELLS[sizes.cell]
+    columns, pin_positions = DRAWINGS[sizes.cell]
     note = generator_note(command)
-    schematic = TEMPLATES.get_template(f"{CELL}.sch.j2").render(
+    schematic = TEMPLATES.get_template(SCHEMATIC_TEMPLATE).render(
         note=note, note_x=PORT_X, note_y=PORT_Y0 - 80,
-        ports=_placed_ports(), devices=_placed_devices(sizes))
-    symbol = TEMPLATES.get_template(f"{CELL}.sym.j2").render(
-        note=note, box=SYMBOL_BOX, pins=_symbol_pins())
-    return {f"{CELL}.sch": schematic, f"{CELL}.sym": symbol}
+        ports=_placed_ports(table), devices=_placed_devices(sizes, columns))
+    symbol = TEMPLATES.get_template(SYMBOL_TEMPLATE).render(
+        note=note, box=SYMBOL_BOX, pins=_symbol_pins(table, pin_positions))
+    return {f"{sizes.cell}.sch": schematic, f"{sizes.cell}.sym": symbol}
 
 
 def write(sizes, out_dir, command):

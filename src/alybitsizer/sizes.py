@@ -56,6 +56,76 @@ CONNECTIVITY = {
 DEVICE_NAMES = tuple(CONNECTIVITY)
 
 # ---------------------------------------------------------------------------
+# 6T peer cell
+# ---------------------------------------------------------------------------
+
+PEER_CELL = "sram6t"
+
+PEER_PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
+
+PEER_PORT_DIRECTIONS = {
+    "BL":  "inout",
+    "BLB": "inout",
+    "WL":  "in",
+    "VDD": "inout",
+    "VSS": "inout",
+}
+
+PEER_INTERNAL_NETS = ("Q", "QB")
+
+PEER_CONNECTIVITY = {
+    "MN1": Terminals(drain="QB", gate="Q",  source="VSS", body="VSS"),
+    "MP1": Terminals(drain="QB", gate="Q",  source="VDD", body="VDD"),
+    "MN2": Terminals(drain="Q",  gate="QB", source="VSS", body="VSS"),
+    "MP2": Terminals(drain="Q",  gate="QB", source="VDD", body="VDD"),
+    "MA1": Terminals(drain="Q",  gate="WL", source="BL",  body="VSS"),
+    "MA2": Terminals(drain="QB", gate="WL", source="BLB", body="VSS"),
+}
+
+PEER_KINDS = {
+    "MN1": "nfet",
+    "MP1": "pfet",
+    "MN2": "nfet",
+    "MP2": "pfet",
+    "MA1": "nfet",
+    "MA2": "nfet",
+}
+
+PEER_DEVICE_NAMES = tuple(PEER_CONNECTIVITY)
+
+# ---------------------------------------------------------------------------
+# Cell tables
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CellTable:
+    name: str
+    title: str
+    ports: tuple
+    port_directions: dict
+    internal_nets: tuple
+    connectivity: dict
+    kinds: dict
+
+    @property
+    def device_names(self):
+        return tuple(self.connectivity)
+
+
+CELLS = {
+    CELL: CellTable(
+        name=CELL, title="10T bitcell", ports=PORTS,
+        port_directions=PORT_DIRECTIONS, internal_nets=INTERNAL_NETS,
+        connectivity=CONNECTIVITY,
+        kinds={name: "nfet" if name.startswith("MN") else "pfet"
+               for name in CONNECTIVITY}),
+    PEER_CELL: CellTable(
+        name=PEER_CELL, title="6T peer cell", ports=PEER_PORTS,
+        port_directions=PEER_PORT_DIRECTIONS, internal_nets=PEER_INTERNAL_NETS,
+        connectivity=PEER_CONNECTIVITY, kinds=PEER_KINDS),
+}
+
+# ---------------------------------------------------------------------------
 # Kit limits
 # ---------------------------------------------------------------------------
 
@@ -86,6 +156,7 @@ class Device:
     flavour: str
     w: float
     l: float
+    cell: str = CELL
 
     @property
     def model(self):
@@ -97,7 +168,7 @@ class Device:
 
     @property
     def terminals(self):
-        return CONNECTIVITY[self.name]
+        return CELLS[self.cell].connectivity[self.name]
 
 
 @dataclass(frozen=True)
@@ -136,7 +207,18 @@ _StrictLoader.add_constructor(
     yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_duplicates)
 
 
-def expected_kind(name):
+def cell_table(name, path=None):
+    table = CELLS.get(name) if isinstance(name, str) else None
+    if table is None:
+        raise SizesError(f"{name!r} is not a known cell, expected one of "
+                         f"{', '.join(CELLS)}", path, key="cell")
+    return table
+
+
+def expected_kind(name, cell=CELL):
+    kinds = cell_table(cell).kinds
+    if name in kinds:
+        return kinds[name]
     return "nfet" if name.startswith("MN") else "pfet"
 
 
@@ -158,7 +240,7 @@ def _check_length(path, name, key, value, minimum):
     return float(value)
 
 
-def _check_device(path, name, entry):
+def _check_device(path, name, entry, table):
     if not isinstance(entry, dict):
         raise SizesError("expected a mapping of flavour, w and l", path, name)
 
@@ -176,17 +258,17 @@ def _check_device(path, name, entry):
         raise SizesError(
             f"{flavour!r} is not one of {', '.join(FLAVOURS)}",
             path, name, "flavour")
-    kind = expected_kind(name)
+    kind = table.kinds[name]
     if not flavour.startswith(kind):
         raise SizesError(
             f"{flavour} on a {kind} position", path, name, "flavour")
 
     width = _check_length(path, name, "w", entry["w"], W_MIN_UM)
     length = _check_length(path, name, "l", entry["l"], L_MIN_UM)
-    return Device(name=name, flavour=flavour, w=width, l=length)
+    return Device(name=name, flavour=flavour, w=width, l=length, cell=table.name)
 
 
-def parse(text, path=None):
+def parse(text, path=None, cell=None):
     try:
         data = yaml.load(text, Loader=_StrictLoader)
     except yaml.YAMLError as error:
@@ -202,29 +284,30 @@ def parse(text, path=None):
     for key in TOP_KEYS:
         if key not in data:
             raise SizesError("missing key", path, key=key)
-    if data["cell"] != CELL:
-        raise SizesError(f"{data['cell']!r} is not {CELL}", path, key="cell")
+    table = cell_table(data["cell"], path)
+    if cell is not None and table.name != cell:
+        raise SizesError(f"{table.name} where {cell} is needed", path, key="cell")
 
     entries = data["devices"]
     if not isinstance(entries, dict):
         raise SizesError("expected a mapping of device names", path,
                          key="devices")
     for name in entries:
-        if name not in CONNECTIVITY:
+        if name not in table.connectivity:
             raise SizesError(
-                f"unknown device, expected {' '.join(DEVICE_NAMES)}",
-                path, device=name)
-    for name in DEVICE_NAMES:
+                f"unknown device of {table.name}, expected "
+                f"{' '.join(table.device_names)}", path, device=name)
+    for name in table.device_names:
         if name not in entries:
             raise SizesError("missing device", path, device=name)
 
-    devices = {name: _check_device(path, name, entries[name])
-               for name in DEVICE_NAMES}
-    return Sizes(cell=CELL, devices=devices,
+    devices = {name: _check_device(path, name, entries[name], table)
+               for name in table.device_names}
+    return Sizes(cell=table.name, devices=devices,
                  path=Path(path) if path is not None else None)
 
 
-def load(path):
+def load(path, cell=None):
     path = Path(path)
     try:
         text = path.read_text()
@@ -232,4 +315,4 @@ def load(path):
         raise SizesError("file not found", path) from None
     except OSError as error:
         raise SizesError(f"cannot read: {error.strerror}", path) from None
-    return parse(text, path)
+    return parse(text, path, cell)

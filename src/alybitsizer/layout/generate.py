@@ -51,7 +51,7 @@ def _write_cell(layout, cell, path):
 
 
 def main(sizes_path, out_dir, netlist_dir="build/netlist"):
-    sizes = sizes_module.load(sizes_path)
+    sizes = sizes_module.load(sizes_path, cell=sizes_module.CELL)
     plan = write_gds(sizes.devices, out_dir, netlist_dir)
     print(f"sram10t  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
     return 0

@@ -1,0 +1,652 @@
+# ---------------------------------------------------------------------------
+# size.py  Two-stage sizing of the 10T bitcell
+# ---------------------------------------------------------------------------
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import batch, model, sim, sizes
+
+GENERATOR = "alybitsizer.size"
+
+# ---------------------------------------------------------------------------
+# Search space
+# ---------------------------------------------------------------------------
+
+# The fits hold W up to 2.0 um and L up to 1.4 um, so the search stays there.
+W_MAX_UM = 2.0
+L_MAX_UM = 1.4
+W_STEPS = round((W_MAX_UM - sizes.W_MIN_UM) / sizes.GRID_UM)
+L_STEPS = round((L_MAX_UM - sizes.L_MIN_UM) / sizes.GRID_UM)
+
+# Gate area breaks ties between candidates of one cell area, um2 per um2
+GATE_AREA_WEIGHT = 0.01
+INFEASIBLE_COST = 1000.0
+
+# ---------------------------------------------------------------------------
+# Margins on the rows
+# ---------------------------------------------------------------------------
+
+# A candidate must clear each limit by these amounts, on the hand model in
+# the first stage and on ngspice where a bench exists in the second.
+MARGINS = {
+    "hold_snm":         25.0,     # mV
+    "hold_snm_mc_mean": 40.0,     # mV, nominal run at the row's vdd
+    "hold_snm_mc500_mean": 40.0,  # mV, the same
+    "write_time":       0.2,      # ns
+    "hold_leakage":     0.2,      # nA
+    "cell_area":        0.0,      # um2
+}
+
+# Rows that only the hand model judges until their bench exists. The read
+# divider must clear the trip point of inverter 1 by this many mV, and X
+# must settle this long before TH closes.
+READ_MARGIN_MV = 80.0
+HANDOVER_MARGIN_NS = 0.2
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+def progress(text):
+    print(text, flush=True)
+
+
+# ---------------------------------------------------------------------------
+# Candidates
+# ---------------------------------------------------------------------------
+
+def flavour_choices(allowed):
+    """Allowed flavours of each device, standard first."""
+    choices = {}
+    for name in sizes.DEVICE_NAMES:
+        kind = sizes.expected_kind(name)
+        found = [flavour for flavour in sizes.FLAVOURS
+                 if flavour.startswith(kind) and flavour in allowed]
+        if not found:
+            raise SizeError(f"{name}: no allowed {kind} flavour")
+        choices[name] = tuple(found)
+    return choices
+
+
+def decode(vector, choices):
+    devices = {}
+    for index, name in enumerate(sizes.DEVICE_NAMES):
+        flavour_index, w_index, l_index = (int(round(value)) for value in vector[3 * index: 3 * index + 3])
+        options = choices[name]
+        flavour = options[min(max(flavour_index, 0), len(options) - 1)]
+        w = round(sizes.W_MIN_UM + sizes.GRID_UM * min(max(w_index, 0), W_STEPS), 2)
+        l = round(sizes.L_MIN_UM + sizes.GRID_UM * min(max(l_index, 0), L_STEPS), 2)
+        devices[name] = sizes.Device(name=name, flavour=flavour, w=w, l=l)
+    return devices
+
+
+def encode(devices, choices):
+    vector = []
+    for name in sizes.DEVICE_NAMES:
+        device = devices[name]
+        vector += [choices[name].index(device.flavour),
+                   round((device.w - sizes.W_MIN_UM) / sizes.GRID_UM),
+                   round((device.l - sizes.L_MIN_UM) / sizes.GRID_UM)]
+    return np.array(vector, dtype=float)
+
+
+def bounds(choices):
+    found = []
+    for name in sizes.DEVICE_NAMES:
+        found += [(0, len(choices[name]) - 1), (0, W_STEPS), (0, L_STEPS)]
+    return found
+
+
+def key(devices):
+    return tuple((devices[name].flavour, devices[name].w, devices[name].l)
+                 for name in sizes.DEVICE_NAMES)
+
+
+def gate_area(devices):
+    return sum(device.w * device.l for device in devices.values())
+
+
+# ---------------------------------------------------------------------------
+# Row checks
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Check:
+    row: str
+    source: str          # hand or ngspice
+    value: float
+    corner: str
+    limit: float
+    sense: str           # min or max
+    margin: float
+    unit: str = ""
+    label: str = ""      # the figure, where it is not the row's own
+
+    @property
+    def shortfall(self):
+        """How far the figure falls short of limit and margin, 0 when met."""
+        if self.sense == "min":
+            need = self.limit + self.margin
+            return max(0.0, need - self.value) / max(abs(need), 1e-12)
+        need = self.limit - self.margin
+        return max(0.0, self.value - need) / max(abs(self.limit), 1e-12)
+
+    @property
+    def met(self):
+        return self.shortfall == 0.0
+
+
+def _worst(checks):
+    """The check with the largest shortfall, or the one nearest its bound."""
+    def slack(check):
+        if check.sense == "min":
+            return check.value - check.limit - check.margin
+        return check.limit - check.margin - check.value
+    return min(checks, key=lambda check: (-check.shortfall, slack(check)))
+
+
+# ---------------------------------------------------------------------------
+# The hand model's view of a candidate
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Problem:
+    spec: object
+    fits: dict
+    choices: dict
+    bench_list: list = field(default_factory=list)
+    folder: Path = Path("build/size")
+    command: str = "alybitsizer size"
+    workers: int = 1
+    monte_carlo_rows: tuple = ()
+
+    def row(self, name):
+        for row in self.spec.rows:
+            if row.name == name:
+                return row
+        return None
+
+    def corners_of(self, row):
+        if row.corners:
+            return [corner for corner in self.spec.corners if corner.name in row.corners]
+        return list(self.spec.corners)
+
+
+def hand_checks(problem, devices, benched=()):
+    """Checks of every binding row that the hand model answers."""
+    checks = []
+    figures = {}
+    for corner in problem.spec.corners:
+        figures[corner.name] = model.figures(devices, problem.fits, corner,
+                                             problem.spec.data_out_load_ff)
+
+    row = problem.row("hold_snm")
+    if row and "hold" not in benched:
+        for corner in problem.corners_of(row):
+            checks.append(Check("hold_snm", "hand", figures[corner.name]["hold_snm_mv"],
+                                corner.name, row.min, "min", MARGINS["hold_snm"], "mV"))
+
+    row = problem.row("read_no_flip")
+    if row and "read_disturb" not in benched:
+        for corner in problem.corners_of(row):
+            checks.append(Check("read_no_flip", "hand", figures[corner.name]["disturb_margin_mv"],
+                                corner.name, 0.0, "min", READ_MARGIN_MV, "mV",
+                                "Q from the trip point in a read"))
+
+    row = problem.row("write_time")
+    if row and "write" not in benched:
+        for corner in problem.corners_of(row):
+            checks.append(Check("write_time", "hand", figures[corner.name]["write_t90_ns"],
+                                corner.name, row.max, "max", MARGINS["write_time"], "ns"))
+            checks.append(Check("write_time", "hand", figures[corner.name]["handover_margin_ns"],
+                                corner.name, 0.0, "min", HANDOVER_MARGIN_NS, "ns",
+                                "hand-over margin"))
+
+    row = problem.row("hold_leakage")
+    if row and "leakage" not in benched:
+        for corner in problem.corners_of(row):
+            checks.append(Check("hold_leakage", "hand", figures[corner.name]["ileak_na"],
+                                corner.name, row.max, "max", MARGINS["hold_leakage"], "nA"))
+
+    for row in problem.spec.binding_rows:
+        if row.samples and row.at and "vdd" in row.at and "hold" not in benched \
+                and row.figure == "hold.snm_mv" and row.min is not None:
+            for corner in _mismatch_corners(problem, row):
+                value = model.figures(devices, problem.fits, corner,
+                                      problem.spec.data_out_load_ff)["hold_snm_mv"]
+                checks.append(Check(row.name, "hand", value, corner.name, row.min, "min",
+                                    MARGINS.get(row.name, 0.0), "mV"))
+
+    row = problem.row("cell_area")
+    if row:
+        area = cell_area(devices)
+        checks.append(Check("cell_area", "layout", area, "-", row.max, "max",
+                            MARGINS["cell_area"], "um2"))
+    return checks
+
+
+def _mismatch_corners(problem, row):
+    typical = [corner for corner in problem.spec.corners if corner.process == "tt"]
+    return [batch.Corner(corner.name, corner.process, corner.temp, float(row.at["vdd"]))
+            for corner in typical]
+
+
+def cost(devices, checks):
+    shortfall = sum(check.shortfall for check in checks)
+    area = cell_area(devices)
+    value = area + GATE_AREA_WEIGHT * gate_area(devices)
+    if shortfall > 0:
+        value += INFEASIBLE_COST * (1.0 + shortfall)
+    return value
+
+
+def cell_area(devices):
+    # Imported here, so that the checks above load without klayout
+    from .layout.sram10t import Plan
+    return Plan(dict(devices)).solve().area
+
+
+# ---------------------------------------------------------------------------
+# Stage 1: the hand model
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Scored:
+    devices: dict
+    cost: float
+    checks: list
+
+    @property
+    def feasible(self):
+        return all(check.met for check in self.checks)
+
+
+def score_by_hand(problem, devices):
+    checks = hand_checks(problem, devices)
+    return Scored(devices, cost(devices, checks), checks)
+
+
+def _random_vector(rng, choices):
+    # Small devices are drawn more often, because area is the objective
+    vector = []
+    for name in sizes.DEVICE_NAMES:
+        vector += [rng.integers(len(choices[name])),
+                   min(W_STEPS, int(rng.exponential(W_STEPS / 4))),
+                   min(L_STEPS, int(rng.exponential(L_STEPS / 4)))]
+    return np.array(vector, dtype=float)
+
+
+def _neighbours(vector, rng, choices, count):
+    found = []
+    for _ in range(count):
+        trial = vector.copy()
+        index = rng.integers(len(vector))
+        if index % 3 == 0:
+            options = len(choices[sizes.DEVICE_NAMES[index // 3]])
+            trial[index] = (trial[index] + 1) % options
+        else:
+            top = W_STEPS if index % 3 == 1 else L_STEPS
+            step = rng.choice((1, 3, 10, 30)) * rng.choice((-1, 1))
+            trial[index] = min(max(trial[index] + step, 0), top)
+        found.append(trial)
+    return found
+
+
+def _score_vector(problem, vector):
+    return score_by_hand(problem, decode(vector, problem.choices))
+
+
+def hand_search(problem, count, seed, start=(), report=None, keep=8):
+    """Random draws, then local moves from the best, count evaluations in all."""
+    report = report or progress
+    rng = np.random.default_rng(seed)
+    seen = {}
+
+    def evaluate(vectors):
+        fresh = []
+        for vector in vectors:
+            devices = decode(vector, problem.choices)
+            if key(devices) not in seen and len(seen) + len(fresh) < count:
+                seen[key(devices)] = None
+                fresh.append(vector)
+        if problem.workers > 1 and len(fresh) > 1:
+            from concurrent.futures import ProcessPoolExecutor
+            with ProcessPoolExecutor(max_workers=problem.workers) as pool:
+                results = list(pool.map(_score_vector, [problem] * len(fresh), fresh,
+                                        chunksize=max(1, len(fresh) // (4 * problem.workers))))
+        else:
+            results = [_score_vector(problem, vector) for vector in fresh]
+        for result in results:
+            seen[key(result.devices)] = result
+        return results
+
+    draws = max(1, count // 2)
+    evaluate([encode(devices, problem.choices) for devices in start]
+             + [_random_vector(rng, problem.choices) for _ in range(draws)])
+    report(f"hand stage: {len(seen)} random candidates, best cost "
+           f"{min(result.cost for result in seen.values()):.2f}")
+
+    while len(seen) < count:
+        ranked = sorted(seen.values(), key=lambda result: result.cost)[:keep]
+        vectors = []
+        for result in ranked:
+            vectors += _neighbours(encode(result.devices, problem.choices), rng,
+                                   problem.choices, 16)
+        before = len(seen)
+        evaluate(vectors)
+        if len(seen) == before:
+            break
+        best = min(seen.values(), key=lambda result: result.cost)
+        report(f"hand stage: {len(seen)}/{count} candidates, best cost {best.cost:.2f}"
+               f" ({'meets' if best.feasible else 'misses'} the hand rows)")
+
+    return sorted(seen.values(), key=lambda result: result.cost)
+
+
+# ---------------------------------------------------------------------------
+# Stage 2: ngspice on the schematic
+# ---------------------------------------------------------------------------
+
+def bench_checks(problem, devices, folder):
+    """Checks from every listed bench at every corner, and the count of runs."""
+    netlist_path = sim.build_netlist(devices, folder, problem.command)
+    names = {bench.name for bench in problem.bench_list}
+    checks = []
+    runs = 0
+
+    plain = sim.run_all(problem.bench_list, netlist_path, problem.spec.corners, folder)
+    runs += len(plain)
+    figures = {(run.bench, run.corner): run.figures for run in plain}
+
+    for row in problem.spec.binding_rows:
+        bench, _, name = row.figure.partition(".")
+        if bench not in names:
+            continue
+        margin = MARGINS.get(row.name, 0.0)
+        sense, limit = ("min", row.min) if row.min is not None else ("max", row.max)
+        if row.samples:
+            corners = _mismatch_corners(problem, row) if row.at and "vdd" in row.at \
+                else [corner for corner in problem.spec.corners if corner.process == "tt"]
+            if row.statistic == "sigma" or limit is None:
+                continue
+            extra = sim.run_all([bench_named(problem, bench)], netlist_path, corners,
+                                Path(folder) / row.name)
+            runs += len(extra)
+            found = [(run.corner, run.figures.get(name)) for run in extra]
+        else:
+            found = [(corner.name, figures[(bench, corner.name)].get(name))
+                     for corner in problem.corners_of(row)]
+        for corner, value in found:
+            value = math.nan if value is None else value
+            checks.append(Check(row.name, "ngspice", value, corner, limit, sense, margin,
+                                row.unit or ""))
+    return checks, runs
+
+
+def bench_named(problem, name):
+    for bench in problem.bench_list:
+        if bench.name == name:
+            return bench
+    raise SizeError(f"no bench named {name}")
+
+
+@dataclass
+class Evaluation:
+    index: int
+    devices: dict
+    cost: float
+    checks: list
+    runs: int
+
+    @property
+    def feasible(self):
+        return all(check.met for check in self.checks)
+
+    @property
+    def meets_limits(self):
+        return all(_within_limit(check) for check in self.checks)
+
+
+def _within_limit(check):
+    if math.isnan(check.value):
+        return False
+    if check.sense == "min":
+        return check.value >= check.limit
+    return check.value <= check.limit
+
+
+def _nan_safe(checks):
+    for check in checks:
+        if math.isnan(check.value):
+            check.value = -math.inf if check.sense == "min" else math.inf
+    return checks
+
+
+class Refiner:
+    """Counts every ngspice run and keeps every evaluation in order."""
+
+    def __init__(self, problem, name, count, report=None):
+        report = report or progress
+        self.problem = problem
+        self.name = name
+        self.count = count
+        self.report = report
+        self.cache = {}
+        self.history = []
+        self.runs = 0
+        import threading
+        self.lock = threading.Lock()
+
+    def __call__(self, vector):
+        devices = decode(vector, self.problem.choices)
+        found = key(devices)
+        with self.lock:
+            if found in self.cache:
+                return self.cache[found].cost
+            if len(self.history) >= self.count:
+                return INFEASIBLE_COST * 10
+            index = len(self.history) + 1
+            self.history.append(None)
+
+        folder = Path(self.problem.folder) / self.name / f"candidate_{index:03d}"
+        checks, runs = bench_checks(self.problem, devices, folder)
+        benched = {bench.name for bench in self.problem.bench_list}
+        checks = _nan_safe(checks + hand_checks(self.problem, devices, benched))
+        result = Evaluation(index, devices, cost(devices, checks), checks, runs)
+
+        with self.lock:
+            self.runs += runs
+            result.runs = self.runs
+            self.history[index - 1] = result
+            self.cache[found] = result
+            worst = _worst(checks)
+            self.report(f"{self.name}: candidate {index}/{self.count}, {self.runs} ngspice runs, "
+                        f"area {cell_area(devices):.2f} um2, "
+                        f"{'meets every row' if result.feasible else 'misses ' + worst.row}"
+                        f" (worst {worst.row}{' ' + worst.label if worst.label else ''} "
+                        f"{worst.value:.4g} {worst.unit} at {worst.corner})")
+        return result.cost
+
+    def evaluations(self):
+        return [entry for entry in self.history if entry is not None]
+
+    def first_meeting(self):
+        for entry in self.evaluations():
+            if entry.meets_limits:
+                return entry
+        return None
+
+    def best(self):
+        feasible = [entry for entry in self.evaluations() if entry.feasible]
+        if not feasible:
+            return None
+        return min(feasible, key=lambda entry: entry.cost)
+
+
+def refine(problem, name, population, generations, seed, report=None):
+    """Differential evolution over the snapped grid, from the given population."""
+    refiner = Refiner(problem, name, len(population) * (generations + 1), report)
+    with ThreadPoolExecutor(max_workers=max(1, problem.workers)) as pool:
+        differential_evolution(
+            refiner, bounds(problem.choices), init=np.array(population),
+            integrality=[True] * len(population[0]), maxiter=generations,
+            seed=seed, polish=False, updating="deferred", workers=pool.map,
+            tol=0.0, atol=0.0)
+    return refiner
+
+
+def random_population(problem, size, seed):
+    rng = np.random.default_rng(seed)
+    upper = np.array([high for _, high in bounds(problem.choices)], dtype=float)
+    return [np.floor(rng.uniform(0, upper + 1)).clip(0, upper) for _ in range(size)]
+
+
+def distinct_population(ranked, size, choices):
+    population = []
+    seen = set()
+    for result in ranked:
+        if key(result.devices) in seen:
+            continue
+        seen.add(key(result.devices))
+        population.append(encode(result.devices, choices))
+        if len(population) == size:
+            break
+    # DE needs at least five members; pad with copies of the best
+    while len(population) < max(5, size) and population:
+        population.append(population[0].copy())
+    return population
+
+
+# ---------------------------------------------------------------------------
+# Result
+# ---------------------------------------------------------------------------
+
+def unmet_rows(checks):
+    return sorted({check.row for check in checks if not check.met})
+
+
+def worst_lines(checks):
+    lines = []
+    for group in dict.fromkeys((check.row, check.label) for check in checks):
+        worst = _worst([check for check in checks if (check.row, check.label) == group])
+        bound = f"{'at least' if worst.sense == 'min' else 'at most'} {worst.limit:g}"
+        name = worst.row + (f", {worst.label}" if worst.label else "")
+        lines.append(f"  {name:<20} {worst.value:9.4g} {worst.unit:<4} at {worst.corner:<8} "
+                     f"({worst.source}, limit {bound}, margin {worst.margin:g})")
+    return lines
+
+
+def header(result, command, hand_count, refiner, seed, not_judged):
+    lines = [
+        f"Written by {GENERATOR} with: {command}",
+        f"The hand model scored {hand_count} candidates on the fits, and",
+        f"{len(refiner.evaluations())} of them were run in ngspice on the schematic netlist",
+        f"({refiner.runs} runs at the seven corners of both locked files, seed {seed}).",
+        "Worst figure of each row for this result, with the margin that the",
+        "search held it to:",
+    ]
+    lines += worst_lines(result.checks)
+    if not_judged:
+        lines.append("Not judged here, because neither bench nor hand figure exists: "
+                     + ", ".join(not_judged) + ".")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Settings:
+    hand_count: int = 3000
+    population: int = 8
+    generations: int = 4
+    seed: int = 1
+
+
+def size(problem, settings, start=(), report=None):
+    """Both stages; returns (best Evaluation, refiner, hand results)."""
+    ranked = hand_search(problem, settings.hand_count, settings.seed, start, report)
+    feasible = [result for result in ranked if result.feasible]
+    if not feasible:
+        best = ranked[0]
+        raise SizeError("no candidate of the hand stage meets every row; unmet rows: "
+                        + ", ".join(unmet_rows(best.checks))
+                        + " (best candidate: " + "; ".join(
+                            line.strip() for line in worst_lines(
+                                [check for check in best.checks if not check.met])) + ")")
+
+    population = distinct_population(feasible, settings.population, problem.choices)
+    refiner = refine(problem, "hand_first", population, settings.generations,
+                     settings.seed, report)
+    best = refiner.best()
+    if best is None:
+        last = min(refiner.evaluations(), key=lambda entry: entry.cost)
+        raise SizeError("no candidate of the ngspice stage meets every row; unmet rows: "
+                        + ", ".join(unmet_rows(last.checks)))
+    return best, refiner, ranked
+
+
+def black_box(problem, settings, report=None):
+    population = random_population(problem, max(5, settings.population), settings.seed)
+    return refine(problem, "black_box", population, settings.generations,
+                  settings.seed, report)
+
+
+def not_judged(problem):
+    names = {bench.name for bench in problem.bench_list}
+    hand = {"hold_snm", "read_no_flip", "write_time", "hold_leakage", "cell_area"}
+    missing = []
+    for row in problem.spec.binding_rows:
+        bench = row.figure.partition(".")[0]
+        if bench in names or row.name in hand or (row.samples and bench == "hold"):
+            continue
+        missing.append(row.name)
+    return missing
+
+
+def comparison_text(command, settings, guided, blind, hand_count):
+    def reached(refiner):
+        entry = refiner.first_meeting()
+        if entry is None:
+            return f"not reached in {refiner.runs}"
+        return str(entry.runs)
+
+    def best_area(refiner):
+        entry = refiner.best()
+        return "-" if entry is None else f"{cell_area(entry.devices):.2f}"
+
+    lines = [
+        f"<!-- Generated by {GENERATOR} with: {command} -->",
+        "",
+        "# Sizing Comparison",
+        "",
+        "## 1. Searches",
+        "",
+        "The 10T cell was sized twice for the same spec, with the same optimiser "
+        "(differential evolution over the snapped grid), the same seed and the same "
+        f"count of {settings.population * (settings.generations + 1)} candidates in ngspice. "
+        f"The first search starts from the {settings.population} best candidates of "
+        f"{hand_count} that the hand model scored on the fits, and the second from "
+        f"{settings.population} seeded random candidates. A candidate meets a row on the "
+        "ngspice figure of its bench where signoff lists one, at every corner of both "
+        "locked files, and on the hand figure otherwise.",
+        "",
+        "The ngspice runs that each search needed are given in the following table.",
+        "",
+        "| Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) |",
+        "|---|---:|---:|---:|---:|",
+        f"| hand model first | {len(guided.evaluations())} | {guided.runs} | {reached(guided)} | {best_area(guided)} |",
+        f"| black box | {len(blind.evaluations())} | {blind.runs} | {reached(blind)} | {best_area(blind)} |",
+        "",
+        "A figure of runs to meet every row counts every ngspice run up to and "
+        "including the first candidate that met the limits, margins aside.",
+    ]
+    return "\n".join(lines) + "\n"

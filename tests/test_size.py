@@ -1,0 +1,112 @@
+# ---------------------------------------------------------------------------
+# test_size.py  Two-stage sizing
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from alybitsizer import cli, sizes
+from alybitsizer import size as sizing
+
+SIZES = "design/sram10t.sizes.yaml"
+CASES = "tests/cases/size"
+CHOICES = sizing.flavour_choices(sizes.FLAVOURS)
+
+
+# ---------------------------------------------------------------------------
+# Grid
+# ---------------------------------------------------------------------------
+
+def test_decode_snaps_to_the_grid_and_limits():
+    vector = np.array([0.4, -3.0, 2.6] * 10)
+    devices = sizing.decode(vector, CHOICES)
+    for device in devices.values():
+        assert device.w == sizes.W_MIN_UM
+        assert device.l == pytest.approx(sizes.L_MIN_UM + 0.03)
+        assert device.flavour in CHOICES[device.name]
+
+    top = np.array([9, 10_000, 10_000] * 10, dtype=float)
+    for device in sizing.decode(top, CHOICES).values():
+        assert device.w == sizing.W_MAX_UM and device.l == sizing.L_MAX_UM
+
+
+def test_encode_decode_round_trip():
+    devices = sizes.load(SIZES).devices
+    assert sizing.decode(sizing.encode(devices, CHOICES), CHOICES) == devices
+
+
+def test_flavours_follow_the_kind():
+    choices = sizing.flavour_choices(("nfet_01v8", "pfet_01v8_lvt"))
+    assert choices["MN1"] == ("nfet_01v8",) and choices["MP1"] == ("pfet_01v8_lvt",)
+    with pytest.raises(sizing.SizeError, match="no allowed pfet"):
+        sizing.flavour_choices(("nfet_01v8",))
+
+
+# ---------------------------------------------------------------------------
+# Row checks
+# ---------------------------------------------------------------------------
+
+def test_min_row_just_past_its_margin():
+    assert sizing.Check("hold_snm", "hand", 274.9, "tt", 250, "min", 25).shortfall > 0
+    assert sizing.Check("hold_snm", "hand", 275.0, "tt", 250, "min", 25).met
+
+
+def test_max_row_just_past_its_margin():
+    assert sizing.Check("write_time", "hand", 0.801, "tt", 1.0, "max", 0.2).shortfall > 0
+    assert sizing.Check("write_time", "hand", 0.8, "tt", 1.0, "max", 0.2).met
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_check_in_either_order(order):
+    small = sizing.Check("hold_snm", "hand", 260.0, "tt", 250, "min", 25)
+    large = sizing.Check("hold_snm", "hand", 200.0, "ss_cold", 250, "min", 25)
+    assert sizing._worst([small, large][::order]) is large
+
+    near = sizing.Check("write_time", "hand", 0.7, "tt", 1.0, "max", 0.2)
+    far = sizing.Check("write_time", "hand", 0.3, "ff_hot", 1.0, "max", 0.2)
+    assert sizing._worst([near, far][::order]) is near
+
+
+def test_missing_figure_fails_its_row():
+    checks = sizing._nan_safe([sizing.Check("hold_snm", "ngspice", math.nan, "tt", 250, "min", 0)])
+    assert not checks[0].met and not sizing._within_limit(checks[0])
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def test_infeasible_spec_names_its_rows_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "sizes.yaml"
+    status = cli.main(["size", "--spec", f"{CASES}/infeasible.yaml", "--hand-count", "20",
+                       "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "1"])
+    error = capsys.readouterr().err
+    assert status == cli.EXIT_FAILED
+    assert "cell_area" in error and "no sizes file written" in error
+    assert not out.exists()
+
+
+def test_missing_fits_file_fails(tmp_path, capsys):
+    status = cli.main(["size", "--fits", str(tmp_path / "none.json"),
+                       "--out", str(tmp_path / "sizes.yaml")])
+    assert status == cli.EXIT_BAD_INPUT
+    assert "not found" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.yaml").exists()
+
+
+def test_short_sizing(tmp_path, capsys):
+    out = tmp_path / "sizes.yaml"
+    status = cli.main(["size", "--spec", f"{CASES}/short.yaml", "--start", SIZES,
+                       "--hand-count", "40", "--population", "5", "--generations", "0",
+                       "--out", str(out), "--work", str(tmp_path / "work")])
+    printed = capsys.readouterr()
+    assert status == 0, printed.err
+    result = sizes.load(out)
+    text = out.read_text()
+    assert "Written by alybitsizer.size with: alybitsizer size" in text
+    assert "hold_snm" in text and "cell_area" in text
+    for device in result:
+        assert device.w >= sizes.W_MIN_UM and device.l >= sizes.L_MIN_UM
+    assert "candidate 5/5" in printed.out
