@@ -48,6 +48,7 @@ netlist: schematic
 
 layout: $(STAMP)
 	$(TOOL) layout --sizes $(SIZES) --out build/gds
+	$(TOOL) layout --sizes $(PEER) --out build/gds
 
 figures: $(STAMP)
 	$(TOOL) check-sizes $(SIZES)

@@ -34,8 +34,10 @@ signoff/pending.
        pfet_01v8_lvt between the grid points (L = 0.38, 0.55, 0.65 um).
      - tests/test_characterise.py: test_between_grid_points (on current and
        off current between grid points), test_operating_point and
-       test_fresh_run_matches_committed_fit. The leakage bench is open
-       (sram10t:spec:hold_leakage), and the fits that miss their stated
+       test_fresh_run_matches_committed_fit. The leakage bench gives
+       0.728 nA at tt after extraction, held to the sum of the fits' off
+       currents by tests/test_benches.py:
+       test_leakage_against_off_currents. The fits that miss their stated
        worst error stand as alybitsizer:fit rows.
    * - O2
      - high
@@ -51,8 +53,10 @@ signoff/pending.
        pfets are 0.7 um long.
      - The sizing holds the hand model's write of each edge 0.2 ns inside
        the limit at every corner, with MPW a low-threshold pfet of moderate
-       length (0.42 um).
-     - Open: the write bench, both edges (sram10t:spec:write_time).
+       length.
+     - The write bench prints both edges and the worse one, and
+       tests/test_benches.py: test_write_time_against_hand holds each edge
+       to the hand model at ss and -40 C, with the write of a 1 the slower.
    * - O4, L4
      - medium
      - The retention sweep passes through a butterfly with one lobe, which
@@ -63,7 +67,10 @@ signoff/pending.
      - tests/test_snm.py: test_one_central_crossing_is_monostable,
        test_lobe_at_the_limit (a 10 mV lobe against a monostable curve
        20 mV further), test_bad_curve_fails and test_bad_file_fails. The
-       retention bench itself is open (alybitsizer:benches).
+       retention bench's post script (alybitsizer.retention) brackets the
+       lowest supply with two lobes, with tests/test_retention.py:
+       test_sweep_that_never_collapses_fails and
+       test_sweep_that_never_shows_two_lobes_fails.
    * - O5
      - low
      - report.json holds only each row's worst value, so a prediction table
@@ -89,9 +96,11 @@ signoff/pending.
        pending with their figures. The design is never weakened to catch
        them.
      - Open. The pull-downs of the sized cell are already 0.42 um wide, so
-       pulldown_min_width has nothing to change yet
-       (alybitsizer:fault:pulldown_min_width). write_gate_long comes with
-       the write bench (alybitsizer:fault:write_gate_long).
+       pulldown_min_width has nothing to change
+       (alybitsizer:fault:pulldown_min_width). write_gate_long is planted
+       against write_time and survives, as the review expected, and stands
+       as sram10t:faults:write_gate_long with its figures. No other row
+       catches it.
    * - L5
      - medium
      - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has
@@ -101,8 +110,8 @@ signoff/pending.
        bench holds W for exactly 1.0 ns and checks that the bit holds 5 ns
        after W falls.
      - alybitsizer.model.write_edges with tests/test_model.py:
-       test_write_with_constant_currents. The write bench is open
-       (sram10t:spec:write_time).
+       test_write_with_constant_currents. The write bench prints t90_ns only
+       when both bits still hold 5 ns after W falls, on every signoff run.
    * - L6
      - low
      - The spec file had no L, so L of at least 0.35 um was never checked.
@@ -130,7 +139,8 @@ signoff/pending.
      - make builds from the committed sizes file. No goal that CI or a
        fault's build calls runs a sizing, and every fault's build is make
        layout.
-     - The Makefile (no size goal exists yet).
+     - The Makefile. Only make size runs a sizing, and no goal that CI or a
+       fault's build calls depends on it.
    * - B4
      - low
      - The kit's sky130A_mr.drc has no poly.4, so the poly_diff_spacing fault
@@ -161,14 +171,23 @@ following table with its state.
      - read_disturb and write run with seeded mismatch samples at 1.2 V at
        their worst corners, in sizing and on the extracted cell, with no flip
        or lost write and a 4-sigma margin of Q to the trip point.
-     - Not built yet, listed as alybitsizer:mismatch_read_write.
+     - Fixed on the extracted cell. The project's rows read_no_flip_mc,
+       read_margin_mc_mean with the goal read_margin_mc_4sigma, and
+       write_time_mc run 40 mismatch samples at 1.2 V, at ff_hot in make
+       test and at sf_cold (read) and ss_cold (write) in make full. Sizing
+       holds an 80 mV margin of Q to the trip point on the nominal cell in
+       place of samples.
    * - 2
      - A read straight after a write can restore the old bit, because X has
        not settled when R rises, and no bench tries it.
      - A minimum gap from W falling to R rising is defined, simulated at
        every corner with DOUT at the old value, and published in the
        Liberty, Verilog and datasheet views.
-     - Not built yet, listed as alybitsizer:write_to_read_gap.
+     - Fixed in the bench, with the gap set at 0.5 ns: the write bench
+       asserts R 0.5 ns after W falls with Data_Out at the old value, at
+       every corner, and the project's row read_after_write allows no lost
+       bit. Publishing the gap in Liberty, Verilog and the datasheet waits
+       for those views (alybitsizer:views).
    * - 3
      - A release can pass make test without the extracted cell being checked
        at sf and -40 C, or on the 500-sample rows.

@@ -62,3 +62,18 @@ VALID_PEER_DEVICES = {
 @pytest.fixture
 def valid_peer_sizes():
     return {"cell": "sram6t", "devices": copy.deepcopy(VALID_PEER_DEVICES)}
+
+
+# ---------------------------------------------------------------------------
+# Schematic netlist of the committed sizes
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def schematic_netlist(tmp_path_factory):
+    from alybitsizer import netlist, schematic, sizes
+
+    folder = tmp_path_factory.mktemp("views")
+    design = sizes.load(COMMITTED_SIZES)
+    schematic.write(design, folder / "xschem", "alybitsizer schematic")
+    return netlist.build(folder / "xschem" / "sram10t.sch", folder / "netlist", "alybitsizer netlist")
+

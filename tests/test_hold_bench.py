@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from alybitsizer import batch, netlist, schematic, sizes, snm
+from alybitsizer import batch, sizes, snm
 from conftest import COMMITTED_SIZES, ROOT
 
 TT = batch.Corner(name="tt", process="tt", temp=27, vdd=1.2)
@@ -32,14 +32,6 @@ def _device_line(device, drain, gate, source, body):
     return (f"x{device.name.lower()} {drain} {gate} {source} {body} {device.model} "
             f"L={device.l} W={device.w} nf=1 ad='W*0.29' as='W*0.29' "
             f"pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0")
-
-
-@pytest.fixture(scope="module")
-def schematic_netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    design = sizes.load(COMMITTED_SIZES)
-    schematic.write(design, folder / "xschem", "alybitsizer schematic")
-    return netlist.build(folder / "xschem" / "sram10t.sch", folder / "netlist", "alybitsizer netlist")
 
 
 def test_hold_snm_equals_inverter_pair(tmp_path, schematic_netlist):

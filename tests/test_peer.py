@@ -159,7 +159,7 @@ def test_committed_sizes_name_their_generator():
 
 
 def test_infeasible_criterion_is_named_and_nothing_written(tmp_path, capsys, monkeypatch):
-    strict = tuple(dataclasses.replace(criterion, limit=1000.0)
+    strict = tuple(dataclasses.replace(criterion, bound=1000.0)
                    if criterion.name == "read_snm" else criterion
                    for criterion in peer.CRITERIA)
     monkeypatch.setattr(peer, "CRITERIA", strict)

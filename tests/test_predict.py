@@ -61,6 +61,7 @@ def test_predict_prints_the_table(tmp_path, capsys):
     from alybitsizer import cli
 
     status = cli.main(["predict", "--spec", "tests/cases/size/short.yaml",
+                       "--config", "tests/cases/size/short.toml",
                        "--values", f"{CASES}/values.csv", "--work", str(tmp_path)])
     printed = capsys.readouterr().out
     assert status == 0
@@ -72,3 +73,7 @@ def test_predict_prints_the_table(tmp_path, capsys):
     assert extracted == 461.9
     assert abs(hand - schematic) < 0.15 * schematic
     assert "0 hold SNM misses" in printed
+
+    # the leakage bench is listed, so its figure stands beside the hand one
+    leakage = [line.split() for line in printed.splitlines() if line.startswith("sram10t  hold_leakage  tt")]
+    assert leakage and leakage[0][5] != "-"

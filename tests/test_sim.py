@@ -61,3 +61,75 @@ def test_bench_with_missing_deck_fails(tmp_path):
     path.write_text('[[bench]]\nname = "read"\ndeck = "benches/none.sp"\n')
     with pytest.raises(sim.SimError, match="not found"):
         sim.benches(path)
+
+
+# ---------------------------------------------------------------------------
+# Batch runs
+# ---------------------------------------------------------------------------
+
+def test_missing_vector_fails_the_run(tmp_path):
+    from alybitsizer import batch
+
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* missing vector\nvvdd vdd 0 {vdd}\nrload vdd 0 1k\n"
+                    ".control\nop\nlet twice = 2 * nothing\nprint twice\n.endc\n.end\n")
+    corner = batch.Corner("tt", "tt", 27, 1.2)
+    with pytest.raises(batch.BatchError):
+        batch.run(deck, [], corner, tmp_path / "run")
+
+
+def test_params_are_placed_ahead_of_the_deck(tmp_path):
+    from alybitsizer import batch
+
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* params\nvvdd vdd 0 {vdd}\nrload vdd 0 {load}\n"
+                    ".control\nop\nlet current = -i(vvdd) * 1e6\nprint current\n.endc\n.end\n")
+    corner = batch.Corner("tt", "tt", 27, 1.2)
+    log = batch.run(deck, [], corner, tmp_path / "run", {"load": "2k"})
+    assert sim.parse_figures(log)["current"] == pytest.approx(600.0)
+
+
+def test_unknown_process_fails(tmp_path):
+    from alybitsizer import batch
+
+    with pytest.raises(batch.BatchError, match="no such process"):
+        batch.run(tmp_path / "deck.sp", [], batch.Corner("x", "nokit", 27, 1.2), tmp_path)
+
+
+def test_full_configuration_repeats_the_benches_and_rows():
+    ci = sim.benches("signoff/sram10t.toml")
+    full = sim.benches("signoff/sram10t_full.toml")
+    assert ci == full
+    assert [row.name for row in sim.config_rows("signoff/sram10t.toml")] == \
+        [row.name for row in sim.config_rows("signoff/sram10t_full.toml")]
+
+
+def test_project_rows_are_read():
+    rows = {row.name: row for row in sim.config_rows("signoff/sram10t.toml")}
+    assert rows["read_after_write"].max == 0
+    assert rows["read_no_flip_mc"].samples == 40
+
+
+def _failing_measure_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* failing measure\nvvdd vdd 0 pwl(0 0 1n {vdd})\nrload vdd 0 1k\n"
+                    ".control\ntran 10p 2n\nmeas tran never when v(vdd)=5 rise=1\n"
+                    "let twice = 2 * never\nprint twice\nlet fine = 1\nprint fine\n.endc\n.end\n")
+    return deck
+
+
+def test_measure_listed_in_may_fail_leaves_the_figure_missing(tmp_path):
+    from alybitsizer import batch
+
+    corner = batch.Corner("tt", "tt", 27, 1.2)
+    log = batch.run(_failing_measure_deck(tmp_path), [], corner, tmp_path / "run", may_fail=("never",))
+    figures = sim.parse_figures(log)
+    assert "twice" not in figures and figures["fine"] == 1
+
+
+def test_measure_not_listed_fails_the_run(tmp_path):
+    from alybitsizer import batch
+
+    corner = batch.Corner("tt", "tt", 27, 1.2)
+    with pytest.raises(batch.BatchError):
+        batch.run(_failing_measure_deck(tmp_path), [], corner, tmp_path / "run", may_fail=("other",))

@@ -98,7 +98,8 @@ def test_missing_fits_file_fails(tmp_path, capsys):
 
 def test_short_sizing(tmp_path, capsys):
     out = tmp_path / "sizes.yaml"
-    status = cli.main(["size", "--spec", f"{CASES}/short.yaml", "--start", SIZES,
+    status = cli.main(["size", "--spec", f"{CASES}/short.yaml", "--config", f"{CASES}/short.toml",
+                       "--start", f"{CASES}/start.sizes.yaml",
                        "--hand-count", "40", "--population", "5", "--generations", "0",
                        "--out", str(out), "--work", str(tmp_path / "work")])
     printed = capsys.readouterr()

@@ -6,6 +6,7 @@
 # netlists ahead of the deck, in a folder of its own, with one thread.
 
 import os
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,10 +45,25 @@ def _body(path):
     return [line for line in lines[1:] if line.strip().lower() != ".end"]
 
 
-def run(deck, netlists, corner, folder, params=None):
+def _is_error(line):
+    # A control script that names a vector of another plot only warns, and
+    # its comparisons then go silently wrong, so the warning counts too.
+    text = line.strip().lower()
+    return text.startswith("error") or "is not available" in text or "no such vector" in text
+
+
+def _follows(line):
+    # Lines of a control script that use a failed measure's missing vector
+    text = line.strip().lower()
+    return "is not available" in text or (text.startswith("error: rhs") and "invalid" in text)
+
+
+def run(deck, netlists, corner, folder, params=None, may_fail=()):
     """Run deck at corner in folder; returns the log text.
 
     params adds .param lines after vdd, as signoff adds a row's at values.
+    A measure named in may_fail may fail, and so may the lines that then
+    find its vector missing; any other error fails the run.
     """
     if corner.process not in PROCESSES:
         raise BatchError(f"{corner.process}: no such process corner in the kit")
@@ -68,7 +84,12 @@ def run(deck, netlists, corner, folder, params=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = [line for line in log.splitlines() if _is_error(line)]
+    expected = [line for line in errors
+                if any(re.search(rf"\bmeasure\s+{re.escape(name)}\b", line, re.IGNORECASE)
+                       for name in may_fail)]
+    if expected:
+        errors = [line for line in errors if line not in expected and not _follows(line)]
     if result.returncode != 0 or errors:
         first = errors[0].strip() if errors else f"exit status {result.returncode}"
         raise BatchError(f"ngspice failed in {folder}: {first}")

@@ -6,6 +6,7 @@ import argparse
 import os
 import shlex
 import sys
+import time
 from pathlib import Path
 
 from alybitsizer import netlist, schematic, sizes, spec
@@ -196,7 +197,7 @@ SIZE_OPTIONS = ("config", "hand_count", "population", "generations", "start", "c
                 "out", "work")
 SIZE_DEFAULTS = {
     sizes.CELL: {"config": DEFAULT_CONFIG, "hand_count": 3000, "population": 8,
-                 "generations": 4, "start": None, "compare": None, "out": DEFAULT_SIZES,
+                 "generations": 2, "start": None, "compare": None, "out": DEFAULT_SIZES,
                  "work": "build/size"},
     sizes.PEER_CELL: {"hand_count": 2000, "out": "design/sram6t.sizes.yaml",
                       "work": "build/size_sram6t"},
@@ -228,6 +229,8 @@ def run_size(arguments):
              "--generations", arguments.generations, "--seed", arguments.seed]
     if arguments.spec:
         words += ["--spec", arguments.spec]
+    if arguments.config != DEFAULT_CONFIG:
+        words += ["--config", arguments.config]
     if arguments.start:
         words += ["--start", arguments.start]
     if arguments.compare:
@@ -241,28 +244,38 @@ def run_size(arguments):
         problem = sizing.Problem(spec=conditions, fits=fits,
                                  choices=sizing.flavour_choices(conditions.flavours),
                                  bench_list=sim.benches(arguments.config),
+                                 extra_rows=tuple(sim.config_rows(arguments.config)),
                                  folder=Path(arguments.work), command=command,
                                  workers=_cores(arguments.jobs))
         start = [sizes.load(arguments.start).devices] if arguments.start else []
+        started = time.monotonic()
         best, refiner, ranked = sizing.size(problem, settings, start)
-        blind = sizing.black_box(problem, settings) if arguments.compare else None
     except (fit.FitError, model.ModelError) as error:
         raise InputError(str(error)) from None
-    except sizing.SizeError as error:
-        print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
-        return EXIT_FAILED
-    except sim.SimError as error:
+    except (sizing.SizeError, sim.SimError) as error:
         print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
         return EXIT_FAILED
 
+    print(f"sizing took {time.monotonic() - started:.0f} s", flush=True)
     lines = sizing.header(best, command, len(ranked), refiner, settings.seed,
                           sizing.not_judged(problem))
     text = sim.render_sizes(best.devices, lines)
     out = Path(arguments.out)
     atomic.write_files({out.name: text}, out.parent)
     print(text, end="")
-    print(f"wrote {arguments.out}")
-    if blind is not None:
+    print(f"wrote {arguments.out}", flush=True)
+
+    # The black-box search runs after the sizes file is written, so that its
+    # failure cannot cost the result
+    if arguments.compare:
+        started = time.monotonic()
+        try:
+            blind = sizing.black_box(problem, settings)
+        except sim.SimError as error:
+            print(f"alybitsizer: black-box search: {error}; {arguments.compare} not written",
+                  file=sys.stderr)
+            return EXIT_FAILED
+        print(f"black-box search took {time.monotonic() - started:.0f} s", flush=True)
         compare = Path(arguments.compare)
         atomic.write_files({compare.name: sizing.comparison_text(
             command, settings, refiner, blind, len(ranked))}, compare.parent)

@@ -27,14 +27,14 @@ class Criterion:
     name: str
     figure: str
     sense: str              # min or max
-    limit: float
+    bound: float
     unit: str
     corner: str | None      # None for every corner of the spec
 
 
 # Project margins of the peer. The read SNM is also held in ngspice.
 CRITERIA = (
-    #         name            figure             sense  limit  unit  corner
+    #         name            figure             sense  bound  unit  corner
     Criterion("hold_snm",     "hold_snm_mv",     "min", 275.0, "mV", None),
     Criterion("read_snm",     "read_snm_mv",     "min", 100.0, "mV", None),
     Criterion("write_margin", "write_margin_mv", "min", 100.0, "mV", None),
@@ -212,13 +212,13 @@ class Check:
 
     @property
     def shortfall(self):
-        """How far the figure falls short of its limit, as a fraction, 0 when met."""
-        limit = self.criterion.limit
+        """How far the figure falls short of its bound, as a fraction, 0 when met."""
+        bound = self.criterion.bound
         if math.isnan(self.value):
             return 1.0
         if self.criterion.sense == "min":
-            return max(0.0, limit - self.value) / max(abs(limit), 1e-12)
-        return max(0.0, self.value - limit) / max(abs(limit), 1e-12)
+            return max(0.0, bound - self.value) / max(abs(bound), 1e-12)
+        return max(0.0, self.value - bound) / max(abs(bound), 1e-12)
 
     @property
     def met(self):
@@ -229,8 +229,8 @@ class Check:
         if math.isnan(self.value):
             return -math.inf
         if self.criterion.sense == "min":
-            return self.value - self.criterion.limit
-        return self.criterion.limit - self.value
+            return self.value - self.criterion.bound
+        return self.criterion.bound - self.value
 
 
 def worst(checks):
@@ -489,12 +489,12 @@ def _unmet(checks):
         if own and not all(check.met for check in own):
             low = worst(own)
             names.append(f"{criterion.name} ({low.source} {low.value:.4g} {criterion.unit} "
-                         f"at {low.corner}, limit {_bound(criterion)})")
+                         f"at {low.corner}, bound {_bound(criterion)})")
     return names
 
 
 def _bound(criterion):
-    return f"{'>=' if criterion.sense == 'min' else '<='} {criterion.limit:g} {criterion.unit}"
+    return f"{'>=' if criterion.sense == 'min' else '<='} {criterion.bound:g} {criterion.unit}"
 
 
 def size(spec, fits, hand_count, seed, folder, command, workers=1, report=progress):
@@ -552,7 +552,7 @@ def header(result, command):
             "is given below.")
     lines = [f"Written by {GENERATOR} with: {command}"] + textwrap.wrap(text, 75)
 
-    rows = [("criterion", "limit", "hand", "ngspice")]
+    rows = [("criterion", "bound", "hand", "ngspice")]
     for criterion in CRITERIA:
         hand = worst([check for check in chosen.scored.checks
                       if check.criterion.name == criterion.name])

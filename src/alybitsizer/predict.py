@@ -4,27 +4,28 @@
 
 import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, model, sim
+from . import model, sim
 
 # A hold SNM prediction further than this from ngspice is a miss
 HOLD_MISS_PCT = 15.0
 
-# Row, model key, bench figure, unit; the hand figure is compared only
-# where it measures the same quantity as the bench.
+# Row, model key, bench figure, unit and the bench's parameters. The hand
+# figure is compared only where it measures the same quantity as the bench.
 COMPARED = (
-    ("hold_snm",     "hold_snm_mv",   "hold.snm_mv",         "mV"),
-    ("read_snm",     "read_snm_mv",   "read.snm_mv",         "mV"),
-    ("write_time",   "write_t90_ns",  "write.t90_ns",        "ns"),
-    ("hold_leakage", "ileak_na",      "leakage.ileak_na",    "nA"),
-    ("read_access",  "access_t50_ns", "access.t50_ns",       "ns"),
+    ("hold_snm",     "hold_snm_mv",       "hold.snm_mv",            "mV", {}),
+    ("read_snm",     "read_snm_mv",       "read.snm_mv",            "mV", {}),
+    ("read_margin",  "disturb_margin_mv", "read_disturb.margin_mv", "mV", {}),
+    ("write_time",   "write_t90_ns",      "write.t90_ns",           "ns", {}),
+    ("hold_leakage", "ileak_na",          "leakage.ileak_na",       "nA", {}),
+    ("read_access",  "access_t50_ns",     "access.t50_ns",          "ns", {"cload": "250f"}),
 )
 
 # Hand figures that no bench prints as such
 HAND_ONLY = (
-    ("read_margin",  "disturb_margin_mv",  "mV", "extreme Q of a read from the trip point of inverter 1"),
     ("read_divider", "read_margin_mv",     "mV", "DC divider with Data_Out held, from the trip point"),
     ("handover",     "handover_margin_ns", "ns", "X settled before TH closes"),
 )
@@ -94,28 +95,36 @@ def read_values(path):
 # ---------------------------------------------------------------------------
 
 def lines(devices, fits, spec, bench_list, folder, values=None, workers=1, cell="sram10t"):
-    names = {bench.name for bench in bench_list}
-    wanted = [bench for bench in bench_list
-              if any(figure.partition(".")[0] == bench.name for _, _, figure, _ in COMPARED)]
-    schematic = {}
-    if wanted:
-        netlist_path = sim.build_netlist(devices, Path(folder), "alybitsizer predict")
-        for run in sim.run_all(wanted, netlist_path, spec.corners, folder, workers):
-            schematic[(run.bench, run.corner)] = run.figures
+    benches = {bench.name: bench for bench in bench_list}
+    jobs = []
+    for _, _, figure, _, params in COMPARED:
+        bench = figure.partition(".")[0]
+        if bench in benches:
+            jobs += [(benches[bench], corner, params) for corner in spec.corners]
 
-    rows = {row.name: row for row in spec.rows}
+    schematic = {}
+    if jobs:
+        folder = Path(folder)
+        netlist_path = sim.build_netlist(devices, folder, "alybitsizer predict")
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            futures = [pool.submit(sim.run_bench, bench, netlist_path, corner,
+                                   folder / f"{bench.name}_{corner.name}", params=params)
+                       for bench, corner, params in jobs]
+            for (bench, corner, _), future in zip(jobs, futures):
+                schematic[(bench.name, corner.name)] = future.result().figures
+
+    rows = {row.name for row in spec.rows}
     found = []
     for corner in spec.corners:
         hand = model.figures(devices, fits, corner, spec.data_out_load_ff)
-        for row_name, key, figure, unit in COMPARED:
-            if row_name not in rows:
-                continue
+        for row_name, key, figure, unit, params in COMPARED:
             bench, _, name = figure.partition(".")
             line = Line(cell, row_name, corner.name, unit, hand.get(key))
-            if bench in names:
+            if bench in benches:
                 line.schematic = schematic.get((bench, corner.name), {}).get(name)
-            if values is not None:
-                line.extracted = values.get((row_name, corner.name))
+            if values is not None and row_name in rows:
+                where = " ".join([corner.name] + [f"{k}={v}" for k, v in params.items()])
+                line.extracted = values.get((row_name, where))
             found.append(line)
         for row_name, key, unit, _ in HAND_ONLY:
             found.append(Line(cell, row_name, corner.name, unit, hand.get(key)))

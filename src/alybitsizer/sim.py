@@ -41,16 +41,19 @@ class Run:
 # Configuration
 # ---------------------------------------------------------------------------
 
-def benches(config, root=ROOT):
-    """The [[bench]] entries of a signoff configuration, in order."""
-    path = Path(config)
+def _configuration(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise SimError(f"{path}: configuration not found") from None
     except tomllib.TOMLDecodeError as error:
         raise SimError(f"{path}: does not parse: {error}") from None
 
+
+def benches(config, root=ROOT):
+    """The [[bench]] entries of a signoff configuration, in order."""
+    path = Path(config)
+    data = _configuration(path)
     found = []
     for index, entry in enumerate(data.get("bench", [])):
         if "deck" not in entry or "name" not in entry:
@@ -61,6 +64,19 @@ def benches(config, root=ROOT):
         found.append(Bench(name=entry["name"], deck=deck, post=entry.get("post"),
                            may_fail=tuple(entry.get("may_fail", ()))))
     return found
+
+
+def config_rows(config):
+    """The project's own [[spec]] rows of a signoff configuration."""
+    from . import spec
+
+    path = Path(config)
+    data = _configuration(path)
+    try:
+        return [spec._locked_row(path, path.name, index, entry)
+                for index, entry in enumerate(data.get("spec", []))]
+    except spec.SpecError as error:
+        raise SimError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
@@ -139,7 +155,7 @@ def run_bench(bench, netlist_path, corner, folder, root=ROOT, params=None):
     """One bench at one corner; returns a Run with every printed figure."""
     folder = Path(folder)
     try:
-        log = batch.run(bench.deck, [netlist_path], corner, folder, params)
+        log = batch.run(bench.deck, [netlist_path], corner, folder, params, bench.may_fail)
     except batch.BatchError as error:
         raise SimError(f"{bench.name} at {corner.name}: {error}") from None
     figures = parse_figures(log)

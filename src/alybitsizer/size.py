@@ -35,19 +35,30 @@ INFEASIBLE_COST = 1000.0
 # A candidate must clear each limit by these amounts, on the hand model in
 # the first stage and on ngspice where a bench exists in the second.
 MARGINS = {
-    "hold_snm":         25.0,     # mV
-    "hold_snm_mc_mean": 40.0,     # mV, nominal run at the row's vdd
-    "hold_snm_mc500_mean": 40.0,  # mV, the same
-    "write_time":       0.2,      # ns
-    "hold_leakage":     0.2,      # nA
-    "cell_area":        0.0,      # um2
+    "hold_snm":            25.0,     # mV
+    "hold_snm_mc_mean":    40.0,     # mV, nominal run at the row's vdd
+    "hold_snm_mc500_mean": 40.0,     # mV, the same
+    "write_time":          0.2,      # ns
+    "write_time_mc":       0.2,      # ns, nominal run at the row's corner
+    "hold_leakage":        0.2,      # nA
+    "read_margin_mc_mean": 80.0,     # mV, nominal run at the row's corner
+    "cell_area":           0.0,      # um2
 }
 
-# Rows that only the hand model judges until their bench exists. The read
-# divider must clear the trip point of inverter 1 by this many mV, and X
-# must settle this long before TH closes.
+# The hand model reads the leakage bench about 10% low and the read
+# excursion at sf and -40 C about 40 mV high, so the first stage holds
+# wider margins there, to keep its best candidates inside the margins of
+# the second.
+HAND_MARGINS = dict(MARGINS, hold_leakage=0.3)
+HAND_READ_MARGIN_MV = 130.0
+
+# Q must stay this far from the trip point of inverter 1 in a read, on the
+# read_disturb bench where it is listed and on the hand model otherwise, so
+# that a flip-free nominal cell also holds under mismatch. X must settle
+# this long before TH closes, on the hand model.
 READ_MARGIN_MV = 80.0
 HANDOVER_MARGIN_NS = 0.2
+READ_MARGIN_FIGURE = "read_disturb.margin_mv"
 
 
 class SizeError(RuntimeError):
@@ -165,10 +176,18 @@ class Problem:
     folder: Path = Path("build/size")
     command: str = "alybitsizer size"
     workers: int = 1
-    monte_carlo_rows: tuple = ()
+    extra_rows: tuple = ()
+
+    @property
+    def rows(self):
+        return list(self.spec.rows) + list(self.extra_rows)
+
+    @property
+    def binding_rows(self):
+        return [row for row in self.rows if not row.stretch]
 
     def row(self, name):
-        for row in self.spec.rows:
+        for row in self.rows:
             if row.name == name:
                 return row
         return None
@@ -191,20 +210,21 @@ def hand_checks(problem, devices, benched=()):
     if row and "hold" not in benched:
         for corner in problem.corners_of(row):
             checks.append(Check("hold_snm", "hand", figures[corner.name]["hold_snm_mv"],
-                                corner.name, row.min, "min", MARGINS["hold_snm"], "mV"))
+                                corner.name, row.min, "min", HAND_MARGINS["hold_snm"], "mV"))
 
     row = problem.row("read_no_flip")
     if row and "read_disturb" not in benched:
         for corner in problem.corners_of(row):
             checks.append(Check("read_no_flip", "hand", figures[corner.name]["disturb_margin_mv"],
-                                corner.name, 0.0, "min", READ_MARGIN_MV, "mV",
+                                corner.name, 0.0, "min", HAND_READ_MARGIN_MV, "mV",
                                 "Q from the trip point in a read"))
 
     row = problem.row("write_time")
-    if row and "write" not in benched:
+    if row:
         for corner in problem.corners_of(row):
-            checks.append(Check("write_time", "hand", figures[corner.name]["write_t90_ns"],
-                                corner.name, row.max, "max", MARGINS["write_time"], "ns"))
+            if "write" not in benched:
+                checks.append(Check("write_time", "hand", figures[corner.name]["write_t90_ns"],
+                                    corner.name, row.max, "max", HAND_MARGINS["write_time"], "ns"))
             checks.append(Check("write_time", "hand", figures[corner.name]["handover_margin_ns"],
                                 corner.name, 0.0, "min", HANDOVER_MARGIN_NS, "ns",
                                 "hand-over margin"))
@@ -213,16 +233,16 @@ def hand_checks(problem, devices, benched=()):
     if row and "leakage" not in benched:
         for corner in problem.corners_of(row):
             checks.append(Check("hold_leakage", "hand", figures[corner.name]["ileak_na"],
-                                corner.name, row.max, "max", MARGINS["hold_leakage"], "nA"))
+                                corner.name, row.max, "max", HAND_MARGINS["hold_leakage"], "nA"))
 
-    for row in problem.spec.binding_rows:
+    for row in problem.binding_rows:
         if row.samples and row.at and "vdd" in row.at and "hold" not in benched \
                 and row.figure == "hold.snm_mv" and row.min is not None:
             for corner in _mismatch_corners(problem, row):
                 value = model.figures(devices, problem.fits, corner,
                                       problem.spec.data_out_load_ff)["hold_snm_mv"]
                 checks.append(Check(row.name, "hand", value, corner.name, row.min, "min",
-                                    MARGINS.get(row.name, 0.0), "mV"))
+                                    HAND_MARGINS.get(row.name, 0.0), "mV"))
 
     row = problem.row("cell_area")
     if row:
@@ -233,9 +253,14 @@ def hand_checks(problem, devices, benched=()):
 
 
 def _mismatch_corners(problem, row):
-    typical = [corner for corner in problem.spec.corners if corner.process == "tt"]
-    return [batch.Corner(corner.name, corner.process, corner.temp, float(row.at["vdd"]))
-            for corner in typical]
+    """Corners of a mismatch row's nominal run, at the row's own vdd."""
+    if row.corners:
+        found = [corner for corner in problem.spec.corners if corner.name in row.corners]
+    else:
+        found = [corner for corner in problem.spec.corners if corner.process == "tt"]
+    vdd = float(row.at["vdd"]) if row.at and "vdd" in row.at else None
+    return [batch.Corner(corner.name, corner.process, corner.temp, vdd or corner.vdd)
+            for corner in found]
 
 
 def cost(devices, checks):
@@ -354,40 +379,61 @@ def hand_search(problem, count, seed, start=(), report=None, keep=8):
 # Stage 2: ngspice on the schematic
 # ---------------------------------------------------------------------------
 
-def bench_checks(problem, devices, folder):
-    """Checks from every listed bench at every corner, and the count of runs."""
+def bench_checks(problem, devices, folder, report=None):
+    """Checks from the listed benches at the corners that rows need, and the count of runs.
+
+    A bench that feeds only stretch rows is not run, and a mismatch row is
+    judged on one nominal run at its corner.
+    """
     netlist_path = sim.build_netlist(devices, folder, problem.command)
     names = {bench.name for bench in problem.bench_list}
-    checks = []
-    runs = 0
+    planned = {}
+    wanted = []
 
-    plain = sim.run_all(problem.bench_list, netlist_path, problem.spec.corners, folder)
-    runs += len(plain)
-    figures = {(run.bench, run.corner): run.figures for run in plain}
+    def plan(bench, corners):
+        keys = []
+        for corner in corners:
+            key = (bench, corner.name, corner.vdd)
+            planned.setdefault(key, corner)
+            keys.append(key)
+        return keys
 
-    for row in problem.spec.binding_rows:
+    for row in problem.binding_rows:
         bench, _, name = row.figure.partition(".")
-        if bench not in names:
+        if bench not in names or row.statistic == "sigma":
             continue
-        margin = MARGINS.get(row.name, 0.0)
         sense, limit = ("min", row.min) if row.min is not None else ("max", row.max)
-        if row.samples:
-            corners = _mismatch_corners(problem, row) if row.at and "vdd" in row.at \
-                else [corner for corner in problem.spec.corners if corner.process == "tt"]
-            if row.statistic == "sigma" or limit is None:
-                continue
-            extra = sim.run_all([bench_named(problem, bench)], netlist_path, corners,
-                                Path(folder) / row.name)
-            runs += len(extra)
-            found = [(run.corner, run.figures.get(name)) for run in extra]
-        else:
-            found = [(corner.name, figures[(bench, corner.name)].get(name))
-                     for corner in problem.corners_of(row)]
-        for corner, value in found:
-            value = math.nan if value is None else value
-            checks.append(Check(row.name, "ngspice", value, corner, limit, sense, margin,
-                                row.unit or ""))
-    return checks, runs
+        if limit is None:
+            continue
+        corners = _mismatch_corners(problem, row) if row.samples else problem.corners_of(row)
+        wanted.append((row.name, name, sense, limit, MARGINS.get(row.name, 0.0), row.unit or "",
+                       "", plan(bench, corners)))
+
+    bench, _, name = READ_MARGIN_FIGURE.partition(".")
+    if bench in names:
+        wanted.append(("read_no_flip", name, "min", 0.0, READ_MARGIN_MV, "mV",
+                       "Q from the trip point in a read", plan(bench, problem.spec.corners)))
+
+    # A run that ngspice cannot finish leaves its figures missing, which
+    # fails the rows that need them
+    figures = {}
+    for (bench, corner_name, vdd), corner in planned.items():
+        tag = corner_name if vdd == problem.spec.vdd else f"{corner_name}_{vdd:g}v"
+        try:
+            run = sim.run_bench(bench_named(problem, bench), netlist_path, corner,
+                                Path(folder) / f"{bench}_{tag}")
+            figures[(bench, corner_name, vdd)] = run.figures
+        except sim.SimError as error:
+            (report or progress)(f"run failed: {error}")
+            figures[(bench, corner_name, vdd)] = {}
+
+    checks = []
+    for row_name, name, sense, limit, margin, unit, label, keys in wanted:
+        for key in keys:
+            value = figures[key].get(name)
+            checks.append(Check(row_name, "ngspice", math.nan if value is None else value,
+                                key[1], limit, sense, margin, unit, label))
+    return checks, len(planned)
 
 
 def bench_named(problem, name):
@@ -456,8 +502,8 @@ class Refiner:
             self.history.append(None)
 
         folder = Path(self.problem.folder) / self.name / f"candidate_{index:03d}"
-        checks, runs = bench_checks(self.problem, devices, folder)
         benched = {bench.name for bench in self.problem.bench_list}
+        checks, runs = bench_checks(self.problem, devices, folder, self.report)
         checks = _nan_safe(checks + hand_checks(self.problem, devices, benched))
         result = Evaluation(index, devices, cost(devices, checks), checks, runs)
 
@@ -604,7 +650,7 @@ def not_judged(problem):
     names = {bench.name for bench in problem.bench_list}
     hand = {"hold_snm", "read_no_flip", "write_time", "hold_leakage", "cell_area"}
     missing = []
-    for row in problem.spec.binding_rows:
+    for row in problem.binding_rows:
         bench = row.figure.partition(".")[0]
         if bench in names or row.name in hand or (row.samples and bench == "hold"):
             continue

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# generate.py  Layouts of the bitcell and its arrays
+# generate.py  Layouts of the bitcells and the arrays
 # ---------------------------------------------------------------------------
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import sizes as sizes_module
-from . import array, sram10t
+from . import array, sram6t, sram10t
 
 ARRAYS = ((2, 2), (3, 3))
 
@@ -43,6 +43,14 @@ def write_gds(devices, out_dir, netlist_dir="build/netlist"):
     return plan
 
 
+def write_peer_gds(devices, out_dir):
+    """Write the 6T peer cell; returns its plan."""
+    layout, plan = sram6t.build(devices)
+    cell = layout.cell(sram6t.CELL_NAME)
+    _write_atomic(Path(out_dir) / f"{sram6t.CELL_NAME}.gds", lambda path: _write_cell(layout, cell, path))
+    return plan
+
+
 def _write_cell(layout, cell, path):
     options = kdb.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -51,9 +59,12 @@ def _write_cell(layout, cell, path):
 
 
 def main(sizes_path, out_dir, netlist_dir="build/netlist"):
-    sizes = sizes_module.load(sizes_path, cell=sizes_module.CELL)
-    plan = write_gds(sizes.devices, out_dir, netlist_dir)
-    print(f"sram10t  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
+    sizes = sizes_module.load(sizes_path)
+    if sizes.cell == sizes_module.PEER_CELL:
+        plan = write_peer_gds(sizes.devices, out_dir)
+    else:
+        plan = write_gds(sizes.devices, out_dir, netlist_dir)
+    print(f"{sizes.cell}  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
     return 0
 
 

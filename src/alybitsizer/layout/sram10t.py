@@ -75,6 +75,26 @@ def _is_lvt(device):
     return device.flavour.endswith("_lvt")
 
 
+def place_rows(plan, n_width, p_width):
+    """The nfet row, the gate pads between the rows and the pfet row, bottom up."""
+    plan.n_bottom = BAND_N
+    plan.n_top = BAND_N + n_width
+    plan.pad_low = snap(plan.n_top + PAD_TO_NDIFF)
+    plan.pad_high = snap(plan.pad_low + GAP_PAD_STEP)
+    plan.p_bottom = snap(plan.pad_high + PAD_TO_PDIFF)
+    plan.p_top = plan.p_bottom + p_width
+
+
+def pair_clear(a, b):
+    """Gate edge to contact centre between devices a and b of one island."""
+    clear = GATE_CLEAR
+    if _is_lvt(a) != _is_lvt(b):
+        clear = max(clear, snap(LVT_CLEAR / 2))
+    if abs(a.w - b.w) > 1e-9:
+        clear = max(clear, STEP_CLEAR / 2)
+    return clear
+
+
 @dataclass
 class Plan:
     """Every coordinate of the cell, in um, from one set of sizes."""
@@ -100,15 +120,8 @@ class Plan:
 
     def contact_clear(self, left, right):
         """Gate edge to contact centre between columns left and right."""
-        clear = GATE_CLEAR
-        for row in (0, 1):
-            a = self.column_devices(left)[row]
-            b = self.column_devices(right)[row]
-            if _is_lvt(a) != _is_lvt(b):
-                clear = max(clear, snap(LVT_CLEAR / 2))
-            if abs(a.w - b.w) > 1e-9:
-                clear = max(clear, STEP_CLEAR / 2)
-        return clear
+        return max(pair_clear(self.column_devices(left)[row], self.column_devices(right)[row])
+                   for row in (0, 1))
 
     def solve(self):
         lengths = [self.column_length(column) for column in range(5)]
@@ -158,12 +171,7 @@ class Plan:
         # rows
         n_width = max(self.devices[name].w for name in N_ISLANDS[0] + N_ISLANDS[1])
         p_width = max(self.devices[name].w for name in P_ISLANDS[0] + P_ISLANDS[1])
-        self.n_bottom = BAND_N
-        self.n_top = BAND_N + n_width
-        self.pad_low = snap(self.n_top + PAD_TO_NDIFF)
-        self.pad_high = snap(self.pad_low + GAP_PAD_STEP)
-        self.p_bottom = snap(self.pad_high + PAD_TO_PDIFF)
-        self.p_top = self.p_bottom + p_width
+        place_rows(self, n_width, p_width)
         self.height = snap(self.p_top + BAND_P, 0.01)
         gap = self.p_bottom - self.n_top
         low = self.n_top + rule("difftap.9")
