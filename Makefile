@@ -87,8 +87,8 @@ test: views layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# The seven corners of both locked files and the 500-sample rows, about a
-# minute on 8 cores. CI runs make test only.
+# The seven corners of both locked files and the 500-sample rows, about
+# three minutes on 8 cores. CI runs make test only.
 full: views layout
 	status=0; signoff run $(FULL) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

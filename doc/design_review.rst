@@ -194,6 +194,8 @@ following table with its state.
      - A release needs SIGNOFF PASS from both make test and make full on the
        release commit, and a pending row stands until the full run has passed
        on the current layout.
-     - Still open, listed as alybitsizer:make_full. make full now runs
-       signoff/sram10t_full.toml on the extracted cells, and its unmet rows
-       stand under sram10t_full on the pending list.
+     - Still open, listed as alybitsizer:make_full. make full runs
+       signoff/sram10t_full.toml on the extracted cells, with every bench
+       at all seven corners and the read mismatch rows at sf_cold. It now
+       meets every row but pattern_errors, which waits for the 8x8 tile and
+       stands under sram10t_full on the pending list.
