@@ -9,8 +9,9 @@ Design Review Status
 1. First review
 ===============
 
-The plan was reviewed once before any design work, for ordinary operation
-(O), limits, errors and mode changes (L), and budgets (B). The project's
+The design review of the plan, made before any design work, grouped its
+findings by ordinary operation (O), limits, errors and mode changes (L), and
+budgets (B). The project's
 answer to each finding is given in the following table. "Open" means that the
 part which covers the finding is not built yet, and its row stands on
 signoff/pending.

@@ -32,8 +32,8 @@ def valid_sizes():
 
 
 @pytest.fixture
-def write_sizes(tmp_path):
-    def write(data, name="sizes.yaml"):
+def write_yaml(tmp_path):
+    def write(data, name="input.yaml"):
         path = tmp_path / name
         if isinstance(data, str):
             path.write_text(data)

@@ -13,9 +13,9 @@ def test_check_sizes_accepts_committed_file(capsys):
     assert "ok" in capsys.readouterr().out
 
 
-def test_check_sizes_refuses_bad_file(capsys, write_sizes, valid_sizes):
+def test_check_sizes_refuses_bad_file(capsys, write_yaml, valid_sizes):
     valid_sizes["devices"]["MNW"]["w"] = 0.41
-    assert cli.main(["check-sizes", str(write_sizes(valid_sizes))]) == 2
+    assert cli.main(["check-sizes", str(write_yaml(valid_sizes))]) == 2
     error = capsys.readouterr().err
     assert "MNW" in error and "w" in error
 
@@ -28,14 +28,14 @@ def test_schematic_writes_views(tmp_path):
 
 @pytest.mark.parametrize("change", ["short_length", "missing_file", "garbled"])
 def test_schematic_refuses_bad_sizes_and_writes_nothing(
-        tmp_path, capsys, write_sizes, valid_sizes, change):
+        tmp_path, capsys, write_yaml, valid_sizes, change):
     if change == "short_length":
         valid_sizes["devices"]["MPH"]["l"] = 0.34
-        path = write_sizes(valid_sizes)
+        path = write_yaml(valid_sizes)
     elif change == "missing_file":
         path = tmp_path / "absent.yaml"
     else:
-        path = write_sizes("devices: [MN1\n")
+        path = write_yaml("devices: [MN1\n")
     out = tmp_path / "views"
 
     assert cli.main(["schematic", "--sizes", str(path), "--out", str(out)]) == 2
@@ -43,13 +43,13 @@ def test_schematic_refuses_bad_sizes_and_writes_nothing(
     assert not out.exists()
 
 
-def test_schematic_keeps_old_views_on_bad_sizes(tmp_path, write_sizes, valid_sizes):
+def test_schematic_keeps_old_views_on_bad_sizes(tmp_path, write_yaml, valid_sizes):
     out = tmp_path / "views"
     assert cli.main(["schematic", "--sizes", str(COMMITTED_SIZES), "--out", str(out)]) == 0
     before = {path.name: path.read_text() for path in out.iterdir()}
 
     valid_sizes["devices"]["MN1"]["w"] = 0.425
-    assert cli.main(["schematic", "--sizes", str(write_sizes(valid_sizes)),
+    assert cli.main(["schematic", "--sizes", str(write_yaml(valid_sizes)),
                      "--out", str(out)]) == 2
     assert {path.name: path.read_text() for path in out.iterdir()} == before
 

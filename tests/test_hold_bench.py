@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from alybitsizer import batch, sizes, snm
+from alybitsizer import batch, netlist, schematic, sizes, snm
 from conftest import COMMITTED_SIZES, ROOT
 
 TT = batch.Corner(name="tt", process="tt", temp=27, vdd=1.2)
@@ -34,8 +34,18 @@ def _device_line(device, drain, gate, source, body):
             f"pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0")
 
 
-def test_hold_snm_equals_inverter_pair(tmp_path, schematic_netlist):
-    design = sizes.load(COMMITTED_SIZES)
+FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.sizes.yaml"
+
+
+# The committed sizes have nearly equal lobes, so only the first cut shows that a swap of lobes would fail the comparison.
+@pytest.mark.parametrize("sizes_path, lobes_apart", [(COMMITTED_SIZES, False),
+                                                     (FIRST_CUT, True)],
+                         ids=["committed", "first_cut"])
+def test_hold_snm_equals_inverter_pair(tmp_path, sizes_path, lobes_apart):
+    design = sizes.load(sizes_path)
+    schematic.write(design, tmp_path / "xschem", "alybitsizer schematic")
+    schematic_netlist = netlist.build(tmp_path / "xschem" / "sram10t.sch", tmp_path / "netlist",
+                                      "alybitsizer netlist")
 
     # bench on the schematic, loop closed through TH
     bench_folder = tmp_path / "bench"
@@ -61,5 +71,5 @@ def test_hold_snm_equals_inverter_pair(tmp_path, schematic_netlist):
     for bench_lobe, pair_lobe in zip(bench.lobes, pair.lobes):
         assert bench_lobe == pytest.approx(pair_lobe, rel=0.02)
     assert bench.snm_v == pytest.approx(pair.snm_v, rel=0.02)
-    # the lobes differ by more than the tolerance, so a swap is seen
-    assert abs(pair.lobes[0] - pair.lobes[1]) > 0.05 * max(pair.lobes)
+    if lobes_apart:
+        assert abs(pair.lobes[0] - pair.lobes[1]) > 0.05 * max(pair.lobes)

@@ -102,10 +102,10 @@ def test_wider_device_widens_its_row_only():
     assert taller.n_top == base.n_top
 
 
-def test_layout_command_refuses_bad_sizes_and_writes_nothing(tmp_path, capsys, write_sizes, valid_sizes):
+def test_layout_command_refuses_bad_sizes_and_writes_nothing(tmp_path, capsys, write_yaml, valid_sizes):
     valid_sizes["devices"]["MN1"]["l"] = 0.34
     out = tmp_path / "gds"
-    status = cli.main(["layout", "--sizes", str(write_sizes(valid_sizes)), "--out", str(out)])
+    status = cli.main(["layout", "--sizes", str(write_yaml(valid_sizes)), "--out", str(out)])
     assert status == 2
     assert "MN1" in capsys.readouterr().err
     assert not out.exists() or not any(out.iterdir())

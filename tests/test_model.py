@@ -15,7 +15,7 @@ from conftest import COMMITTED_SIZES, ROOT
 VDD = 1.2
 TT = Corner("tt", "tt", 27, VDD)
 
-# Schematic hold SNM of the committed sizes from benches/hold.sp, in mV
+# Schematic hold SNM of the first cut from benches/hold.sp, in mV
 HOLD_BENCH = [
     (TT, 456.9),
     (Corner("ss_cold", "ss", -40, VDD), 503.7),
@@ -32,6 +32,12 @@ def fits():
 @pytest.fixture(scope="module")
 def devices():
     return sizes.load(COMMITTED_SIZES).devices
+
+
+# The ngspice figures below were run on the first cut of the cell
+@pytest.fixture(scope="module")
+def first_cut():
+    return sizes.load(ROOT / "tests" / "cases" / "first_cut.sizes.yaml").devices
 
 
 @pytest.fixture(scope="module")
@@ -96,7 +102,9 @@ def test_node_capacitances(devices):
 # ---------------------------------------------------------------------------
 
 def test_inverter_one_balances_at_one_input(cell, fits, devices):
-    vin = 0.55
+    # An input 20 mV below the trip point keeps the output off the rails
+    _, trip = model.inverter_one(cell, np.array([0.0]))
+    vin = trip - 0.02
     vout, trip = model.inverter_one(cell, np.array([vin]))
 
     def net(out):
@@ -115,8 +123,8 @@ def test_inverter_one_balances_at_one_input(cell, fits, devices):
 
 
 @pytest.mark.parametrize("corner, bench_mv", HOLD_BENCH, ids=[c.name for c, _ in HOLD_BENCH])
-def test_hold_snm_against_bench(devices, fits, corner, bench_mv):
-    found = model.figures(devices, fits, corner)["hold_snm_mv"]
+def test_hold_snm_against_bench(first_cut, fits, corner, bench_mv):
+    found = model.figures(first_cut, fits, corner)["hold_snm_mv"]
     assert found == pytest.approx(bench_mv, rel=HOLD_TOLERANCE)
 
 
@@ -266,9 +274,9 @@ DISTURB_BENCH_V = {"tt": 0.919, "ss_cold": 0.884, "sf_cold": 0.667}
 
 
 @pytest.mark.parametrize("name", sorted(DISTURB_BENCH_V))
-def test_read_excursion_against_a_transient(devices, fits, name):
+def test_read_excursion_against_a_transient(first_cut, fits, name):
     corner = next(corner for corner in spec.load().corners if corner.name == name)
-    found = model.read_excursions(model.Cell(devices, fits, corner), 50.0)
+    found = model.read_excursions(model.Cell(first_cut, fits, corner), 50.0)
     assert found[1] == pytest.approx(DISTURB_BENCH_V[name], abs=0.06)
     assert found[0] < found[1]
 

@@ -136,7 +136,7 @@ def test_read_snm_below_hold_snm(tt_figures):
 
 def test_read_snm_against_peer_read_bench(tmp_path, devices, tt, tt_figures):
     netlist = sim.build_netlist(devices, tmp_path, "alybitsizer test", cell="sram6t")
-    run = sim.run_bench(peer.READ_BENCH, netlist, tt, tmp_path / "peer_read_tt")
+    run = sim.run_bench(peer.read_bench(), netlist, tt, tmp_path / "peer_read_tt")
     bench = run.figures["snm_mv"]
     assert run.figures["monostable"] == 0
     assert tt_figures["read_snm_mv"] == pytest.approx(bench, rel=READ_TOLERANCE)

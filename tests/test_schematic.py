@@ -31,8 +31,8 @@ def test_both_views_are_written(tmp_path):
     assert not list(tmp_path.glob(".*"))
 
 
-def test_every_device_carries_its_sizes(tmp_path, write_sizes, valid_sizes):
-    for path in (COMMITTED_SIZES, write_sizes(valid_sizes)):
+def test_every_device_carries_its_sizes(tmp_path, write_yaml, valid_sizes):
+    for path in (COMMITTED_SIZES, write_yaml(valid_sizes)):
         design = sizes.load(path)
         text, _ = written_views(tmp_path, design)
         found = {}

@@ -2,6 +2,7 @@
 # test_size.py  Two-stage sizing
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import numpy as np
@@ -12,7 +13,7 @@ from alybitsizer import size as sizing
 
 SIZES = "design/sram10t.sizes.yaml"
 CASES = "tests/cases/size"
-CHOICES = sizing.flavour_choices(sizes.FLAVOURS)
+SPACE = sizing.make_space(sizes.CELL, sizes.FLAVOURS)
 
 
 # ---------------------------------------------------------------------------
@@ -21,27 +22,54 @@ CHOICES = sizing.flavour_choices(sizes.FLAVOURS)
 
 def test_decode_snaps_to_the_grid_and_limits():
     vector = np.array([0.4, -3.0, 2.6] * 10)
-    devices = sizing.decode(vector, CHOICES)
-    for device in devices.values():
+    devices = SPACE.decode(vector)
+    for slot, options in zip(SPACE.slots, SPACE.choices):
+        device = devices[slot[0]]
         assert device.w == sizes.W_MIN_UM
         assert device.l == pytest.approx(sizes.L_MIN_UM + 0.03)
-        assert device.flavour in CHOICES[device.name]
+        assert device.flavour in options
 
     top = np.array([9, 10_000, 10_000] * 10, dtype=float)
-    for device in sizing.decode(top, CHOICES).values():
+    for device in SPACE.decode(top).values():
         assert device.w == sizing.W_MAX_UM and device.l == sizing.L_MAX_UM
 
 
 def test_encode_decode_round_trip():
     devices = sizes.load(SIZES).devices
-    assert sizing.decode(sizing.encode(devices, CHOICES), CHOICES) == devices
+    assert SPACE.decode(SPACE.encode(devices)) == devices
 
 
 def test_flavours_follow_the_kind():
-    choices = sizing.flavour_choices(("nfet_01v8", "pfet_01v8_lvt"))
+    space = sizing.make_space(sizes.CELL, ("nfet_01v8", "pfet_01v8_lvt"))
+    choices = dict(zip((slot[0] for slot in space.slots), space.choices))
     assert choices["MN1"] == ("nfet_01v8",) and choices["MP1"] == ("pfet_01v8_lvt",)
     with pytest.raises(sizing.SizeError, match="no allowed pfet"):
-        sizing.flavour_choices(("nfet_01v8",))
+        sizing.make_space(sizes.CELL, ("nfet_01v8",))
+
+
+def test_slots_size_their_devices_alike():
+    space = sizing.make_space(sizes.PEER_CELL, sizes.FLAVOURS, (("MN1", "MN2"), ("MP1", "MP2"),
+                                                                ("MA1", "MA2")))
+    devices = space.decode(np.array([0, 5, 7, 1, 0, 0, 0, 20, 3], dtype=float))
+    assert devices["MN1"] == dataclasses.replace(devices["MN2"], name="MN1")
+    assert (devices["MA2"].w, devices["MA2"].l) == (0.62, 0.38)
+    assert devices["MP2"].flavour == "pfet_01v8_lvt"
+    assert list(devices) == list(sizes.PEER_DEVICE_NAMES)
+
+
+def test_hand_search_counts_and_ranks():
+    # A stand-in score: cost is the gate area, and every candidate is feasible
+    def score(devices):
+        return sizing.Scored(devices, sizing.gate_area(devices), [])
+
+    ranked = sizing.hand_search(SPACE, score, 50, 3, report=lambda text: None)
+    assert len(ranked) == 50
+    assert len({sizing.key(result.devices) for result in ranked}) == 50
+    costs = [result.cost for result in ranked]
+    assert costs == sorted(costs)
+    again = sizing.hand_search(SPACE, score, 50, 3, report=lambda text: None)
+    assert [sizing.key(result.devices) for result in again] == \
+        [sizing.key(result.devices) for result in ranked]
 
 
 # ---------------------------------------------------------------------------

@@ -28,18 +28,6 @@ def conditions():
     return yaml.safe_load(DEFAULT_SPEC.read_text())
 
 
-@pytest.fixture
-def write_spec(tmp_path):
-    def write(data, name="spec.yaml"):
-        path = tmp_path / name
-        if isinstance(data, str):
-            path.write_text(data)
-        else:
-            path.write_text(yaml.safe_dump(data, sort_keys=False))
-        return path
-    return write
-
-
 def refused(path, key=None):
     with pytest.raises(SpecError) as caught:
         spec.load(path)
@@ -119,16 +107,16 @@ def test_default_loads_from_another_folder(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_corner_order_is_free(write_spec, conditions):
+def test_corner_order_is_free(write_yaml, conditions):
     conditions["corners"].reverse()
-    names = [corner.name for corner in spec.load(write_spec(conditions)).corners]
+    names = [corner.name for corner in spec.load(write_yaml(conditions)).corners]
     assert names[0] == "fs_hot" and names[-1] == "tt"
 
 
-def test_ci_limits_alone_take_their_three_corners(write_spec, conditions):
+def test_ci_limits_alone_take_their_three_corners(write_yaml, conditions):
     conditions["limits"] = "signoff/sram10t.limits.toml"
     conditions["corners"] = conditions["corners"][:3]
-    conditions = spec.load(write_spec(conditions))
+    conditions = spec.load(write_yaml(conditions))
     assert [corner.name for corner in conditions.locked_corners] == ["tt", "ss_cold", "ff_hot"]
     assert "hold_snm_mc500_mean" not in [row.name for row in conditions.rows]
 
@@ -141,49 +129,49 @@ def test_missing_file_is_refused(tmp_path):
     assert "not found" in refused(tmp_path / "absent.yaml")
 
 
-def test_garbled_yaml_is_refused(write_spec):
-    message = refused(write_spec("vdd: 1.2\ncorners:\n  - {name: tt, process: [tt\n"))
+def test_garbled_yaml_is_refused(write_yaml):
+    message = refused(write_yaml("vdd: 1.2\ncorners:\n  - {name: tt, process: [tt\n"))
     assert "YAML" in message
 
 
-def test_duplicate_key_is_refused(write_spec):
+def test_duplicate_key_is_refused(write_yaml):
     text = DEFAULT_SPEC.read_text() + "vdd: 1.8\n"
-    assert "duplicate" in refused(write_spec(text))
+    assert "duplicate" in refused(write_yaml(text))
 
 
-def test_list_in_place_of_the_top_mapping_is_refused(write_spec):
-    refused(write_spec("- vdd: 1.2\n"))
+def test_list_in_place_of_the_top_mapping_is_refused(write_yaml):
+    refused(write_yaml("- vdd: 1.2\n"))
 
 
 @pytest.mark.parametrize("key", spec.TOP_KEYS)
-def test_missing_key_is_refused(write_spec, conditions, key):
+def test_missing_key_is_refused(write_yaml, conditions, key):
     del conditions[key]
-    assert "missing" in refused(write_spec(conditions), key=key)
+    assert "missing" in refused(write_yaml(conditions), key=key)
 
 
-def test_unknown_key_is_refused(write_spec, conditions):
+def test_unknown_key_is_refused(write_yaml, conditions):
     conditions["vss"] = 0
-    assert "unknown" in refused(write_spec(conditions), key="vss")
+    assert "unknown" in refused(write_yaml(conditions), key="vss")
 
 
-def test_unknown_corner_key_is_refused(write_spec, conditions):
+def test_unknown_corner_key_is_refused(write_yaml, conditions):
     conditions["corners"][0]["vdd"] = 1.2
-    refused(write_spec(conditions), key="corners[0].vdd")
+    refused(write_yaml(conditions), key="corners[0].vdd")
 
 
-def test_missing_corner_key_is_refused(write_spec, conditions):
+def test_missing_corner_key_is_refused(write_yaml, conditions):
     del conditions["corners"][1]["temp"]
-    refused(write_spec(conditions), key="corners[1].temp")
+    refused(write_yaml(conditions), key="corners[1].temp")
 
 
-def test_unknown_monte_carlo_key_is_refused(write_spec, conditions):
+def test_unknown_monte_carlo_key_is_refused(write_yaml, conditions):
     conditions["monte_carlo"]["sigma"] = 4
-    refused(write_spec(conditions), key="monte_carlo.sigma")
+    refused(write_yaml(conditions), key="monte_carlo.sigma")
 
 
-def test_missing_monte_carlo_key_is_refused(write_spec, conditions):
+def test_missing_monte_carlo_key_is_refused(write_yaml, conditions):
     del conditions["monte_carlo"]["seed"]
-    refused(write_spec(conditions), key="monte_carlo.seed")
+    refused(write_yaml(conditions), key="monte_carlo.seed")
 
 
 # ---------------------------------------------------------------------------
@@ -191,102 +179,102 @@ def test_missing_monte_carlo_key_is_refused(write_spec, conditions):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("value", ["1.2V", "1.2", True, None, [1.2]])
-def test_supply_that_is_no_number_is_refused(write_spec, conditions, value):
+def test_supply_that_is_no_number_is_refused(write_yaml, conditions, value):
     conditions["vdd"] = value
-    assert "number" in refused(write_spec(conditions), key="vdd")
+    assert "number" in refused(write_yaml(conditions), key="vdd")
 
 
-def test_supply_in_millivolts_is_refused(write_spec, conditions):
+def test_supply_in_millivolts_is_refused(write_yaml, conditions):
     conditions["vdd"] = 1200
-    assert "mV" in refused(write_spec(conditions), key="vdd")
+    assert "mV" in refused(write_yaml(conditions), key="vdd")
 
 
-def test_negative_supply_is_refused(write_spec, conditions):
+def test_negative_supply_is_refused(write_yaml, conditions):
     conditions["vdd"] = -1.2
-    refused(write_spec(conditions), key="vdd")
+    refused(write_yaml(conditions), key="vdd")
 
 
-def test_mismatch_supply_in_millivolts_is_refused(write_spec, conditions):
+def test_mismatch_supply_in_millivolts_is_refused(write_yaml, conditions):
     conditions["monte_carlo"]["vdd"] = 900
-    refused(write_spec(conditions), key="monte_carlo.vdd")
+    refused(write_yaml(conditions), key="monte_carlo.vdd")
 
 
-def test_mismatch_supply_with_unit_is_refused(write_spec, conditions):
+def test_mismatch_supply_with_unit_is_refused(write_yaml, conditions):
     conditions["monte_carlo"]["vdd"] = "0.9V"
-    refused(write_spec(conditions), key="monte_carlo.vdd")
+    refused(write_yaml(conditions), key="monte_carlo.vdd")
 
 
 @pytest.mark.parametrize("value", ["27C", "27"])
-def test_temperature_that_is_no_number_is_refused(write_spec, conditions, value):
+def test_temperature_that_is_no_number_is_refused(write_yaml, conditions, value):
     conditions["corners"][0]["temp"] = value
-    refused(write_spec(conditions), key="corners[0].temp")
+    refused(write_yaml(conditions), key="corners[0].temp")
 
 
 @pytest.mark.parametrize("value", [-56, 151, 300.15])
-def test_temperature_outside_range_is_refused(write_spec, conditions, value):
+def test_temperature_outside_range_is_refused(write_yaml, conditions, value):
     conditions["corners"][2]["temp"] = value
-    assert "-55" in refused(write_spec(conditions), key="corners[2].temp")
+    assert "-55" in refused(write_yaml(conditions), key="corners[2].temp")
 
 
 @pytest.mark.parametrize("value", ["50f", "50fF", -50, 0])
-def test_bad_load_is_refused(write_spec, conditions, value):
+def test_bad_load_is_refused(write_yaml, conditions, value):
     conditions["data_out_load_ff"] = value
-    refused(write_spec(conditions), key="data_out_load_ff")
+    refused(write_yaml(conditions), key="data_out_load_ff")
 
 
-def test_list_in_place_of_monte_carlo_mapping_is_refused(write_spec, conditions):
+def test_list_in_place_of_monte_carlo_mapping_is_refused(write_yaml, conditions):
     conditions["monte_carlo"] = [40, 1, 0.9]
-    assert "mapping" in refused(write_spec(conditions), key="monte_carlo")
+    assert "mapping" in refused(write_yaml(conditions), key="monte_carlo")
 
 
-def test_mapping_in_place_of_corner_list_is_refused(write_spec, conditions):
+def test_mapping_in_place_of_corner_list_is_refused(write_yaml, conditions):
     conditions["corners"] = {"tt": {"process": "tt", "temp": 27}}
-    assert "list" in refused(write_spec(conditions), key="corners")
+    assert "list" in refused(write_yaml(conditions), key="corners")
 
 
-def test_list_in_place_of_corner_mapping_is_refused(write_spec, conditions):
+def test_list_in_place_of_corner_mapping_is_refused(write_yaml, conditions):
     conditions["corners"][3] = ["sf_cold", "sf", -40]
-    assert "mapping" in refused(write_spec(conditions), key="corners[3]")
+    assert "mapping" in refused(write_yaml(conditions), key="corners[3]")
 
 
 @pytest.mark.parametrize("value", ["40", 2.5, True, 0])
-def test_bad_sample_count_is_refused(write_spec, conditions, value):
+def test_bad_sample_count_is_refused(write_yaml, conditions, value):
     conditions["monte_carlo"]["samples"] = value
-    refused(write_spec(conditions), key="monte_carlo.samples")
+    refused(write_yaml(conditions), key="monte_carlo.samples")
 
 
-def test_seed_that_is_no_whole_number_is_refused(write_spec, conditions):
+def test_seed_that_is_no_whole_number_is_refused(write_yaml, conditions):
     conditions["monte_carlo"]["seed"] = "one"
-    refused(write_spec(conditions), key="monte_carlo.seed")
+    refused(write_yaml(conditions), key="monte_carlo.seed")
 
 
-def test_flavours_as_text_are_refused(write_spec, conditions):
+def test_flavours_as_text_are_refused(write_yaml, conditions):
     conditions["flavours"] = "nfet_01v8 pfet_01v8"
-    refused(write_spec(conditions), key="flavours")
+    refused(write_yaml(conditions), key="flavours")
 
 
-def test_limits_that_is_no_file_name_is_refused(write_spec, conditions):
+def test_limits_that_is_no_file_name_is_refused(write_yaml, conditions):
     conditions["limits"] = ["signoff/sram10t_full.limits.toml"]
-    refused(write_spec(conditions), key="limits")
+    refused(write_yaml(conditions), key="limits")
 
 
 # ---------------------------------------------------------------------------
 # Kit refusals
 # ---------------------------------------------------------------------------
 
-def test_unknown_flavour_is_refused(write_spec, conditions):
+def test_unknown_flavour_is_refused(write_yaml, conditions):
     conditions["flavours"][1] = "nokit"
-    assert "nokit" in refused(write_spec(conditions), key="flavours[1]")
+    assert "nokit" in refused(write_yaml(conditions), key="flavours[1]")
 
 
-def test_flavour_given_twice_is_refused(write_spec, conditions):
+def test_flavour_given_twice_is_refused(write_yaml, conditions):
     conditions["flavours"].append("nfet_01v8")
-    refused(write_spec(conditions), key="flavours[4]")
+    refused(write_yaml(conditions), key="flavours[4]")
 
 
-def test_unknown_process_is_refused(write_spec, conditions):
+def test_unknown_process_is_refused(write_yaml, conditions):
     conditions["corners"][0]["process"] = "nokit"
-    message = refused(write_spec(conditions), key="corners[0].process")
+    message = refused(write_yaml(conditions), key="corners[0].process")
     assert "nokit" in message and "kit" in message
 
 
@@ -294,66 +282,66 @@ def test_unknown_process_is_refused(write_spec, conditions):
 # Corner refusals against the locked limits
 # ---------------------------------------------------------------------------
 
-def test_process_that_disagrees_with_locked_corner_is_refused(write_spec, conditions):
+def test_process_that_disagrees_with_locked_corner_is_refused(write_yaml, conditions):
     index = corner_index(conditions, "sf_cold")
     conditions["corners"][index]["process"] = "fs"
-    assert "sf_cold" in refused(write_spec(conditions), key=f"corners[{index}].process")
+    assert "sf_cold" in refused(write_yaml(conditions), key=f"corners[{index}].process")
 
 
-def test_temperature_that_disagrees_with_locked_corner_is_refused(write_spec, conditions):
+def test_temperature_that_disagrees_with_locked_corner_is_refused(write_yaml, conditions):
     index = corner_index(conditions, "tt")
     conditions["corners"][index]["temp"] = 25
-    assert "27" in refused(write_spec(conditions), key=f"corners[{index}].temp")
+    assert "27" in refused(write_yaml(conditions), key=f"corners[{index}].temp")
 
 
-def test_supply_that_disagrees_with_locked_corners_is_refused(write_spec, conditions):
+def test_supply_that_disagrees_with_locked_corners_is_refused(write_yaml, conditions):
     conditions["vdd"] = 1.1
-    assert "1.2" in refused(write_spec(conditions), key="vdd")
+    assert "1.2" in refused(write_yaml(conditions), key="vdd")
 
 
-def test_missing_corner_is_refused(write_spec, conditions):
+def test_missing_corner_is_refused(write_yaml, conditions):
     del conditions["corners"][corner_index(conditions, "fs_hot")]
-    assert "fs_hot" in refused(write_spec(conditions), key="corners")
+    assert "fs_hot" in refused(write_yaml(conditions), key="corners")
 
 
-def test_extra_corner_is_refused(write_spec, conditions):
+def test_extra_corner_is_refused(write_yaml, conditions):
     conditions["corners"].append({"name": "tt_hot", "process": "tt", "temp": 85})
-    assert "tt_hot" in refused(write_spec(conditions), key="corners[7].name")
+    assert "tt_hot" in refused(write_yaml(conditions), key="corners[7].name")
 
 
-def test_corner_given_twice_is_refused(write_spec, conditions):
+def test_corner_given_twice_is_refused(write_yaml, conditions):
     conditions["corners"].append(dict(conditions["corners"][0]))
-    refused(write_spec(conditions), key="corners[7].name")
+    refused(write_yaml(conditions), key="corners[7].name")
 
 
-def test_full_corners_against_ci_limits_are_refused(write_spec, conditions):
+def test_full_corners_against_ci_limits_are_refused(write_yaml, conditions):
     conditions["limits"] = "signoff/sram10t.limits.toml"
-    assert "sf_cold" in refused(write_spec(conditions), key="corners[3].name")
+    assert "sf_cold" in refused(write_yaml(conditions), key="corners[3].name")
 
 
 # ---------------------------------------------------------------------------
 # Limits file refusals
 # ---------------------------------------------------------------------------
 
-def test_missing_limits_file_is_refused(write_spec, conditions):
+def test_missing_limits_file_is_refused(write_yaml, conditions):
     conditions["limits"] = "signoff/absent.limits.toml"
-    assert "absent.limits.toml" in refused(write_spec(conditions), key="limits")
+    assert "absent.limits.toml" in refused(write_yaml(conditions), key="limits")
 
 
-def test_garbled_limits_file_is_refused(tmp_path, write_spec, conditions):
+def test_garbled_limits_file_is_refused(tmp_path, write_yaml, conditions):
     limits = tmp_path / "garbled.limits.toml"
     limits.write_text('kind = "analog"\n[[corner]\nname = "tt"\n')
     conditions["limits"] = str(limits)
-    message = refused(write_spec(conditions), key="limits")
+    message = refused(write_yaml(conditions), key="limits")
     assert str(limits) in message and "parse" in message
 
 
-def test_missing_included_limits_file_is_refused(tmp_path, write_spec, conditions):
+def test_missing_included_limits_file_is_refused(tmp_path, write_yaml, conditions):
     limits = tmp_path / "broken.limits.toml"
     limits.write_text(FULL_LIMITS.read_text().replace(
         "signoff/sram10t.limits.toml", "signoff/absent.limits.toml"))
     conditions["limits"] = str(limits)
-    assert "absent.limits.toml" in refused(write_spec(conditions), key="limits")
+    assert "absent.limits.toml" in refused(write_yaml(conditions), key="limits")
 
 
 # ---------------------------------------------------------------------------

@@ -102,8 +102,6 @@ def _pick(names, wanted, kind):
 
 
 def run_characterise(arguments):
-    import time
-
     from alybitsizer import batch, characterise
     from alybitsizer import spec as spec_file
 
@@ -242,7 +240,7 @@ def run_size(arguments):
     try:
         fits = fit.load(arguments.fits)
         problem = sizing.Problem(spec=conditions, fits=fits,
-                                 choices=sizing.flavour_choices(conditions.flavours),
+                                 space=sizing.make_space(sizes.CELL, conditions.flavours),
                                  bench_list=sim.benches(arguments.config),
                                  extra_rows=tuple(sim.config_rows(arguments.config)),
                                  folder=Path(arguments.work), command=command,
@@ -283,8 +281,6 @@ def run_size(arguments):
 
 
 def run_peer_size(arguments):
-    import time
-
     from alybitsizer import atomic, fit, model, peer, sim
     from alybitsizer import spec as spec_file
 

@@ -2,15 +2,17 @@
 # peer.py  Hand model and sizing of the 6T peer
 # ---------------------------------------------------------------------------
 
+import functools
 import math
 import textwrap
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from alybitsizer import fit, model, sim, sizes, snm
+from alybitsizer import size as search
 from alybitsizer.characterise import OFF_VDS_V
 
 GENERATOR = "alybitsizer.peer"
@@ -46,27 +48,16 @@ NGSPICE_CRITERION = "read_snm"
 # Search
 # ---------------------------------------------------------------------------
 
-# The fits hold W up to 2.0 um and L up to 1.4 um, so the search stays there.
-W_MAX_UM = 2.0
-L_MAX_UM = 1.4
-W_STEPS = round((W_MAX_UM - sizes.W_MIN_UM) / sizes.GRID_UM)
-L_STEPS = round((L_MAX_UM - sizes.L_MIN_UM) / sizes.GRID_UM)
-
 # The cell is kept symmetric, so each pair shares one flavour and size
 PAIRS = (("MN1", "MN2"), ("MP1", "MP2"), ("MA1", "MA2"))
 
-INFEASIBLE_COST = 1000.0
-KEEP = 8                    # best candidates that the local moves start from
-MOVES = 16                  # local moves from each of them per round
 CONFIRM_COUNT = 6           # smallest hand-feasible candidates run in ngspice
 
 CURVE_POINTS = 241          # as the bench, vdd / 240
 
-READ_BENCH = sim.Bench(
-    name="peer_read",
-    deck=sim.ROOT / "benches" / "peer_read.sp",
-    post=("PYTHONPATH=src .venv/bin/python -m alybitsizer.snm snm_mv "
-          "peer_read_forward.txt peer_read_backward.txt"))
+# The peer_read bench as the sign-off configuration lists it
+CONFIG = sim.ROOT / "signoff" / "sram10t.toml"
+READ_BENCH_NAME = "peer_read"
 
 
 class PeerError(RuntimeError):
@@ -270,74 +261,9 @@ class Scored:
     @property
     def cost(self):
         if self.error:
-            return INFEASIBLE_COST * 10
+            return search.INFEASIBLE_COST * 10
         shortfall = sum(check.shortfall for check in self.checks)
-        return self.area + (INFEASIBLE_COST * (1.0 + shortfall) if shortfall > 0 else 0.0)
-
-
-def flavour_choices(allowed):
-    """Allowed flavours of each pair, standard first."""
-    choices = []
-    for pair in PAIRS:
-        kind = sizes.PEER_KINDS[pair[0]]
-        found = tuple(flavour for flavour in sizes.FLAVOURS
-                      if flavour.startswith(kind) and flavour in allowed)
-        if not found:
-            raise PeerError(f"{' and '.join(pair)}: no allowed {kind} flavour")
-        choices.append(found)
-    return choices
-
-
-def decode(vector, choices):
-    devices = {}
-    for index, pair in enumerate(PAIRS):
-        flavour_index, w_index, l_index = (int(value) for value in vector[3 * index: 3 * index + 3])
-        flavour = choices[index][flavour_index]
-        w = round(sizes.W_MIN_UM + sizes.GRID_UM * w_index, 2)
-        l = round(sizes.L_MIN_UM + sizes.GRID_UM * l_index, 2)
-        for name in pair:
-            devices[name] = sizes.Device(name=name, flavour=flavour, w=w, l=l, cell=CELL)
-    return {name: devices[name] for name in DEVICE_NAMES}
-
-
-def encode(devices, choices):
-    vector = []
-    for index, pair in enumerate(PAIRS):
-        device = devices[pair[0]]
-        vector += [choices[index].index(device.flavour),
-                   round((device.w - sizes.W_MIN_UM) / sizes.GRID_UM),
-                   round((device.l - sizes.L_MIN_UM) / sizes.GRID_UM)]
-    return np.array(vector, dtype=int)
-
-
-def key(devices):
-    return tuple((devices[name].flavour, devices[name].w, devices[name].l)
-                 for name in DEVICE_NAMES)
-
-
-def _random_vector(rng, choices):
-    # Small devices are drawn more often, because area is the objective
-    vector = []
-    for options in choices:
-        vector += [rng.integers(len(options)),
-                   min(W_STEPS, int(rng.exponential(W_STEPS / 4))),
-                   min(L_STEPS, int(rng.exponential(L_STEPS / 4)))]
-    return np.array(vector, dtype=int)
-
-
-def _neighbours(vector, rng, choices, count):
-    found = []
-    for _ in range(count):
-        trial = vector.copy()
-        index = int(rng.integers(len(vector)))
-        if index % 3 == 0:
-            trial[index] = (trial[index] + 1) % len(choices[index // 3])
-        else:
-            top = W_STEPS if index % 3 == 1 else L_STEPS
-            step = int(rng.choice((1, 3, 10, 30))) * int(rng.choice((-1, 1)))
-            trial[index] = min(max(trial[index] + step, 0), top)
-        found.append(trial)
-    return found
+        return self.area + (search.INFEASIBLE_COST * (1.0 + shortfall) if shortfall > 0 else 0.0)
 
 
 def score(devices, fits, corners):
@@ -346,72 +272,6 @@ def score(devices, fits, corners):
     except model.ModelError as error:
         return Scored(devices, gate_area(devices), error=str(error))
     return Scored(devices, gate_area(devices), checks)
-
-
-_WORKER = {}
-
-
-def _start_worker(fits, corners):
-    _WORKER.update(fits=fits, corners=corners)
-
-
-def _score_in_worker(devices):
-    return score(devices, _WORKER["fits"], _WORKER["corners"])
-
-
-def hand_search(fits, corners, choices, count, seed, workers=1, report=progress):
-    """Random draws, then local moves from the best, count evaluations in all.
-
-    The result does not depend on the number of workers.
-    """
-    rng = np.random.default_rng(seed)
-    seen = {}
-    pool = None
-    if workers > 1:
-        pool = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
-                                   initargs=(fits, corners))
-
-    def evaluate(vectors):
-        fresh = {}
-        for vector in vectors:
-            devices = decode(vector, choices)
-            if key(devices) not in seen and key(devices) not in fresh \
-                    and len(seen) + len(fresh) < count:
-                fresh[key(devices)] = devices
-        if pool is not None:
-            chunk = max(1, len(fresh) // (4 * workers))
-            results = pool.map(_score_in_worker, fresh.values(), chunksize=chunk)
-        else:
-            results = (score(devices, fits, corners) for devices in fresh.values())
-        for found, result in zip(fresh, results):
-            seen[found] = result
-
-    try:
-        evaluate([_random_vector(rng, choices) for _ in range(max(1, count // 2))])
-        report(f"hand search: {len(seen)} random candidates, best cost "
-               f"{min(result.cost for result in seen.values()):.3f}")
-
-        while len(seen) < count:
-            ranked = sorted(seen.values(), key=lambda result: (result.cost, key(result.devices)))
-            before = len(seen)
-            vectors = []
-            for result in ranked[:KEEP]:
-                vectors += _neighbours(encode(result.devices, choices), rng, choices, MOVES)
-            evaluate(vectors)
-            if len(seen) == before:
-                break
-            best = min(seen.values(), key=lambda result: (result.cost, key(result.devices)))
-            if best is not ranked[0]:
-                report(f"hand search: {len(seen)}/{count} candidates, best gate area "
-                       f"{best.area:.4f} um2 "
-                       f"({'meets' if best.feasible else 'misses'} the criteria)")
-    finally:
-        if pool is not None:
-            pool.shutdown()
-    report(f"hand search: {len(seen)} candidates scored, no new ones left near the best"
-           if len(seen) < count else f"hand search: {len(seen)} candidates scored")
-
-    return sorted(seen.values(), key=lambda result: (result.cost, key(result.devices)))
 
 
 # ---------------------------------------------------------------------------
@@ -429,6 +289,13 @@ class Confirmed:
         return all(check.met for check in self.checks)
 
 
+def read_bench(config=CONFIG):
+    for bench in sim.benches(config):
+        if bench.name == READ_BENCH_NAME:
+            return bench
+    raise PeerError(f"{config}: no bench named {READ_BENCH_NAME}")
+
+
 def _read_criterion():
     for criterion in CRITERIA:
         if criterion.name == NGSPICE_CRITERION:
@@ -439,6 +306,7 @@ def _read_criterion():
 def confirm(candidates, corners, folder, command, workers, report=progress):
     """peer_read at every corner for each candidate, on its schematic netlist."""
     criterion = _read_criterion()
+    bench = read_bench()
     folder = Path(folder)
     names = [folder / f"candidate_{index:02d}" for index in range(1, len(candidates) + 1)]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -447,8 +315,8 @@ def confirm(candidates, corners, folder, command, workers, report=progress):
             zip(candidates, names)))
         jobs = [(index, corner) for index in range(len(candidates)) for corner in corners]
         runs = list(pool.map(
-            lambda job: sim.run_bench(READ_BENCH, netlists[job[0]], job[1],
-                                      names[job[0]] / f"{READ_BENCH.name}_{job[1].name}"),
+            lambda job: sim.run_bench(bench, netlists[job[0]], job[1],
+                                      names[job[0]] / f"{bench.name}_{job[1].name}"),
             jobs))
 
     confirmed = []
@@ -503,12 +371,16 @@ def size(spec, fits, hand_count, seed, folder, command, workers=1, report=progre
     corners = list(spec.corners)
     for criterion in CRITERIA:
         corners_of(criterion, corners)
-    choices = flavour_choices(spec.flavours)
+    try:
+        space = search.make_space(CELL, spec.flavours, PAIRS)
+    except search.SizeError as error:
+        raise PeerError(str(error)) from None
 
-    ranked = hand_search(fits, corners, choices, hand_count, seed, workers, report)
+    scorer = functools.partial(score, fits=fits, corners=corners)
+    ranked = search.hand_search(space, scorer, hand_count, seed, workers=workers, report=report)
     failed = sum(1 for result in ranked if result.error)
     feasible = sorted((result for result in ranked if result.feasible),
-                      key=lambda result: (result.area, key(result.devices)))
+                      key=lambda result: (result.area, search.key(result.devices)))
     if not feasible:
         best = ranked[0]
         reason = best.error or "; ".join(_unmet(best.checks))

@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -162,17 +161,3 @@ def run_bench(bench, netlist_path, corner, folder, root=ROOT, params=None):
     if bench.post:
         figures.update(parse_figures(_post(bench, corner, folder, root)))
     return Run(bench=bench.name, corner=corner.name, folder=folder, figures=figures)
-
-
-def run_all(bench_list, netlist_path, corners, folder, workers=1, root=ROOT):
-    """Every bench at every corner, each in its own folder; returns runs in order."""
-    folder = Path(folder)
-    jobs = [(bench, corner) for bench in bench_list for corner in corners]
-    if workers <= 1:
-        return [run_bench(bench, netlist_path, corner, folder / f"{bench.name}_{corner.name}", root)
-                for bench, corner in jobs]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_bench, bench, netlist_path, corner,
-                               folder / f"{bench.name}_{corner.name}", root)
-                   for bench, corner in jobs]
-        return [future.result() for future in futures]

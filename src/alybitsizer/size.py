@@ -2,8 +2,9 @@
 # size.py  Two-stage sizing of the 10T bitcell
 # ---------------------------------------------------------------------------
 
+import functools
 import math
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -73,51 +74,87 @@ def progress(text):
 # Candidates
 # ---------------------------------------------------------------------------
 
-def flavour_choices(allowed):
-    """Allowed flavours of each device, standard first."""
-    choices = {}
-    for name in sizes.DEVICE_NAMES:
-        kind = sizes.expected_kind(name)
-        found = [flavour for flavour in sizes.FLAVOURS
-                 if flavour.startswith(kind) and flavour in allowed]
+@dataclass(frozen=True)
+class Space:
+    """Flavour, W and L of each slot, on the snapped grid.
+
+    A slot is one device, or a group of devices that share one size, such
+    as the matched pairs of the 6T peer.
+    """
+
+    cell: str
+    slots: tuple
+    choices: tuple       # allowed flavours of each slot, standard first
+
+    def bounds(self):
+        found = []
+        for options in self.choices:
+            found += [(0, len(options) - 1), (0, W_STEPS), (0, L_STEPS)]
+        return found
+
+    def decode(self, vector):
+        devices = {}
+        for index, slot in enumerate(self.slots):
+            flavour_index, w_index, l_index = (int(round(value))
+                                               for value in vector[3 * index: 3 * index + 3])
+            options = self.choices[index]
+            flavour = options[min(max(flavour_index, 0), len(options) - 1)]
+            w = round(sizes.W_MIN_UM + sizes.GRID_UM * min(max(w_index, 0), W_STEPS), 2)
+            l = round(sizes.L_MIN_UM + sizes.GRID_UM * min(max(l_index, 0), L_STEPS), 2)
+            for name in slot:
+                devices[name] = sizes.Device(name=name, flavour=flavour, w=w, l=l, cell=self.cell)
+        return {name: devices[name] for name in sizes.cell_table(self.cell).device_names}
+
+    def encode(self, devices):
+        vector = []
+        for options, slot in zip(self.choices, self.slots):
+            device = devices[slot[0]]
+            vector += [options.index(device.flavour),
+                       round((device.w - sizes.W_MIN_UM) / sizes.GRID_UM),
+                       round((device.l - sizes.L_MIN_UM) / sizes.GRID_UM)]
+        return np.array(vector, dtype=float)
+
+    def random(self, rng):
+        # Small devices are drawn more often, because area is the objective
+        vector = []
+        for options in self.choices:
+            vector += [rng.integers(len(options)),
+                       min(W_STEPS, int(rng.exponential(W_STEPS / 4))),
+                       min(L_STEPS, int(rng.exponential(L_STEPS / 4)))]
+        return np.array(vector, dtype=float)
+
+    def neighbours(self, vector, rng, count):
+        found = []
+        for _ in range(count):
+            trial = vector.copy()
+            index = rng.integers(len(vector))
+            if index % 3 == 0:
+                trial[index] = (trial[index] + 1) % len(self.choices[index // 3])
+            else:
+                top = W_STEPS if index % 3 == 1 else L_STEPS
+                step = rng.choice((1, 3, 10, 30)) * rng.choice((-1, 1))
+                trial[index] = min(max(trial[index] + step, 0), top)
+            found.append(trial)
+        return found
+
+
+def make_space(cell, allowed, slots=None):
+    """The space of a cell, one slot per device unless slots are given."""
+    table = sizes.cell_table(cell)
+    slots = tuple(slots) if slots else tuple((name,) for name in table.device_names)
+    choices = []
+    for slot in slots:
+        kind = table.kinds[slot[0]]
+        found = tuple(flavour for flavour in sizes.FLAVOURS
+                      if flavour.startswith(kind) and flavour in allowed)
         if not found:
-            raise SizeError(f"{name}: no allowed {kind} flavour")
-        choices[name] = tuple(found)
-    return choices
-
-
-def decode(vector, choices):
-    devices = {}
-    for index, name in enumerate(sizes.DEVICE_NAMES):
-        flavour_index, w_index, l_index = (int(round(value)) for value in vector[3 * index: 3 * index + 3])
-        options = choices[name]
-        flavour = options[min(max(flavour_index, 0), len(options) - 1)]
-        w = round(sizes.W_MIN_UM + sizes.GRID_UM * min(max(w_index, 0), W_STEPS), 2)
-        l = round(sizes.L_MIN_UM + sizes.GRID_UM * min(max(l_index, 0), L_STEPS), 2)
-        devices[name] = sizes.Device(name=name, flavour=flavour, w=w, l=l)
-    return devices
-
-
-def encode(devices, choices):
-    vector = []
-    for name in sizes.DEVICE_NAMES:
-        device = devices[name]
-        vector += [choices[name].index(device.flavour),
-                   round((device.w - sizes.W_MIN_UM) / sizes.GRID_UM),
-                   round((device.l - sizes.L_MIN_UM) / sizes.GRID_UM)]
-    return np.array(vector, dtype=float)
-
-
-def bounds(choices):
-    found = []
-    for name in sizes.DEVICE_NAMES:
-        found += [(0, len(choices[name]) - 1), (0, W_STEPS), (0, L_STEPS)]
-    return found
+            raise SizeError(f"{' and '.join(slot)}: no allowed {kind} flavour")
+        choices.append(found)
+    return Space(cell, slots, tuple(choices))
 
 
 def key(devices):
-    return tuple((devices[name].flavour, devices[name].w, devices[name].l)
-                 for name in sizes.DEVICE_NAMES)
+    return tuple((device.flavour, device.w, device.l) for device in devices.values())
 
 
 def gate_area(devices):
@@ -171,7 +208,7 @@ def _worst(checks):
 class Problem:
     spec: object
     fits: dict
-    choices: dict
+    space: Space
     bench_list: list = field(default_factory=list)
     folder: Path = Path("build/size")
     command: str = "alybitsizer size"
@@ -298,79 +335,72 @@ def score_by_hand(problem, devices):
     return Scored(devices, cost(devices, checks), checks)
 
 
-def _random_vector(rng, choices):
-    # Small devices are drawn more often, because area is the objective
-    vector = []
-    for name in sizes.DEVICE_NAMES:
-        vector += [rng.integers(len(choices[name])),
-                   min(W_STEPS, int(rng.exponential(W_STEPS / 4))),
-                   min(L_STEPS, int(rng.exponential(L_STEPS / 4)))]
-    return np.array(vector, dtype=float)
+def hand_scorer(problem):
+    return functools.partial(score_by_hand, problem)
 
 
-def _neighbours(vector, rng, choices, count):
-    found = []
-    for _ in range(count):
-        trial = vector.copy()
-        index = rng.integers(len(vector))
-        if index % 3 == 0:
-            options = len(choices[sizes.DEVICE_NAMES[index // 3]])
-            trial[index] = (trial[index] + 1) % options
-        else:
-            top = W_STEPS if index % 3 == 1 else L_STEPS
-            step = rng.choice((1, 3, 10, 30)) * rng.choice((-1, 1))
-            trial[index] = min(max(trial[index] + step, 0), top)
-        found.append(trial)
-    return found
+_WORKER = {}
 
 
-def _score_vector(problem, vector):
-    return score_by_hand(problem, decode(vector, problem.choices))
+def _start_worker(score):
+    _WORKER["score"] = score
 
 
-def hand_search(problem, count, seed, start=(), report=None, keep=8):
-    """Random draws, then local moves from the best, count evaluations in all."""
+def _score_in_worker(devices):
+    return _WORKER["score"](devices)
+
+
+def hand_search(space, score, count, seed, start=(), workers=1, report=None, keep=8, moves=16):
+    """Random draws, then local moves from the best, count evaluations in all.
+
+    score(devices) gives a result with devices, cost and feasible, and it
+    must pickle when workers > 1. The result does not depend on workers.
+    """
     report = report or progress
     rng = np.random.default_rng(seed)
     seen = {}
+    pool = None
+    if workers > 1:
+        pool = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
+                                   initargs=(score,))
 
     def evaluate(vectors):
-        fresh = []
+        fresh = {}
         for vector in vectors:
-            devices = decode(vector, problem.choices)
-            if key(devices) not in seen and len(seen) + len(fresh) < count:
-                seen[key(devices)] = None
-                fresh.append(vector)
-        if problem.workers > 1 and len(fresh) > 1:
-            from concurrent.futures import ProcessPoolExecutor
-            with ProcessPoolExecutor(max_workers=problem.workers) as pool:
-                results = list(pool.map(_score_vector, [problem] * len(fresh), fresh,
-                                        chunksize=max(1, len(fresh) // (4 * problem.workers))))
+            devices = space.decode(vector)
+            found = key(devices)
+            if found not in seen and found not in fresh and len(seen) + len(fresh) < count:
+                fresh[found] = devices
+        if pool is not None and len(fresh) > 1:
+            results = pool.map(_score_in_worker, fresh.values(),
+                               chunksize=max(1, len(fresh) // (4 * workers)))
         else:
-            results = [_score_vector(problem, vector) for vector in fresh]
-        for result in results:
-            seen[key(result.devices)] = result
-        return results
+            results = (score(devices) for devices in fresh.values())
+        for found, result in zip(fresh, results):
+            seen[found] = result
 
-    draws = max(1, count // 2)
-    evaluate([encode(devices, problem.choices) for devices in start]
-             + [_random_vector(rng, problem.choices) for _ in range(draws)])
-    report(f"hand stage: {len(seen)} random candidates, best cost "
-           f"{min(result.cost for result in seen.values()):.2f}")
+    try:
+        evaluate([space.encode(devices) for devices in start]
+                 + [space.random(rng) for _ in range(max(1, count // 2))])
+        report(f"hand stage: {len(seen)} random candidates, best cost "
+               f"{min(result.cost for result in seen.values()):.2f}")
 
-    while len(seen) < count:
-        ranked = sorted(seen.values(), key=lambda result: result.cost)[:keep]
-        vectors = []
-        for result in ranked:
-            vectors += _neighbours(encode(result.devices, problem.choices), rng,
-                                   problem.choices, 16)
-        before = len(seen)
-        evaluate(vectors)
-        if len(seen) == before:
-            break
-        best = min(seen.values(), key=lambda result: result.cost)
-        report(f"hand stage: {len(seen)}/{count} candidates, best cost {best.cost:.2f}"
-               f" ({'meets' if best.feasible else 'misses'} the hand rows)")
+        while len(seen) < count:
+            ranked = sorted(seen.values(), key=lambda result: result.cost)[:keep]
+            vectors = []
+            for result in ranked:
+                vectors += space.neighbours(space.encode(result.devices), rng, moves)
+            before = len(seen)
+            evaluate(vectors)
+            if len(seen) == before:
+                report(f"hand stage: no new candidate left near the best after {len(seen)}")
+                break
+            best = min(seen.values(), key=lambda result: result.cost)
+            report(f"hand stage: {len(seen)}/{count} candidates, best cost {best.cost:.2f}"
+                   f" ({'meets' if best.feasible else 'misses'} the hand rows)")
+    finally:
+        if pool is not None:
+            pool.shutdown()
 
     return sorted(seen.values(), key=lambda result: result.cost)
 
@@ -491,7 +521,7 @@ class Refiner:
         self.lock = threading.Lock()
 
     def __call__(self, vector):
-        devices = decode(vector, self.problem.choices)
+        devices = self.problem.space.decode(vector)
         found = key(devices)
         with self.lock:
             if found in self.cache:
@@ -541,7 +571,7 @@ def refine(problem, name, population, generations, seed, report=None):
     refiner = Refiner(problem, name, len(population) * (generations + 1), report)
     with ThreadPoolExecutor(max_workers=max(1, problem.workers)) as pool:
         differential_evolution(
-            refiner, bounds(problem.choices), init=np.array(population),
+            refiner, problem.space.bounds(), init=np.array(population),
             integrality=[True] * len(population[0]), maxiter=generations,
             seed=seed, polish=False, updating="deferred", workers=pool.map,
             tol=0.0, atol=0.0)
@@ -550,18 +580,18 @@ def refine(problem, name, population, generations, seed, report=None):
 
 def random_population(problem, size, seed):
     rng = np.random.default_rng(seed)
-    upper = np.array([high for _, high in bounds(problem.choices)], dtype=float)
+    upper = np.array([high for _, high in problem.space.bounds()], dtype=float)
     return [np.floor(rng.uniform(0, upper + 1)).clip(0, upper) for _ in range(size)]
 
 
-def distinct_population(ranked, size, choices):
+def distinct_population(ranked, size, space):
     population = []
     seen = set()
     for result in ranked:
         if key(result.devices) in seen:
             continue
         seen.add(key(result.devices))
-        population.append(encode(result.devices, choices))
+        population.append(space.encode(result.devices))
         if len(population) == size:
             break
     # DE needs at least five members; pad with copies of the best
@@ -619,7 +649,8 @@ class Settings:
 
 def size(problem, settings, start=(), report=None):
     """Both stages; returns (best Evaluation, refiner, hand results)."""
-    ranked = hand_search(problem, settings.hand_count, settings.seed, start, report)
+    ranked = hand_search(problem.space, hand_scorer(problem), settings.hand_count, settings.seed,
+                         start, problem.workers, report)
     feasible = [result for result in ranked if result.feasible]
     if not feasible:
         best = ranked[0]
@@ -629,7 +660,7 @@ def size(problem, settings, start=(), report=None):
                             line.strip() for line in worst_lines(
                                 [check for check in best.checks if not check.met])) + ")")
 
-    population = distinct_population(feasible, settings.population, problem.choices)
+    population = distinct_population(feasible, settings.population, problem.space)
     refiner = refine(problem, "hand_first", population, settings.generations,
                      settings.seed, report)
     best = refiner.best()

@@ -188,14 +188,17 @@ class Sizes:
 # YAML loading
 # ---------------------------------------------------------------------------
 
-class _StrictLoader(yaml.SafeLoader):
-    pass
+class StrictLoader(yaml.SafeLoader):
+    """A YAML loader that refuses duplicate keys and keys that are not plain values."""
 
 
 def _mapping_without_duplicates(loader, node):
     seen = set()
     for key_node, _ in node.value:
         key = loader.construct_object(key_node)
+        if not isinstance(key, (str, int, float, bool, type(None))):
+            raise yaml.constructor.ConstructorError(
+                None, None, "a key must be a plain value", key_node.start_mark)
         if key in seen:
             raise yaml.constructor.ConstructorError(
                 None, None, f"duplicate key {key!r}", key_node.start_mark)
@@ -203,7 +206,7 @@ def _mapping_without_duplicates(loader, node):
     return loader.construct_mapping(node)
 
 
-_StrictLoader.add_constructor(
+StrictLoader.add_constructor(
     yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_duplicates)
 
 
@@ -270,7 +273,7 @@ def _check_device(path, name, entry, table):
 
 def parse(text, path=None, cell=None):
     try:
-        data = yaml.load(text, Loader=_StrictLoader)
+        data = yaml.load(text, Loader=StrictLoader)
     except yaml.YAMLError as error:
         raise SizesError(f"YAML does not parse: {error}", path) from None
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import yaml
 
 from alybitsizer.batch import PROCESSES, Corner
-from alybitsizer.sizes import FLAVOURS
+from alybitsizer.sizes import FLAVOURS, StrictLoader
 
 # ---------------------------------------------------------------------------
 # File locations and keys
@@ -94,32 +94,6 @@ def default_path():
     if CHECKOUT_SPEC.is_file():
         return CHECKOUT_SPEC
     return PACKAGED_SPEC
-
-
-# ---------------------------------------------------------------------------
-# YAML loading
-# ---------------------------------------------------------------------------
-
-class _StrictLoader(yaml.SafeLoader):
-    pass
-
-
-def _mapping_without_duplicates(loader, node):
-    seen = set()
-    for key_node, _ in node.value:
-        key = loader.construct_object(key_node)
-        if not isinstance(key, (str, int, float, bool, type(None))):
-            raise yaml.constructor.ConstructorError(
-                None, None, "a key must be a plain value", key_node.start_mark)
-        if key in seen:
-            raise yaml.constructor.ConstructorError(
-                None, None, f"duplicate key {key!r}", key_node.start_mark)
-        seen.add(key)
-    return loader.construct_mapping(node)
-
-
-_StrictLoader.add_constructor(
-    yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping_without_duplicates)
 
 
 # ---------------------------------------------------------------------------
@@ -394,7 +368,7 @@ def _read_limits(spec_path, source, parents=()):
 
 def parse(text, path=None):
     try:
-        data = yaml.load(text, Loader=_StrictLoader)
+        data = yaml.load(text, Loader=StrictLoader)
     except yaml.YAMLError as error:
         raise SpecError(f"YAML does not parse: {error}", path) from None
 

@@ -39,15 +39,15 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 
 `make full` runs `signoff run signoff/sram10t_full.toml`, which adds the skewed corners sf and fs at -40 C and 85 C and the 500-sample mismatch rows, in about 3 minutes on 8 cores. A release needs SIGNOFF PASS from both `make test` and `make full` on the same commit, so the full run keeps a row on signoff/pending until it has passed on the current layout.
 
-The tool's device stage is run by hand, not by make. `alybitsizer characterise` sweeps ID of each of the four flavours at each of the seven corners into build/characterise/ (28 ngspice runs, one thread each, sharing the cores), and `alybitsizer fit` fits one alpha-power model per flavour and corner into design/fits.json and writes its errors into doc/fits.md. On 8 cores the sweeps took 17 s and the fits about 23 s in the run that made the committed fits. Their medians are at most 4.5%, but 18 of the 28 fits miss the stated worst error of 20% in places, which stand on signoff/pending.
+No make goal runs the device stage. `alybitsizer characterise` sweeps ID of each of the four flavours at each of the seven corners into build/characterise/ (28 ngspice runs, one thread each, sharing the cores), and `alybitsizer fit` fits one alpha-power model per flavour and corner into design/fits.json and writes its errors into doc/fits.md. On 8 cores the sweeps took 17 s and the fits about 23 s in the run that made the committed fits. Their medians are at most 4.5%, but 18 of the 28 fits miss the stated worst error of 20% in places, which stand on signoff/pending.
 
-`alybitsizer size --cell sram6t` sizes the peer, also by hand. It searches the hand model of alybitsizer.peer for the least gate area that meets the peer's criteria at all seven corners, with the cell kept symmetric. The six smallest candidates that meet them are run with the peer_read bench on the schematic netlist at every corner, and the smallest whose read SNM holds there is written together with its worst figures. The default count is 2000 candidates. The committed run stopped at 1713, when no new candidate was left near the best, and took 2 minutes on 8 cores that were busy with other runs. `make size` runs both sizings and then `make update-views`.
+`alybitsizer size --cell sram6t` sizes the peer. It searches the hand model of alybitsizer.peer for the least gate area that meets the peer's criteria at all seven corners, with the cell kept symmetric. The six smallest candidates that meet them are run with the peer_read bench on the schematic netlist at every corner, and the smallest whose read SNM holds there is written together with its worst figures. The default count is 2000 candidates. The committed run stopped at 1704, when no new candidate was left near the best, and took 61 s on 8 cores. `make size` runs both sizings and then `make update-views`.
 
 ## 3. Sizing and Prediction
 
 `make size` runs `alybitsizer size`, which sizes the cell in two stages and rewrites design/sram10t.sizes.yaml and the committed views. The first stage scores 3000 candidates of flavour, W and L on the hand model (alybitsizer.model) at the seven corners of both locked files, with a margin on each row. The second refines the 8 best by differential evolution (scipy, seed 1, 24 candidates at most, of which repeats are run once) with ngspice runs, on the schematic netlist, of every bench that a binding row of signoff/sram10t.toml names, at the corners where the row holds. Benches that feed only stretch rows are not run, and a mismatch row is judged on one nominal run at its corner. The objective is the cell area of the layout generator's own plan, with the total gate area breaking ties. `alybitsizer size --cell sram6t` sizes the peer on its own criteria (see alybitsizer.peer).
 
-The run that made the committed sizes scored 3000 hand candidates and ran 15 distinct candidates of the 24 that differential evolution proposed, with 345 ngspice runs, in 666 s on 8 cores shared with other jobs. Its black-box comparison (`--compare`) took another 520 s and 552 runs without reaching a candidate that met every row.
+The run that made the committed sizes scored 3000 hand candidates and ran 23 distinct candidates of the 24 that differential evolution proposed, with 529 ngspice runs, in 754 s on 8 cores. Its black-box comparison (`--compare`) took another 452 s and 552 runs without reaching a candidate that met every row.
 
 The margins that the two stages hold are given in the following table. The hand stage holds wider margins where the hand model is known to read optimistic, so that its best candidates still clear the margins of the second stage.
 
@@ -67,20 +67,20 @@ doc/sizing.md compares the search with a plain black-box search of the same coun
 
 | Row | Corner | Hand | Schematic | Extracted |
 |---|---|---:|---:|---:|
-| hold_snm (mV) | tt | 466.2 | 465.8 | 472.1 |
-| hold_snm (mV) | ss_cold | 517.0 | 520.3 | 524.6 |
-| hold_snm (mV) | ff_hot | 405.6 | 406.1 | 413.8 |
-| read margin (mV) | tt | 265.3 | 289.5 | 300.6 |
-| read margin (mV) | ss_cold | 278.7 | 276.0 | 296.9 |
-| read margin (mV) | ff_hot | 239.4 | 272.7 | 280.6 |
-| write_time (ns) | tt | 0.351 | 0.333 | 0.443 |
-| write_time (ns) | ss_cold | 0.488 | 0.414 | 0.570 |
-| write_time (ns) | ff_hot | 0.284 | 0.294 | 0.376 |
+| hold_snm (mV) | tt | 470.8 | 470.1 | 476.9 |
+| hold_snm (mV) | ss_cold | 522.1 | 521.3 | 526.1 |
+| hold_snm (mV) | ff_hot | 411.6 | 412.3 | 420.4 |
+| read margin (mV) | tt | 251.3 | 272.4 | 285.3 |
+| read margin (mV) | ss_cold | 268.1 | 261.8 | 285.7 |
+| read margin (mV) | ff_hot | 220.0 | 249.3 | 258.7 |
+| write_time (ns) | tt | 0.378 | 0.353 | 0.467 |
+| write_time (ns) | ss_cold | 0.526 | 0.438 | 0.599 |
+| write_time (ns) | ff_hot | 0.306 | 0.313 | 0.399 |
 | hold_leakage (nA) | tt | 0.699 | 0.728 | 0.728 |
-| read_access at 250 fF (ns) | tt | 29.67 | 29.78 | 30.04 |
-| read_access at 250 fF (ns) | ff_hot | 19.64 | 19.72 | 19.92 |
+| read_access at 250 fF (ns) | tt | 27.33 | 28.49 | 28.80 |
+| read_access at 250 fF (ns) | ff_hot | 18.42 | 18.83 | 19.07 |
 
-The hold SNM predictions lie within 1.2% of the schematic at all seven corners, and no corner is a miss. The read margin is the closest approach of Q to the trip point of inverter 1 during a read into 50 fF (read_disturb.margin_mv). Its worst value is at sf_cold, the corner that binds the sizing: 132.8 mV by hand and 108.2 mV on the schematic. The hand write time leaves out the wiring of the layout, which adds 0.08 to 0.16 ns after extraction. At ss_cold the schematic loses the stored 1 in a read into 250 fF, while the extracted cell holds it (58.5 ns), so the access figure there stands close to its edge. The extracted read margins were read from the read_disturb logs of the same signoff run.
+The hold SNM predictions lie within 2.0% of the schematic at all seven corners, and no corner is a miss. The read margin is the closest approach of Q to the trip point of inverter 1 during a read into 50 fF (read_disturb.margin_mv). Its worst value is at sf_cold, the corner that binds the sizing: 127.6 mV on the hand model and 88.7 mV on the schematic. The hand write time leaves out the wiring of the layout, which adds 0.09 to 0.16 ns after extraction. At ss_cold both the schematic and the extracted cell lose the stored 1 in a read into 250 fF, so the access bench gives no figure there. The extracted read margins were read from the read_disturb logs of the same signoff run.
 
 ## 4. Benches
 
@@ -106,13 +106,13 @@ The figures below came from `signoff run signoff/sram10t.toml` on the committed 
 
 | Row | Worst figure and corner | Other corners | Limit |
 |---|---|---|---|
-| hold_snm | 413.8 mV at ff_hot | 472.1 mV tt, 524.6 mV ss_cold | at least 250 mV |
-| hold_snm_mc_mean | 346.6 mV, mean of 40 samples at tt and 0.9 V | | at least 80 mV |
-| hold_snm_mc_4sigma (goal) | 311.2 mV (sigma 8.8 mV) | | at least 80 mV |
+| hold_snm | 420.4 mV at ff_hot | 476.9 mV tt, 526.1 mV ss_cold | at least 250 mV |
+| hold_snm_mc_mean | 346.8 mV, mean of 40 samples at tt and 0.9 V | | at least 80 mV |
+| hold_snm_mc_4sigma (goal) | 313.5 mV (sigma 8.3 mV) | | at least 80 mV |
 | read_no_flip | 0 flips at every corner | | at most 0 |
-| write_time | 0.570 ns at ss_cold | 0.443 ns tt, 0.376 ns ff_hot | at most 1.0 ns |
+| write_time | 0.599 ns at ss_cold | 0.467 ns tt, 0.399 ns ff_hot | at most 1.0 ns |
 | hold_leakage | 0.728 nA at tt | | at most 1.0 nA |
-| cell_area | 22.64 um2 (5.55 by 4.08 um) | | at most 30 um2 |
+| cell_area | 22.31 um2 (5.55 by 4.02 um) | | at most 30 um2 |
 | pattern_errors | not measured, the 8x8 tile is not built yet | | at most 0 |
 
 The project's own rows, for the cases of the second review, are given in the following table.
@@ -121,25 +121,25 @@ The project's own rows, for the cases of the second review, are given in the fol
 |---|---|---|
 | read_after_write | 0 bits lost at every corner, R asserted 0.5 ns after W falls | at most 0 |
 | read_no_flip_mc | 0 flips in each of 40 samples at ff_hot | at most 0 |
-| read_margin_mc_mean | 280.3 mV, sigma 9.9 mV, at ff_hot (least margin of the CI corners: 300.6 mV tt, 296.9 mV ss_cold, 280.6 mV ff_hot) | at least 0 |
-| read_margin_mc_4sigma (goal) | 240.9 mV | at least 0 |
-| write_time_mc | worst 0.621 ns of 40 samples at ss_cold | at most 1.0 ns |
+| read_margin_mc_mean | 258.2 mV, sigma 9.5 mV, at ff_hot (least margin of the CI corners: 285.3 mV tt, 285.7 mV ss_cold, 258.7 mV ff_hot) | at least 0 |
+| read_margin_mc_4sigma (goal) | 220.1 mV | at least 0 |
+| write_time_mc | worst 0.653 ns of 40 samples at ss_cold | at most 1.0 ns |
 
 The stretch rows gate nothing and are given in the following table.
 
 | Row | Figure | Target |
 |---|---|---|
-| read_access | 250 fF: 30.0 ns tt, 58.5 ns ss_cold, 19.9 ns ff_hot. 1000 fF: 119.0 ns tt, 78.9 ns ff_hot | Table I of the reference paper |
-| cell_area_dense | 22.64 um2, missed | at most 20 um2 |
+| read_access | 250 fF: 28.8 ns tt, 19.1 ns ff_hot. 500 fF: 57.2 ns tt, 37.9 ns ff_hot. 750 fF: 56.7 ns ff_hot | Table I of the reference paper |
+| cell_area_dense | 22.31 um2, missed | at most 20 um2 |
 | hold_leakage_hot | 140.2 nA at ff_hot, missed | at most 1 nA |
 | read_snm | 0 mV at every corner | none |
 | peer_read_snm | 212.3 mV at ff_hot, 222.2 mV tt, 231.4 mV ss_cold | none |
-| write_trip | 587.7 mV ss_cold, 612.1 mV tt, 619.0 mV ff_hot | none |
-| retention_voltage | 220 mV tt, 220 mV ss_cold, 330 mV ff_hot | none |
+| write_trip | 591.4 mV ss_cold, 621.8 mV tt, 635.3 mV ff_hot | none |
+| retention_voltage | 210 mV tt, 260 mV ss_cold, 330 mV ff_hot | none |
 
-Two stretch figures describe limits of the cell. A read into 500 fF or more at ss_cold loses a stored 1, so the access bench gives no figure there. Data_Out holds Q low for longer than the hold path can stand, and only loads up to 250 fF hold at every CI corner. The read butterfly with Data_Out held at a rail has one lobe at every corner, because TR then wins against the hold path in DC. The cell holds its bit in a read only because the 50 fF line charges to Q first, which is what read_no_flip and the read margin rows measure.
+Two stretch figures describe limits of the cell. A read of a stored 1 into a large load loses the bit: at ss_cold from 250 fF, at tt from 750 fF and at ff_hot at 1000 fF, so the access bench gives no figure there. Data_Out holds Q low for longer than the hold path can stand. The read butterfly with Data_Out held at a rail has one lobe at every corner, because TR then wins against the hold path in DC. The cell holds its bit in a read only because the 50 fF line charges to Q first, which is what read_no_flip and the read margin rows measure.
 
-`make full` (`signoff run signoff/sram10t_full.toml`, about 3 minutes of benches on 8 cores) met every binding row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 395.5 mV at fs_hot, no flip in any read, a write of 0.570 ns at ss_cold and a mean hold SNM of 346.6 mV with a sigma of 8.5 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 312.6 mV). At sf_cold, where read stability is worst, no sample of 40 flipped, and Q kept a mean of 179.3 mV from the trip point with a sigma of 31.3 mV (mean less 4 sigma 53.9 mV).
+`make full` (`signoff run signoff/sram10t_full.toml`, about 3 minutes of benches on 8 cores) met every binding row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 398.6 mV at fs_hot, no flip in any read, a write of 0.599 ns at ss_cold and a mean hold SNM of 346.7 mV with a sigma of 8.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 314.3 mV). At sf_cold, where read stability is worst, no sample of 40 flipped, and Q kept a mean of 162.9 mV from the trip point with a sigma of 31.4 mV (mean less 4 sigma 37.3 mV).
 
 ## 5. Sign-off
 

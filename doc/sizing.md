@@ -10,7 +10,7 @@ The ngspice runs that each search needed are given in the following table.
 
 | Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) |
 |---|---:|---:|---:|---:|
-| hand model first | 15 | 345 | 23 | 22.64 |
+| hand model first | 23 | 529 | 161 | 22.31 |
 | black box | 24 | 552 | not reached in 552 | - |
 
 A figure of runs to meet every row counts every ngspice run up to and including the first candidate that met the limits, margins aside.
