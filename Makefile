@@ -15,7 +15,7 @@ PEER      := design/sram6t.sizes.yaml
 CONFIG    := signoff/sram10t.toml
 FULL      := signoff/sram10t_full.toml
 
-.PHONY: all venv views schematic netlist layout figures predict size update-views test full clean
+.PHONY: all venv views schematic netlist params layout figures predict size update-views test full clean
 
 all: views layout figures predict
 
@@ -36,7 +36,7 @@ $(STAMP): pyproject.toml
 
 # Every view is rebuilt on each call from the committed sizes file, because
 # each takes about a second and a fault's build must never find a stale one.
-views: schematic netlist
+views: schematic netlist params
 
 schematic: $(STAMP)
 	$(TOOL) schematic --sizes $(SIZES) --out build/xschem
@@ -45,6 +45,10 @@ schematic: $(STAMP)
 netlist: schematic
 	$(TOOL) netlist --schematic build/xschem/sram10t.sch --out build/netlist
 	$(TOOL) netlist --schematic build/xschem/sram6t.sch --out build/netlist
+
+# The spec file's Data_Out load and other bench values, for signoff's runs
+params: $(STAMP)
+	$(TOOL) params --out build/benches
 
 layout: $(STAMP)
 	$(TOOL) layout --sizes $(SIZES) --out build/gds

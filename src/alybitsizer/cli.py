@@ -63,6 +63,15 @@ def run_spec(arguments):
         print(line)
 
 
+def run_params(arguments):
+    from alybitsizer import params
+
+    conditions = spec.load(arguments.spec)
+    words = ["params"] + (["--spec", arguments.spec] if arguments.spec else [])
+    for path in params.write(conditions, arguments.out, command_line(*words)):
+        print(f"wrote {path}")
+
+
 # ---------------------------------------------------------------------------
 # Layout subcommand
 # ---------------------------------------------------------------------------
@@ -342,6 +351,11 @@ def parser():
     conditions = commands.add_parser("spec", help="check the spec file and print its corners and rows")
     conditions.add_argument("--spec", help="spec file, the embedded default if not given")
     conditions.set_defaults(run=run_spec)
+
+    bench_values = commands.add_parser("params", help="write the bench parameters of the spec file")
+    bench_values.add_argument("--spec", help="spec file, the embedded default if not given")
+    bench_values.add_argument("--out", required=True, help="folder of params.spice")
+    bench_values.set_defaults(run=run_params)
 
     sweep = commands.add_parser("characterise", help="DC sweeps of every flavour at every corner")
     sweep.add_argument("--flavour", action="append", help="one flavour, repeatable")
