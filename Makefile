@@ -50,9 +50,13 @@ netlist: schematic
 params: $(STAMP)
 	$(TOOL) params --out build/benches
 
+# The arrays' netlists are written beside their layouts, and signoff reads
+# every schematic netlist from build/netlist.
 layout: $(STAMP)
 	$(TOOL) layout --sizes $(SIZES) --out build/gds
 	$(TOOL) layout --sizes $(PEER) --out build/gds
+	mkdir -p build/netlist
+	cp build/gds/sram10t_2x2.spice build/gds/sram10t_3x3.spice build/netlist/
 
 figures: $(STAMP)
 	$(TOOL) check-sizes $(SIZES)
@@ -70,7 +74,7 @@ predict: $(STAMP)
 # build calls it, because it takes many minutes and would overwrite a
 # planted sizes patch.
 size: $(STAMP)
-	$(TOOL) size --start $(SIZES) --compare doc/sizing.md --out $(SIZES)
+	$(TOOL) size --compare doc/sizing.md --out $(SIZES)
 	$(TOOL) size --cell sram6t --out $(PEER)
 	$(MAKE) update-views
 

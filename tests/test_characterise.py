@@ -129,3 +129,36 @@ def test_operating_point(operating_points, tt, device):
     measured = operating_points[name]
     assert fit.predict_current(model, w, l, vgs, vds, vbs) == pytest.approx(
         measured, rel=OP_PCT / 100)
+
+
+# ---------------------------------------------------------------------------
+# Past the longest grid length
+# ---------------------------------------------------------------------------
+
+# The sizer searches L up to size.L_MAX_UM, past the grid's 1.4 um, because
+# a read-stable cell wants a long read nfet. Sweeps at 2.0 and 3.0 um put the
+# committed nfet_01v8 fits within 11% of the on-current there.
+BEYOND_PCT = 15.0
+BEYOND_DEVICES = (
+    # flavour      corner     w     l     vgs  vds
+    ("nfet_01v8", "tt",      0.42, 2.50, 1.2, 1.2),
+    ("nfet_01v8", "sf_cold", 0.42, 2.50, 1.2, 1.2),
+    ("nfet_01v8", "ss_cold", 0.42, 3.00, 1.2, 0.6),
+)
+
+
+@pytest.mark.parametrize("device", BEYOND_DEVICES, ids=[f"{d[1]}_{d[3]}" for d in BEYOND_DEVICES])
+def test_past_the_grid(tmp_path, device):
+    flavour, corner_name, w, l, vgs, vds = device
+    corner = next(corner for corner in spec.load().corners if corner.name == corner_name)
+    lines = ["* read nfet past the grid", f"vg g 0 {vgs}", f"vd n 0 {vds}"]
+    lines += _device("xlong", "n", "g", "0", flavour, w, l)
+    lines += [".control", "op", "let id_xlong = i(vmxlong)", "print id_xlong", ".endc", ".end"]
+    (tmp_path / "beyond.sp").write_text("\n".join(lines) + "\n")
+
+    log = batch.run(tmp_path / "beyond.sp", [], corner, tmp_path)
+    found = re.search(r"^id_xlong\s*=\s*(\S+)", log, re.MULTILINE)
+    assert found, f"id_xlong missing from {tmp_path / 'run.log'}"
+    model = fit.lookup(fit.load(COMMITTED_FITS), flavour, corner_name)
+    assert fit.predict_current(model, w, l, vgs, vds) == pytest.approx(
+        float(found.group(1)), rel=BEYOND_PCT / 100)

@@ -68,3 +68,21 @@ def test_peer_netlist_ports_and_devices(tmp_path, monkeypatch):
 def test_unknown_cell_is_refused():
     with pytest.raises(netlist.NetlistError, match="sram8t"):
         netlist.check(".subckt sram8t A B\n.ends\n", "sram8t")
+
+
+# ---------------------------------------------------------------------------
+# Kit choice
+# ---------------------------------------------------------------------------
+
+def test_unknown_kit_fails_on_one_line(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.rcfile()
+    assert "nokit" in str(error.value) and "\n" not in str(error.value)
+
+
+def test_netlist_and_batch_share_one_kit(monkeypatch):
+    from alybitsizer import batch
+
+    monkeypatch.delenv("PDK", raising=False)
+    assert netlist.rcfile().parents[2] == batch.library().parents[2]

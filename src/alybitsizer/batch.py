@@ -5,11 +5,12 @@
 # A run here puts the kit's models, the temperature, vdd and the cell
 # netlists ahead of the deck, in a folder of its own, with one thread.
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from alybitsizer import kit
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -28,13 +29,33 @@ class Corner:
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BatchError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        path = kit.folder() / "libs.tech" / "combined" / "sky130.lib.spice"
+    except kit.KitError as error:
+        raise BatchError(str(error)) from None
     if not path.is_file():
         raise BatchError(f"{path}: kit model library not found")
     return path
+
+
+def models(process, seed=None):
+    """Lines that load the kit's models, with mismatch when a seed is given.
+
+    A seed selects the kit's own mismatch section of the process (tt_mm for
+    tt), as signoff does for a mismatch sample, and sample k takes seed k.
+    """
+    if process not in PROCESSES:
+        raise BatchError(f"{process}: no such process corner in the kit")
+    path = library()
+    if seed is None:
+        return [f".lib {path} {process}"]
+    # ngspice draws a fresh seed from the clock for seed 0, so runs start at 1
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise BatchError(f"{seed!r}: a mismatch seed is a whole number of 1 or more")
+    section = f"{process}_mm"
+    if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(), re.MULTILINE | re.IGNORECASE):
+        raise BatchError(f"{path}: no mismatch section {section}")
+    return [f".lib {path} {section}", f".option seed={seed}"]
 
 
 def _body(path):
@@ -58,19 +79,21 @@ def _follows(line):
     return "is not available" in text or (text.startswith("error: rhs") and "invalid" in text)
 
 
-def run(deck, netlists, corner, folder, params=None, may_fail=()):
+def run(deck, netlists, corner, folder, params=None, may_fail=(), seed=None):
     """Run deck at corner in folder; returns the log text.
 
     params adds .param lines after vdd, as signoff adds a row's at values.
     A measure named in may_fail may fail, and so may the lines that then
-    find its vector missing; any other error fails the run.
+    find its vector missing; any other error fails the run. A seed draws
+    one mismatch sample, and no seed runs the nominal models.
     """
-    if corner.process not in PROCESSES:
-        raise BatchError(f"{corner.process}: no such process corner in the kit")
+    model_lines = models(corner.process, seed)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {Path(deck).name} at {corner.name}",
-             f".lib {library()} {corner.process}",
+    title = f"* {Path(deck).name} at {corner.name}"
+    if seed is not None:
+        title += f", mismatch seed {seed}"
+    lines = [title, *model_lines,
              f".temp {corner.temp}",
              f".param vdd={corner.vdd}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]

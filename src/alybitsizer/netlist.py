@@ -2,13 +2,13 @@
 # netlist.py  SPICE netlist of the bitcell through xschem
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
+from alybitsizer import kit
 from alybitsizer.atomic import write_files
 from alybitsizer.sizes import CELL, CELLS
 
@@ -23,11 +23,10 @@ class NetlistError(RuntimeError):
 
 
 def rcfile():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise NetlistError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
-    pdk = os.environ.get("PDK", "sky130A")
-    path = Path(pdk_root) / pdk / "libs.tech" / "xschem" / "xschemrc"
+    try:
+        path = kit.folder() / "libs.tech" / "xschem" / "xschemrc"
+    except kit.KitError as error:
+        raise NetlistError(str(error)) from None
     if not path.is_file():
         raise NetlistError(f"{path}: kit xschemrc not found")
     return path

@@ -150,11 +150,13 @@ def _post(bench, corner, folder, root):
     return result.stdout
 
 
-def run_bench(bench, netlist_path, corner, folder, root=ROOT, params=None):
-    """One bench at one corner; returns a Run with every printed figure."""
+def run_bench(bench, netlist_path, corner, folder, root=ROOT, params=None, seed=None):
+    """One bench at one corner, one mismatch sample where a seed is given;
+    returns a Run with every printed figure."""
     folder = Path(folder)
     try:
-        log = batch.run(bench.deck, [netlist_path], corner, folder, params, bench.may_fail)
+        log = batch.run(bench.deck, [netlist_path], corner, folder, params, bench.may_fail,
+                        seed)
     except batch.BatchError as error:
         raise SimError(f"{bench.name} at {corner.name}: {error}") from None
     figures = parse_figures(log)

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from . import batch, model, sim, sizes
+from . import batch, mismatch, model, params, sim, sizes
+from .layout.sram10t import Plan
 
 GENERATOR = "alybitsizer.size"
 
@@ -19,9 +20,11 @@ GENERATOR = "alybitsizer.size"
 # Search space
 # ---------------------------------------------------------------------------
 
-# The fits hold W up to 2.0 um and L up to 1.4 um, so the search stays there.
+# The fits hold W up to 2.0 um and L up to 1.4 um. L goes on to 3.0 um,
+# because a read-stable cell wants a long read nfet, and test_characterise
+# holds the nfet fits to ngspice there.
 W_MAX_UM = 2.0
-L_MAX_UM = 1.4
+L_MAX_UM = 3.0
 W_STEPS = round((W_MAX_UM - sizes.W_MIN_UM) / sizes.GRID_UM)
 L_STEPS = round((L_MAX_UM - sizes.L_MIN_UM) / sizes.GRID_UM)
 
@@ -43,14 +46,16 @@ MARGINS = {
     "write_time_mc":       0.2,      # ns, nominal run at the row's corner
     "hold_leakage":        0.2,      # nA
     "read_margin_mc_mean": 80.0,     # mV, nominal run at the row's corner
+    "read_snm_any_load":   70.0,     # mV
+    "read_snm_mc_mean":    70.0,     # mV, nominal run at the row's corner
     "cell_area":           0.0,      # um2
 }
 
-# The hand model reads the leakage bench about 10% low and the read
-# excursion at sf and -40 C about 40 mV high, so the first stage holds
-# wider margins there, to keep its best candidates inside the margins of
-# the second.
-HAND_MARGINS = dict(MARGINS, hold_leakage=0.3)
+# The hand model reads the leakage bench about 10% low, the read excursion
+# at sf and -40 C about 40 mV high and the read SNM there about 17 mV high,
+# so the first stage holds wider margins there, to keep its best candidates
+# inside the margins of the second.
+HAND_MARGINS = dict(MARGINS, hold_leakage=0.3, read_snm_any_load=90.0, read_snm_mc_mean=90.0)
 HAND_READ_MARGIN_MV = 130.0
 
 # Q must stay this far from the trip point of inverter 1 in a read, on the
@@ -256,6 +261,15 @@ def hand_checks(problem, devices, benched=()):
                                 corner.name, 0.0, "min", HAND_READ_MARGIN_MV, "mV",
                                 "Q from the trip point in a read"))
 
+    # The read butterfly with Data_Out held at either rail, and the nominal
+    # run of its mismatch row at the row's corner
+    for name in ("read_snm_any_load", "read_snm_mc_mean"):
+        row = problem.row(name)
+        if row and "read" not in benched and row.min is not None:
+            for corner in problem.corners_of(row):
+                checks.append(Check(name, "hand", figures[corner.name]["read_snm_mv"],
+                                    corner.name, row.min, "min", HAND_MARGINS[name], "mV"))
+
     row = problem.row("write_time")
     if row:
         for corner in problem.corners_of(row):
@@ -289,6 +303,15 @@ def hand_checks(problem, devices, benched=()):
     return checks
 
 
+def hand_checks_or_failure(problem, devices, benched=()):
+    """Hand checks, or one unmet check where the hand model cannot solve the candidate."""
+    try:
+        return hand_checks(problem, devices, benched)
+    except model.ModelError as error:
+        return [Check("hand_model", "hand", math.inf, "-", 0.0, "max", 0.0, "",
+                      f"no solution: {error}")]
+
+
 def _mismatch_corners(problem, row):
     """Corners of a mismatch row's nominal run, at the row's own vdd."""
     if row.corners:
@@ -310,8 +333,6 @@ def cost(devices, checks):
 
 
 def cell_area(devices):
-    # Imported here, so that the checks above load without klayout
-    from .layout.sram10t import Plan
     return Plan(dict(devices)).solve().area
 
 
@@ -331,7 +352,7 @@ class Scored:
 
 
 def score_by_hand(problem, devices):
-    checks = hand_checks(problem, devices)
+    checks = hand_checks_or_failure(problem, devices)
     return Scored(devices, cost(devices, checks), checks)
 
 
@@ -451,7 +472,7 @@ def bench_checks(problem, devices, folder, report=None):
         tag = corner_name if vdd == problem.spec.vdd else f"{corner_name}_{vdd:g}v"
         try:
             run = sim.run_bench(bench_named(problem, bench), netlist_path, corner,
-                                Path(folder) / f"{bench}_{tag}")
+                                Path(folder) / f"{bench}_{tag}", params=params.bench_params(problem.spec))
             figures[(bench, corner_name, vdd)] = run.figures
         except sim.SimError as error:
             (report or progress)(f"run failed: {error}")
@@ -534,7 +555,7 @@ class Refiner:
         folder = Path(self.problem.folder) / self.name / f"candidate_{index:03d}"
         benched = {bench.name for bench in self.problem.bench_list}
         checks, runs = bench_checks(self.problem, devices, folder, self.report)
-        checks = _nan_safe(checks + hand_checks(self.problem, devices, benched))
+        checks = _nan_safe(checks + hand_checks_or_failure(self.problem, devices, benched))
         result = Evaluation(index, devices, cost(devices, checks), checks, runs)
 
         with self.lock:
@@ -619,7 +640,26 @@ def worst_lines(checks):
     return lines
 
 
-def header(result, command, hand_count, refiner, seed, not_judged):
+def mismatch_runs(problem, devices, report=None):
+    """The mismatch rows of one candidate, with the spec file's count and seed.
+
+    Returns the results and the names of rows whose bench is not listed.
+    """
+    names = {bench.name for bench in problem.bench_list}
+    rows = [row for row in problem.rows if row.samples]
+    runnable = [row for row in rows if row.figure.partition(".")[0] in names]
+    folder = Path(problem.folder) / "mismatch"
+    netlist_path = sim.build_netlist(devices, folder, problem.command)
+    monte_carlo = problem.spec.monte_carlo
+    results = mismatch.run(runnable, netlist_path, problem.bench_list, problem.spec.corners,
+                           monte_carlo.samples, monte_carlo.seed,
+                           params.bench_params(problem.spec), folder, problem.workers,
+                           report=report or progress)
+    return results, [row.name for row in rows if row not in runnable]
+
+
+def header(result, command, hand_count, refiner, seed, not_judged, mismatch_results=(),
+           mismatch_skipped=(), monte_carlo=None):
     lines = [
         f"Written by {GENERATOR} with: {command}",
         f"The hand model scored {hand_count} candidates on the fits, and",
@@ -632,6 +672,13 @@ def header(result, command, hand_count, refiner, seed, not_judged):
     if not_judged:
         lines.append("Not judged here, because neither bench nor hand figure exists: "
                      + ", ".join(not_judged) + ".")
+    if mismatch_results:
+        lines.append(f"Mismatch rows of this result on the schematic netlist, "
+                     f"{monte_carlo.samples} samples from seed {monte_carlo.seed}:")
+        lines += ["  " + line for line in mismatch.header_lines(mismatch_results)]
+    if mismatch_skipped:
+        lines.append("Not run under mismatch, because no bench is listed: "
+                     + ", ".join(mismatch_skipped) + ".")
     return lines
 
 
@@ -643,7 +690,7 @@ def header(result, command, hand_count, refiner, seed, not_judged):
 class Settings:
     hand_count: int = 3000
     population: int = 8
-    generations: int = 4
+    generations: int = 2
     seed: int = 1
 
 
@@ -679,7 +726,8 @@ def black_box(problem, settings, report=None):
 
 def not_judged(problem):
     names = {bench.name for bench in problem.bench_list}
-    hand = {"hold_snm", "read_no_flip", "write_time", "hold_leakage", "cell_area"}
+    hand = {"hold_snm", "read_no_flip", "write_time", "hold_leakage", "cell_area",
+            "read_snm_any_load", "read_snm_mc_mean"}
     missing = []
     for row in problem.binding_rows:
         bench = row.figure.partition(".")[0]
