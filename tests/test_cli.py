@@ -20,10 +20,26 @@ def test_check_sizes_refuses_bad_file(capsys, write_yaml, valid_sizes):
     assert "MNW" in error and "w" in error
 
 
+def test_check_sizes_refuses_nanometres(capsys, write_yaml, valid_sizes):
+    valid_sizes["devices"]["MNW"]["w"] = 420
+    assert cli.main(["check-sizes", str(write_yaml(valid_sizes))]) == 2
+    captured = capsys.readouterr()
+    assert "MNW: w: 420 um is over the maximum" in captured.err
+    assert "ok" not in captured.out
+
+
 def test_schematic_writes_views(tmp_path):
     out = tmp_path / "views"
     assert cli.main(["schematic", "--sizes", str(COMMITTED_SIZES), "--out", str(out)]) == 0
     assert sorted(path.name for path in out.iterdir()) == ["sram10t.sch", "sram10t.sym"]
+
+
+def test_schematic_without_out_writes_only_into_build(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["schematic", "--sizes", str(COMMITTED_SIZES)]) == 0
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+    assert written == ["build", "build/xschem", "build/xschem/sram10t.sch",
+                       "build/xschem/sram10t.sym"]
 
 
 @pytest.mark.parametrize("change", ["short_length", "missing_file", "garbled"])

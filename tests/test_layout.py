@@ -48,7 +48,7 @@ def _labels(layout, cell):
 
 def test_area_of_plan_equals_gds_bounding_box(tmp_path):
     design = sizes.load(COMMITTED_SIZES)
-    plan = generate.write_gds(design.devices, tmp_path, tmp_path)
+    plan = generate.write_gds(design.devices, tmp_path)
     layout = _read(tmp_path / "sram10t.gds")
     box = layout.top_cell().dbbox()
     assert (box.left, box.bottom) == (0, 0)
@@ -59,7 +59,7 @@ def test_area_of_plan_equals_gds_bounding_box(tmp_path):
 
 def test_every_port_is_labelled_on_its_metal(tmp_path):
     design = sizes.load(COMMITTED_SIZES)
-    generate.write_gds(design.devices, tmp_path, tmp_path)
+    generate.write_gds(design.devices, tmp_path)
     layout = _read(tmp_path / "sram10t.gds")
     assert _labels(layout, layout.cell("sram10t")) == PORT_LAYERS
 
@@ -111,6 +111,14 @@ def test_layout_command_refuses_bad_sizes_and_writes_nothing(tmp_path, capsys, w
     assert not out.exists() or not any(out.iterdir())
 
 
+def test_layout_command_writes_only_into_its_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["layout", "--sizes", str(COMMITTED_SIZES), "--out", "gds"]) == 0
+    written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+    assert written == ["gds", "gds/sram10t.gds", "gds/sram10t_2x2.gds", "gds/sram10t_2x2.spice",
+                       "gds/sram10t_3x3.gds", "gds/sram10t_3x3.spice"]
+
+
 # ---------------------------------------------------------------------------
 # Mirrored array
 # ---------------------------------------------------------------------------
@@ -126,7 +134,7 @@ def test_array_netlist_shares_lines_by_row_and_column():
 
 def test_array_gds_places_mirrored_copies_and_labels_ports(tmp_path):
     design = sizes.load(COMMITTED_SIZES)
-    plan = generate.write_gds(design.devices, tmp_path, tmp_path)
+    plan = generate.write_gds(design.devices, tmp_path)
     layout = _read(tmp_path / "sram10t_2x2.gds")
     top = layout.cell("sram10t_2x2")
     transforms = sorted((inst.trans.angle, inst.trans.is_mirror()) for inst in top.each_inst())

@@ -166,6 +166,7 @@ def test_infeasible_criterion_is_named_and_nothing_written(tmp_path, capsys, mon
     out = tmp_path / "sram6t.sizes.yaml"
 
     status = cli.main(["size", "--cell", "sram6t", "--hand-count", "8", "--jobs", "1",
+                       "--fits", str(ROOT / "design" / "fits.json"),
                        "--work", str(tmp_path / "work"), "--out", str(out)])
     assert status == cli.EXIT_FAILED
     error = capsys.readouterr().err

@@ -7,8 +7,11 @@ import dataclasses
 import pytest
 
 from alybitsizer import sim, sizes
+from conftest import COMMITTED_SIZES, ROOT
 
-SIZES = "design/sram10t.sizes.yaml"
+SIZES = COMMITTED_SIZES
+CONFIG = ROOT / "signoff" / "sram10t.toml"
+FULL = ROOT / "signoff" / "sram10t_full.toml"
 
 
 @pytest.fixture(scope="module")
@@ -39,7 +42,7 @@ def test_figures_are_parsed():
 
 
 def test_benches_of_the_configuration():
-    found = sim.benches("signoff/sram10t.toml")
+    found = sim.benches(CONFIG, ROOT)
     assert [bench.name for bench in found][0] == "hold"
     assert found[0].post and found[0].deck.is_file()
 
@@ -97,15 +100,15 @@ def test_unknown_process_fails(tmp_path):
 
 
 def test_full_configuration_repeats_the_benches_and_rows():
-    ci = sim.benches("signoff/sram10t.toml")
-    full = sim.benches("signoff/sram10t_full.toml")
+    ci = sim.benches(CONFIG, ROOT)
+    full = sim.benches(FULL, ROOT)
     assert ci == full
-    assert [row.name for row in sim.config_rows("signoff/sram10t.toml")] == \
-        [row.name for row in sim.config_rows("signoff/sram10t_full.toml")]
+    assert [row.name for row in sim.config_rows(CONFIG)] == \
+        [row.name for row in sim.config_rows(FULL)]
 
 
 def test_project_rows_are_read():
-    rows = {row.name: row for row in sim.config_rows("signoff/sram10t.toml")}
+    rows = {row.name: row for row in sim.config_rows(CONFIG)}
     assert rows["read_after_write"].max == 0
     assert rows["read_no_flip_mc"].samples == 40
 

@@ -10,9 +10,11 @@ import pytest
 
 from alybitsizer import cli, sizes
 from alybitsizer import size as sizing
+from conftest import COMMITTED_SIZES, ROOT
 
-SIZES = "design/sram10t.sizes.yaml"
-CASES = "tests/cases/size"
+CASES = ROOT / "tests" / "cases" / "size"
+FITS = ROOT / "design" / "fits.json"
+CONFIG = ROOT / "signoff" / "sram10t.toml"
 SPACE = sizing.make_space(sizes.CELL, sizes.FLAVOURS)
 
 
@@ -35,7 +37,7 @@ def test_decode_snaps_to_the_grid_and_limits():
 
 
 def test_encode_decode_round_trip():
-    devices = sizes.load(SIZES).devices
+    devices = sizes.load(COMMITTED_SIZES).devices
     assert SPACE.decode(SPACE.encode(devices)) == devices
 
 
@@ -109,6 +111,7 @@ def test_missing_figure_fails_its_row():
 def test_infeasible_spec_names_its_rows_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "sizes.yaml"
     status = cli.main(["size", "--spec", f"{CASES}/infeasible.yaml", "--hand-count", "20",
+                       "--fits", str(FITS), "--config", str(CONFIG),
                        "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "1"])
     error = capsys.readouterr().err
     assert status == cli.EXIT_FAILED
@@ -127,7 +130,7 @@ def test_missing_fits_file_fails(tmp_path, capsys):
 def test_short_sizing(tmp_path, capsys):
     out = tmp_path / "sizes.yaml"
     status = cli.main(["size", "--spec", f"{CASES}/short.yaml", "--config", f"{CASES}/short.toml",
-                       "--start", f"{CASES}/start.sizes.yaml",
+                       "--start", f"{CASES}/start.sizes.yaml", "--fits", str(FITS),
                        "--hand-count", "40", "--population", "5", "--generations", "0",
                        "--out", str(out), "--work", str(tmp_path / "work")])
     printed = capsys.readouterr()

@@ -164,6 +164,39 @@ def test_length_under_minimum_is_refused(write_yaml, valid_sizes):
     assert "0.35" in message
 
 
+def test_width_just_past_maximum_is_refused(write_yaml, valid_sizes):
+    valid_sizes["devices"]["MPH"]["w"] = 10.01
+    message = refused(write_yaml(valid_sizes), device="MPH", key="w")
+    assert "maximum of 10.0 um" in message
+
+
+def test_length_just_past_maximum_is_refused(write_yaml, valid_sizes):
+    valid_sizes["devices"]["MNR"]["l"] = 10.01
+    message = refused(write_yaml(valid_sizes), device="MNR", key="l")
+    assert "maximum of 10.0 um" in message
+
+
+def test_nanometres_typed_as_micrometres_are_refused(write_yaml, valid_sizes):
+    valid_sizes["devices"]["MN1"]["w"] = 420
+    message = refused(write_yaml(valid_sizes), device="MN1", key="w")
+    assert "420 um" in message
+
+
+def test_maximum_sizes_are_accepted(write_yaml, valid_sizes):
+    valid_sizes["devices"]["MN1"].update(w=sizes.W_MAX_UM, l=sizes.L_MAX_UM)
+    valid_sizes["devices"]["MP1"].update(w=9.99, l=9.99)
+    design = sizes.load(write_yaml(valid_sizes))
+    assert (design["MN1"].w, design["MN1"].l) == (10.0, 10.0)
+    assert (design["MP1"].w, design["MP1"].l) == (9.99, 9.99)
+
+
+def test_sizer_searches_inside_the_reader_bounds():
+    from alybitsizer import size
+
+    assert sizes.W_MIN_UM < size.W_MAX_UM <= sizes.W_MAX_UM
+    assert sizes.L_MIN_UM < size.L_MAX_UM <= sizes.L_MAX_UM
+
+
 def test_width_off_grid_is_refused(write_yaml, valid_sizes):
     valid_sizes["devices"]["MN1"]["w"] = 0.425
     message = refused(write_yaml(valid_sizes), device="MN1", key="w")

@@ -12,7 +12,7 @@ from pathlib import Path
 from alybitsizer import netlist, schematic, sizes, spec
 
 DEFAULT_SIZES = "design/sram10t.sizes.yaml"
-DEFAULT_VIEWS = "views/xschem"
+DEFAULT_VIEWS_DIR = "build/xschem"
 DEFAULT_SCHEMATIC = "views/xschem/sram10t.sch"
 DEFAULT_NETLIST_DIR = "build/netlist"
 DEFAULT_GDS_DIR = "build/gds"
@@ -178,7 +178,7 @@ def run_predict(arguments):
         bench_list = sim.benches(arguments.config)
         values = predict.read_values(arguments.values)
         found = predict.lines(design.devices, fits, conditions, bench_list,
-                              arguments.work, values, _cores(arguments.jobs))
+                              arguments.work, values, _cores(arguments.jobs), design.cell)
     except (fit.FitError, model.ModelError, predict.PredictError) as error:
         raise InputError(str(error)) from None
     except sim.SimError as error:
@@ -227,7 +227,7 @@ def run_size(arguments):
     if arguments.cell == sizes.PEER_CELL:
         return run_peer_size(arguments)
 
-    from alybitsizer import atomic, fit, model, sim
+    from alybitsizer import atomic, fit, mismatch, model, sim
     from alybitsizer import size as sizing
     from alybitsizer import spec as spec_file
 
@@ -264,8 +264,19 @@ def run_size(arguments):
         return EXIT_FAILED
 
     print(f"sizing took {time.monotonic() - started:.0f} s", flush=True)
+
+    # The chosen candidate under mismatch, before the sizes file is written
+    started = time.monotonic()
+    try:
+        spread, skipped = sizing.mismatch_runs(problem, best.devices)
+    except (mismatch.MismatchError, sim.SimError) as error:
+        print(f"alybitsizer: mismatch runs: {error}; no sizes file written", file=sys.stderr)
+        return EXIT_FAILED
+    print(f"mismatch runs took {time.monotonic() - started:.0f} s", flush=True)
+    for line in mismatch.header_lines(spread):
+        print(line)
     lines = sizing.header(best, command, len(ranked), refiner, settings.seed,
-                          sizing.not_judged(problem))
+                          sizing.not_judged(problem), spread, skipped, conditions.monte_carlo)
     text = sim.render_sizes(best.devices, lines)
     out = Path(arguments.out)
     atomic.write_files({out.name: text}, out.parent)
@@ -335,7 +346,7 @@ def parser():
 
     views = commands.add_parser("schematic", help="write the xschem schematic and symbol")
     views.add_argument("--sizes", default=DEFAULT_SIZES)
-    views.add_argument("--out", default=DEFAULT_VIEWS)
+    views.add_argument("--out", default=DEFAULT_VIEWS_DIR)
     views.set_defaults(run=run_schematic)
 
     spice = commands.add_parser("netlist", help="netlist the schematic with xschem")

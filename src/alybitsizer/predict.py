@@ -8,13 +8,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import model, sim
+from . import model, peer, sim, sizes
+from .params import bench_params
 
 # A hold SNM prediction further than this from ngspice is a miss
 HOLD_MISS_PCT = 15.0
 
-# Row, model key, bench figure, unit and the bench's parameters. The hand
-# figure is compared only where it measures the same quantity as the bench.
+# Row, model key, bench figure, unit and the bench's own parameters, which
+# go over the spec file's. The hand figure is compared only where it
+# measures the same quantity as the bench.
 COMPARED = (
     ("hold_snm",     "hold_snm_mv",       "hold.snm_mv",            "mV", {}),
     ("read_snm",     "read_snm_mv",       "read.snm_mv",            "mV", {}),
@@ -29,6 +31,31 @@ HAND_ONLY = (
     ("read_divider", "read_margin_mv",     "mV", "DC divider with Data_Out held, from the trip point"),
     ("handover",     "handover_margin_ns", "ns", "X settled before TH closes"),
 )
+
+# The 6T peer has a bench for its read SNM alone
+PEER_COMPARED = (
+    ("peer_read_snm", "read_snm_mv", "peer_read.snm_mv", "mV", {}),
+)
+
+PEER_HAND_ONLY = (
+    ("hold_snm",     "hold_snm_mv",     "mV", "hold butterfly of the peer"),
+    ("write_margin", "write_margin_mv", "mV", "trip point less the written level"),
+    ("hold_leakage", "ileak_na",        "nA", "three off devices, bit lines at vdd"),
+)
+
+
+def _hand_10t(devices, fits, corner, spec):
+    return model.figures(devices, fits, corner, spec.data_out_load_ff)
+
+
+def _hand_peer(devices, fits, corner, spec):
+    return peer.figures(devices, fits, corner)
+
+
+ROWS = {
+    sizes.CELL:      (COMPARED, HAND_ONLY, _hand_10t),
+    sizes.PEER_CELL: (PEER_COMPARED, PEER_HAND_ONLY, _hand_peer),
+}
 
 
 class PredictError(RuntimeError):
@@ -94,18 +121,23 @@ def read_values(path):
 # Table
 # ---------------------------------------------------------------------------
 
-def lines(devices, fits, spec, bench_list, folder, values=None, workers=1, cell="sram10t"):
+def lines(devices, fits, spec, bench_list, folder, values=None, workers=1, cell=sizes.CELL):
+    if cell not in ROWS:
+        raise PredictError(f"{cell}: no prediction rows, expected one of {', '.join(ROWS)}")
+    compared, hand_only, hand_figures = ROWS[cell]
+
     benches = {bench.name: bench for bench in bench_list}
+    common = bench_params(spec)
     jobs = []
-    for _, _, figure, _, params in COMPARED:
+    for _, _, figure, _, own in compared:
         bench = figure.partition(".")[0]
         if bench in benches:
-            jobs += [(benches[bench], corner, params) for corner in spec.corners]
+            jobs += [(benches[bench], corner, {**common, **own}) for corner in spec.corners]
 
     schematic = {}
     if jobs:
         folder = Path(folder)
-        netlist_path = sim.build_netlist(devices, folder, "alybitsizer predict")
+        netlist_path = sim.build_netlist(devices, folder, "alybitsizer predict", cell)
         with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
             futures = [pool.submit(sim.run_bench, bench, netlist_path, corner,
                                    folder / f"{bench.name}_{corner.name}", params=params)
@@ -116,17 +148,17 @@ def lines(devices, fits, spec, bench_list, folder, values=None, workers=1, cell=
     rows = {row.name for row in spec.rows}
     found = []
     for corner in spec.corners:
-        hand = model.figures(devices, fits, corner, spec.data_out_load_ff)
-        for row_name, key, figure, unit, params in COMPARED:
+        hand = hand_figures(devices, fits, corner, spec)
+        for row_name, key, figure, unit, own in compared:
             bench, _, name = figure.partition(".")
             line = Line(cell, row_name, corner.name, unit, hand.get(key))
             if bench in benches:
                 line.schematic = schematic.get((bench, corner.name), {}).get(name)
             if values is not None and row_name in rows:
-                where = " ".join([corner.name] + [f"{k}={v}" for k, v in params.items()])
+                where = " ".join([corner.name] + [f"{k}={v}" for k, v in own.items()])
                 line.extracted = values.get((row_name, where))
             found.append(line)
-        for row_name, key, unit, _ in HAND_ONLY:
+        for row_name, key, unit, _ in hand_only:
             found.append(Line(cell, row_name, corner.name, unit, hand.get(key)))
     return found
 

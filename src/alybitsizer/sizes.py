@@ -137,6 +137,11 @@ L_MIN_UM = 0.35
 GRID_UM = 0.01
 TOLERANCE_UM = 1e-9
 
+# Far above anything a bitcell needs, so that nanometres typed as
+# micrometres are refused. The sizer's own search stays well inside.
+W_MAX_UM = 10.0
+L_MAX_UM = 10.0
+
 DEVICE_KEYS = ("flavour", "w", "l")
 TOP_KEYS = ("cell", "devices")
 
@@ -229,7 +234,7 @@ def _is_on_grid(value):
     return abs(value - round(value / GRID_UM) * GRID_UM) <= TOLERANCE_UM
 
 
-def _check_length(path, name, key, value, minimum):
+def _check_length(path, name, key, value, minimum, maximum):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizesError(f"{value!r} is not a number", path, name, key)
     if not math.isfinite(value):
@@ -237,6 +242,9 @@ def _check_length(path, name, key, value, minimum):
     if value < minimum - TOLERANCE_UM:
         raise SizesError(
             f"{value} um is under the minimum of {minimum} um", path, name, key)
+    if value > maximum + TOLERANCE_UM:
+        raise SizesError(
+            f"{value} um is over the maximum of {maximum} um", path, name, key)
     if not _is_on_grid(value):
         raise SizesError(
             f"{value} um is off the {GRID_UM} um grid", path, name, key)
@@ -266,8 +274,8 @@ def _check_device(path, name, entry, table):
         raise SizesError(
             f"{flavour} on a {kind} position", path, name, "flavour")
 
-    width = _check_length(path, name, "w", entry["w"], W_MIN_UM)
-    length = _check_length(path, name, "l", entry["l"], L_MIN_UM)
+    width = _check_length(path, name, "w", entry["w"], W_MIN_UM, W_MAX_UM)
+    length = _check_length(path, name, "l", entry["l"], L_MIN_UM, L_MAX_UM)
     return Device(name=name, flavour=flavour, w=width, l=length, cell=table.name)
 
 

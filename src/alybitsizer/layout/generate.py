@@ -28,8 +28,8 @@ def _write_atomic(path, writer):
             os.unlink(temporary)
 
 
-def write_gds(devices, out_dir, netlist_dir="build/netlist"):
-    """Write the bitcell and each mirrored array; returns the cell's plan."""
+def write_gds(devices, out_dir):
+    """Write the bitcell, each mirrored array and its netlist; returns the cell's plan."""
     layout, plan = sram10t.build(devices)
     bitcell = layout.cell("sram10t")
     _write_atomic(Path(out_dir) / "sram10t.gds", lambda path: _write_cell(layout, bitcell, path))
@@ -39,7 +39,7 @@ def write_gds(devices, out_dir, netlist_dir="build/netlist"):
         name = array.array_name(rows, columns)
         _write_atomic(Path(out_dir) / f"{name}.gds", lambda path: _write_cell(layout, top, path))
         text = array.netlist(rows, columns)
-        _write_atomic(Path(netlist_dir) / f"{name}.spice", lambda path: Path(path).write_text(text))
+        _write_atomic(Path(out_dir) / f"{name}.spice", lambda path: Path(path).write_text(text))
     return plan
 
 
@@ -58,12 +58,12 @@ def _write_cell(layout, cell, path):
     layout.write(path, options)
 
 
-def main(sizes_path, out_dir, netlist_dir="build/netlist"):
+def main(sizes_path, out_dir):
     sizes = sizes_module.load(sizes_path)
     if sizes.cell == sizes_module.PEER_CELL:
         plan = write_peer_gds(sizes.devices, out_dir)
     else:
-        plan = write_gds(sizes.devices, out_dir, netlist_dir)
+        plan = write_gds(sizes.devices, out_dir)
     print(f"{sizes.cell}  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
     return 0
 
