@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from alybitsizer import snm as snm_module
-from alybitsizer.snm import SnmError, read_wrdata, snm
+from alybitsizer.snm import SnmError, kept_lobes, read_wrdata, snm
 
 VDD = 1.2
 SWEEP = np.linspace(0.0, VDD, 1201)
@@ -98,6 +98,54 @@ def test_one_central_crossing_is_monostable():
 
 
 # ---------------------------------------------------------------------------
+# Lobe kept by a monostable butterfly
+# ---------------------------------------------------------------------------
+
+# With A = ramp(0.45, 4) and B = ramp(t, 4), the square of the Q = 1 lobe
+# runs from A's slope to B's vertical at Q = VDD under QB = t, so its side
+# is (1.8 + t) / 5 whether or not the lobe of Q = 0 is still open.
+@pytest.mark.parametrize("trip, expected", [
+    (1.00, (0.010, 0.560)),
+    (1.02, (0.0,   0.564)),
+])
+def test_kept_lobe_beside_the_stable_point(trip, expected):
+    forward, backward = ramp(0.45, 4.0), ramp(trip, 4.0)
+    cases = [
+        ((forward, backward),                 expected),
+        ((backward, forward),                 expected[::-1]),
+        ((mirror(forward), mirror(backward)), expected[::-1]),
+    ]
+    for curves, lobes in cases:
+        assert kept_lobes(*curves) == pytest.approx(lobes, abs=1e-3)
+
+
+# Two low-gain lines cross once, at the stable point (Q, QB). The lobe
+# beside it counts only while Q and QB lie at least VDD / 2 apart.
+def crossing_at(q, qb):
+    return ((SWEEP, np.clip(qb + 0.5 * q - 0.5 * SWEEP, 0.0, VDD)),
+            (SWEEP, np.clip(q + 0.5 * qb - 0.5 * SWEEP, 0.0, VDD)))
+
+
+@pytest.mark.parametrize("q, qb, kept", [
+    (0.295, 0.905, (True,  False)),
+    (0.305, 0.895, (False, False)),
+    (0.905, 0.295, (False, True)),
+    (0.895, 0.305, (False, False)),
+    (0.600, 0.600, (False, False)),
+])
+def test_kept_lobe_needs_a_held_bit(q, qb, kept):
+    forward, backward = crossing_at(q, qb)
+    assert snm(forward, backward).monostable
+    for side, held in zip(kept_lobes(forward, backward), kept):
+        assert side > 0.1 if held else side == 0.0
+
+
+def test_kept_lobes_of_a_bistable_butterfly():
+    forward, backward = step(0.4), step(0.7)
+    assert kept_lobes(forward, backward) == snm(forward, backward).lobes
+
+
+# ---------------------------------------------------------------------------
 # Refused curves
 # ---------------------------------------------------------------------------
 
@@ -171,34 +219,68 @@ def run_snm(folder, *args):
                           env=env, cwd="/", capture_output=True, text=True)
 
 
+def figure_lines(stdout):
+    return [(name, float(value)) for name, value in
+            (line.split(" = ") for line in stdout.splitlines())]
+
+
 def test_command_line(tmp_path):
-    write_wrdata(tmp_path / "forward.txt", step(0.4))
-    write_wrdata(tmp_path / "backward.txt", step(0.7))
-    done = run_snm(tmp_path, "snm_mv", "forward.txt", "backward.txt")
+    write_wrdata(tmp_path / "hold_forward.txt", step(0.4))
+    write_wrdata(tmp_path / "hold_backward.txt", step(0.7))
+    done = run_snm(tmp_path, "snm_mv", "hold_forward.txt", "hold_backward.txt")
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert lines[0].startswith("* lobes ")
-    assert [float(side) for side in lines[0].split()[2:]] == pytest.approx([400, 700], abs=2)
-    name, value = lines[1].split(" = ")
-    assert name == "snm_mv" and float(value) == pytest.approx(400, abs=2)
-    assert lines[2] == "monostable = 0"
+    lines = figure_lines(done.stdout)
+    assert [name for name, _ in lines] == ["hold_lobe0_mv", "hold_lobe1_mv", "snm_mv", "monostable"]
+    assert [value for _, value in lines] == pytest.approx([400, 700, 400, 0], abs=2)
 
 
-@pytest.mark.parametrize("second, figure, monostable", [
-    ((step(0.3), step(0.3)),             300.0, "0"),
-    (((SWEEP, 0.9 - 0.5 * SWEEP),) * 2,  0.0,   "1"),
+@pytest.mark.parametrize("second, lobes, figure, monostable", [
+    ((step(0.3), step(0.3)),             (300.0, 300.0), 300.0, 0),
+    (((SWEEP, 0.9 - 0.5 * SWEEP),) * 2,  (0.0, 0.0),     0.0,   1),
 ])
-def test_command_line_two_pairs(tmp_path, second, figure, monostable):
+def test_command_line_two_pairs(tmp_path, second, lobes, figure, monostable):
     curves = [step(0.4), step(0.7), *second]
-    names = [write_wrdata(tmp_path / f"curve{index}.txt", curve).name
-             for index, curve in enumerate(curves)]
+    names = ["high_forward.txt", "high_backward.txt", "low_forward.txt", "low_backward.txt"]
+    for name, curve in zip(names, curves):
+        write_wrdata(tmp_path / name, curve)
     done = run_snm(tmp_path, "snm_mv", *names)
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert [line[:8] for line in lines[:2]] == ["* lobes "] * 2
-    name, value = lines[2].split(" = ")
-    assert name == "snm_mv" and float(value) == pytest.approx(figure, abs=2)
-    assert lines[3:] == [f"monostable = {monostable}"]
+    lines = figure_lines(done.stdout)
+    assert [name for name, _ in lines] == ["high_lobe0_mv", "high_lobe1_mv", "low_lobe0_mv",
+                                           "low_lobe1_mv", "snm_mv", "monostable"]
+    values = [value for _, value in lines]
+    assert values[:4] == pytest.approx([400, 700, *lobes], abs=2)
+    assert values[4] == pytest.approx(figure, abs=2)
+    assert values[5] == monostable
+
+
+# The read butterfly with Data_Out at 0 V loses the lobe of Q = 1 and keeps
+# the lobe of Q = 0, so it prints that lobe, a 0 and the measured SNM of 0.
+def test_command_line_monostable(tmp_path):
+    forward, backward = ramp(0.45, 4.0), ramp(1.02, 4.0)
+    write_wrdata(tmp_path / "read_low_forward.txt", mirror(forward))
+    write_wrdata(tmp_path / "read_low_backward.txt", mirror(backward))
+    done = run_snm(tmp_path, "snm_mv", "read_low_forward.txt", "read_low_backward.txt")
+    assert done.returncode == 0, done.stderr
+    lines = dict(figure_lines(done.stdout))
+    assert lines["read_low_lobe0_mv"] == pytest.approx(564.0, abs=2)
+    assert lines["read_low_lobe1_mv"] == 0.0
+    assert lines["snm_mv"] == 0.0
+    assert lines["monostable"] == 1
+
+
+@pytest.mark.parametrize("names, message", [
+    (["2nd_forward.txt", "2nd_backward.txt"],                      "cannot name a figure"),
+    (["read-high_forward.txt", "read-high_backward.txt"],          "cannot name a figure"),
+    (["a_forward.txt", "a_backward.txt", "a_forward.txt", "b.txt"], "given twice"),
+])
+def test_command_line_bad_butterfly_name(tmp_path, names, message):
+    for name in set(names):
+        write_wrdata(tmp_path / name, step(0.5))
+    done = run_snm(tmp_path, "snm_mv", *names)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert done.stdout == ""
 
 
 def test_command_line_missing_file(tmp_path):

@@ -18,7 +18,10 @@ SPAN_TOLERANCE = 0.02
 TOUCH_V = 1e-6
 
 USAGE = ("usage: python -m alybitsizer.snm NAME FORWARD_FILE BACKWARD_FILE "
-         "[FORWARD_FILE BACKWARD_FILE ...]")
+         "[FORWARD_FILE BACKWARD_FILE ...]\n"
+         "prints BUTTERFLY_lobe0_mv and BUTTERFLY_lobe1_mv for each pair, where "
+         "BUTTERFLY is the forward file's stem less _forward, then NAME, the "
+         "smallest lobe, and monostable")
 
 
 class SnmError(ValueError):
@@ -127,6 +130,47 @@ def snm(forward, backward):
 
 
 # ---------------------------------------------------------------------------
+# Lobes of a monostable butterfly
+# ---------------------------------------------------------------------------
+
+def kept_lobes(forward, backward):
+    """Sides in V of the lobes of Q = 0 and Q = 1.
+
+    A bistable butterfly gives the lobes of snm(). A monostable one keeps
+    at most the lobe beside its one stable point, and only while that point
+    holds a bit, with Q and QB at least vdd / 2 apart. The lobe that closed
+    is 0.
+    """
+    result = snm(forward, backward)
+    if not result.monostable:
+        return result.lobes
+
+    q, qb_of_q = _curve("forward", forward)
+    qb, q_of_qb = _curve("backward", backward)
+    u_a, w_a = _rotate(q, qb_of_q)
+    u_b, w_b = _rotate(q_of_qb[::-1], qb[::-1])
+    low, high = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
+    grid = np.union1d(u_a, u_b)
+    grid = grid[(grid >= low) & (grid <= high)]
+    difference = np.interp(grid, u_b, w_b) - np.interp(grid, u_a, w_a)
+    sign = np.where(np.abs(difference) <= TOUCH_V, 0.0, np.sign(difference))
+
+    # Contiguous runs of one sign
+    nonzero = np.flatnonzero(sign)
+    breaks = np.flatnonzero((np.diff(nonzero) > 1) | (np.diff(sign[nonzero]) != 0)) + 1
+    apart = max(q[-1], qb[-1]) / 2 / math.sqrt(2)
+    diagonals = [0.0, 0.0]
+    for run in np.split(nonzero, breaks):
+        if run.size == 0:
+            continue
+        if sign[run[0]] < 0 and run[0] > 0 and grid[run[0] - 1] <= -apart:
+            diagonals[0] = max(diagonals[0], -float(difference[run].min()))
+        if sign[run[0]] > 0 and run[-1] < grid.size - 1 and grid[run[-1] + 1] >= apart:
+            diagonals[1] = max(diagonals[1], float(difference[run].max()))
+    return tuple(diagonal / math.sqrt(2) for diagonal in diagonals)
+
+
+# ---------------------------------------------------------------------------
 # ngspice wrdata files
 # ---------------------------------------------------------------------------
 
@@ -171,6 +215,15 @@ def read_wrdata(path):
 # Command line
 # ---------------------------------------------------------------------------
 
+def butterfly_name(forward_file):
+    """Figure prefix of a butterfly: its forward file's stem less _forward."""
+    stem = Path(forward_file).stem
+    name = stem.removesuffix("_forward") or stem
+    if not name.isidentifier():
+        raise SnmError(f"{forward_file}: {name!r} cannot name a figure")
+    return name
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else list(argv)
     if len(args) < 3 or len(args) % 2 == 0 or not args[0].isidentifier():
@@ -179,24 +232,27 @@ def main(argv=None):
 
     name, files = args[0], args[1:]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    results = []
+    results = {}
     try:
         for forward_file, backward_file in zip(files[0::2], files[1::2]):
+            butterfly = butterfly_name(forward_file)
+            if butterfly in results:
+                raise SnmError(f"{forward_file}: butterfly {butterfly} is given twice")
             forward = read_wrdata(folder / forward_file)
             backward = read_wrdata(folder / backward_file)
             try:
-                results.append(snm(forward, backward))
+                results[butterfly] = (snm(forward, backward), kept_lobes(forward, backward))
             except SnmError as error:
                 raise SnmError(f"{forward_file}, {backward_file}: {error}") from None
     except SnmError as error:
         print(f"snm: {error}", file=sys.stderr)
         return 1
 
-    # Lobe lines start with '*' so that signoff does not read them as figures
-    for result in results:
-        print("* lobes " + " ".join(f"{side * 1e3:.1f}" for side in result.lobes))
-    print(f"{name} = {min(result.snm_v for result in results) * 1e3:.1f}")
-    print(f"monostable = {int(any(result.monostable for result in results))}")
+    for butterfly, (_, lobes) in results.items():
+        for value, side in enumerate(lobes):
+            print(f"{butterfly}_lobe{value}_mv = {side * 1e3:.1f}")
+    print(f"{name} = {min(result.snm_v for result, _ in results.values()) * 1e3:.1f}")
+    print(f"monostable = {int(any(result.monostable for result, _ in results.values()))}")
     return 0
 
 
