@@ -203,7 +203,7 @@ def run_predict(arguments):
 SIZE_OPTIONS = ("config", "hand_count", "population", "generations", "start", "compare",
                 "out", "work")
 SIZE_DEFAULTS = {
-    sizes.CELL: {"config": DEFAULT_CONFIG, "hand_count": 3000, "population": 8,
+    sizes.CELL: {"config": DEFAULT_CONFIG, "hand_count": 8000, "population": 8,
                  "generations": 2, "start": None, "compare": None, "out": DEFAULT_SIZES,
                  "work": "build/size"},
     sizes.PEER_CELL: {"hand_count": 2000, "out": "design/sram6t.sizes.yaml",
@@ -263,7 +263,8 @@ def run_size(arguments):
         print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
         return EXIT_FAILED
 
-    print(f"sizing took {time.monotonic() - started:.0f} s", flush=True)
+    sizing_seconds = time.monotonic() - started
+    print(f"sizing took {sizing_seconds:.0f} s", flush=True)
 
     # The chosen candidate under mismatch, before the sizes file is written
     started = time.monotonic()
@@ -293,10 +294,12 @@ def run_size(arguments):
             print(f"alybitsizer: black-box search: {error}; {arguments.compare} not written",
                   file=sys.stderr)
             return EXIT_FAILED
-        print(f"black-box search took {time.monotonic() - started:.0f} s", flush=True)
+        blind_seconds = time.monotonic() - started
+        print(f"black-box search took {blind_seconds:.0f} s", flush=True)
         compare = Path(arguments.compare)
         atomic.write_files({compare.name: sizing.comparison_text(
-            command, settings, refiner, blind, len(ranked))}, compare.parent)
+            command, settings, refiner, blind, len(ranked), sizing_seconds, blind_seconds,
+            _cores(arguments.jobs))}, compare.parent)
         print(f"wrote {arguments.compare}")
 
 

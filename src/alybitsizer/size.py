@@ -28,6 +28,10 @@ L_MAX_UM = 3.0
 W_STEPS = round((W_MAX_UM - sizes.W_MIN_UM) / sizes.GRID_UM)
 L_STEPS = round((L_MAX_UM - sizes.L_MIN_UM) / sizes.GRID_UM)
 
+# Mean excess over the minimum of a random draw's W and L
+RANDOM_W_UM = 0.25
+RANDOM_L_UM = 0.2
+
 # Gate area breaks ties between candidates of one cell area, um2 per um2
 GATE_AREA_WEIGHT = 0.01
 INFEASIBLE_COST = 1000.0
@@ -124,23 +128,9 @@ class Space:
         vector = []
         for options in self.choices:
             vector += [rng.integers(len(options)),
-                       min(W_STEPS, int(rng.exponential(W_STEPS / 4))),
-                       min(L_STEPS, int(rng.exponential(L_STEPS / 4)))]
+                       min(W_STEPS, int(rng.exponential(RANDOM_W_UM / sizes.GRID_UM))),
+                       min(L_STEPS, int(rng.exponential(RANDOM_L_UM / sizes.GRID_UM)))]
         return np.array(vector, dtype=float)
-
-    def neighbours(self, vector, rng, count):
-        found = []
-        for _ in range(count):
-            trial = vector.copy()
-            index = rng.integers(len(vector))
-            if index % 3 == 0:
-                trial[index] = (trial[index] + 1) % len(self.choices[index // 3])
-            else:
-                top = W_STEPS if index % 3 == 1 else L_STEPS
-                step = rng.choice((1, 3, 10, 30)) * rng.choice((-1, 1))
-                trial[index] = min(max(trial[index] + step, 0), top)
-            found.append(trial)
-        return found
 
 
 def make_space(cell, allowed, slots=None):
@@ -262,13 +252,19 @@ def hand_checks(problem, devices, benched=()):
                                 "Q from the trip point in a read"))
 
     # The read butterfly with Data_Out held at either rail, and the nominal
-    # run of its mismatch row at the row's corner
+    # run of its mismatch row at the row's corner. A butterfly with one lobe
+    # reads as zero whatever the sizes, so there the search follows the DC
+    # divider's distance past the trip point instead, which is negative.
     for name in ("read_snm_any_load", "read_snm_mc_mean"):
         row = problem.row(name)
         if row and "read" not in benched and row.min is not None:
             for corner in problem.corners_of(row):
-                checks.append(Check(name, "hand", figures[corner.name]["read_snm_mv"],
-                                    corner.name, row.min, "min", HAND_MARGINS[name], "mV"))
+                found = figures[corner.name]
+                value = found["read_snm_mv"]
+                if value <= 0:
+                    value = min(found["read_margin_mv"], 0.0)
+                checks.append(Check(name, "hand", value, corner.name, row.min, "min",
+                                    HAND_MARGINS[name], "mV"))
 
     row = problem.row("write_time")
     if row:
@@ -286,12 +282,15 @@ def hand_checks(problem, devices, benched=()):
             checks.append(Check("hold_leakage", "hand", figures[corner.name]["ileak_na"],
                                 corner.name, row.max, "max", HAND_MARGINS["hold_leakage"], "nA"))
 
+    at_vdd = {}
     for row in problem.binding_rows:
         if row.samples and row.at and "vdd" in row.at and "hold" not in benched \
                 and row.figure == "hold.snm_mv" and row.min is not None:
             for corner in _mismatch_corners(problem, row):
-                value = model.figures(devices, problem.fits, corner,
-                                      problem.spec.data_out_load_ff)["hold_snm_mv"]
+                if (corner.name, corner.vdd) not in at_vdd:
+                    at_vdd[corner.name, corner.vdd] = model.figures(
+                        devices, problem.fits, corner, problem.spec.data_out_load_ff)
+                value = at_vdd[corner.name, corner.vdd]["hold_snm_mv"]
                 checks.append(Check(row.name, "hand", value, corner.name, row.min, "min",
                                     HAND_MARGINS.get(row.name, 0.0), "mV"))
 
@@ -360,6 +359,28 @@ def hand_scorer(problem):
     return functools.partial(score_by_hand, problem)
 
 
+# A candidate over the area row is scored on its area alone, without the
+# hand model, and ranks behind every candidate that the model scored.
+AREA_FIRST_PENALTY = 1000.0
+
+
+def screen_by_area(problem, devices):
+    """A cheap result for a candidate over the area row, or None."""
+    row = problem.row("cell_area")
+    if row is None:
+        return None
+    check = Check("cell_area", "layout", cell_area(devices), "-", row.max, "max",
+                  MARGINS["cell_area"], "um2")
+    if check.met:
+        return None
+    cost = check.value + INFEASIBLE_COST * (1.0 + AREA_FIRST_PENALTY + check.shortfall)
+    return Scored(devices, cost, [check])
+
+
+def area_screen(problem):
+    return functools.partial(screen_by_area, problem)
+
+
 _WORKER = {}
 
 
@@ -371,15 +392,25 @@ def _score_in_worker(devices):
     return _WORKER["score"](devices)
 
 
-def hand_search(space, score, count, seed, start=(), workers=1, report=None, keep=8, moves=16):
-    """Random draws, then local moves from the best, count evaluations in all.
+# Random draws at most this many times the random share, where a screen
+# turns most of them away
+SCREEN_DRAWS = 100
+
+
+def hand_search(space, score, count, seed, start=(), workers=1, report=None, members=40,
+                random_share=0.25, screen=None):
+    """Random draws, then differential evolution from the best, count evaluations in all.
 
     score(devices) gives a result with devices, cost and feasible, and it
-    must pickle when workers > 1. The result does not depend on workers.
+    must pickle when workers > 1. screen(devices), where given, runs first
+    and returns a cheap result for a candidate that needs no score, or
+    None; screened candidates do not count, and are returned only where no
+    candidate was scored. The result does not depend on workers.
     """
     report = report or progress
     rng = np.random.default_rng(seed)
     seen = {}
+    screened = {}
     pool = None
     if workers > 1:
         pool = ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
@@ -390,7 +421,12 @@ def hand_search(space, score, count, seed, start=(), workers=1, report=None, kee
         for vector in vectors:
             devices = space.decode(vector)
             found = key(devices)
-            if found not in seen and found not in fresh and len(seen) + len(fresh) < count:
+            if found in seen or found in screened or found in fresh:
+                continue
+            cheap = screen(devices) if screen else None
+            if cheap is not None:
+                screened[found] = cheap
+            elif len(seen) + len(fresh) < count:
                 fresh[found] = devices
         if pool is not None and len(fresh) > 1:
             results = pool.map(_score_in_worker, fresh.values(),
@@ -399,31 +435,71 @@ def hand_search(space, score, count, seed, start=(), workers=1, report=None, kee
             results = (score(devices) for devices in fresh.values())
         for found, result in zip(fresh, results):
             seen[found] = result
+        return len(fresh)
 
     try:
-        evaluate([space.encode(devices) for devices in start]
-                 + [space.random(rng) for _ in range(max(1, count // 2))])
-        report(f"hand stage: {len(seen)} random candidates, best cost "
-               f"{min(result.cost for result in seen.values()):.2f}")
-
-        while len(seen) < count:
-            ranked = sorted(seen.values(), key=lambda result: result.cost)[:keep]
-            vectors = []
-            for result in ranked:
-                vectors += space.neighbours(space.encode(result.devices), rng, moves)
-            before = len(seen)
-            evaluate(vectors)
-            if len(seen) == before:
-                report(f"hand stage: no new candidate left near the best after {len(seen)}")
-                break
-            best = min(seen.values(), key=lambda result: result.cost)
-            report(f"hand stage: {len(seen)}/{count} candidates, best cost {best.cost:.2f}"
-                   f" ({'meets' if best.feasible else 'misses'} the hand rows)")
+        evaluate([space.encode(devices) for devices in start])
+        wanted = max(1, int(count * random_share))
+        draws = 0
+        while len(seen) < wanted and draws < SCREEN_DRAWS * wanted:
+            batch_size = min(wanted - len(seen), SCREEN_DRAWS * wanted - draws)
+            draws += batch_size
+            evaluate([space.random(rng) for _ in range(batch_size)])
+        report(f"hand stage: {len(seen)} random candidates of {draws} drawn, best cost "
+               f"{min(result.cost for result in (seen or screened).values()):.2f}")
+        evolve(space, seen, screened, evaluate, count, rng, members, report)
     finally:
         if pool is not None:
             pool.shutdown()
 
-    return sorted(seen.values(), key=lambda result: result.cost)
+    # Where the screen turned every candidate away, its results show why
+    return sorted((seen or screened).values(), key=lambda result: result.cost)
+
+
+# Differential evolution on the snapped grid: rand/1/bin, with each trial
+# rounded to the grid and held inside the bounds
+DE_WEIGHT = 0.7
+DE_CROSSOVER = 0.5
+DE_STALE_ROUNDS = 5
+
+
+def evolve(space, seen, screened, evaluate, count, rng, members, report):
+    """Evolve the best distinct members of seen until count candidates are scored."""
+    upper = np.array([high for _, high in space.bounds()], dtype=float)
+    ranked = sorted(list(seen.values()) + list(screened.values()),
+                    key=lambda result: result.cost)[:max(4, members)]
+    population = np.array([space.encode(result.devices) for result in ranked])
+    costs = np.array([result.cost for result in ranked])
+    size, width = population.shape
+    if size < 4:
+        return
+
+    stale = 0
+    while len(seen) < count and stale < DE_STALE_ROUNDS:
+        trials = []
+        for index in range(size):
+            others = rng.choice([other for other in range(size) if other != index], 3,
+                                replace=False)
+            mutant = population[others[0]] + DE_WEIGHT * (population[others[1]]
+                                                          - population[others[2]])
+            crossed = rng.random(width) < DE_CROSSOVER
+            crossed[rng.integers(width)] = True
+            trial = np.where(crossed, mutant, population[index])
+            trials.append(np.clip(np.round(trial), 0, upper))
+        stale = 0 if evaluate(trials) else stale + 1
+
+        for index, trial in enumerate(trials):
+            found = key(space.decode(trial))
+            result = seen.get(found) or screened.get(found)
+            if result is not None and result.cost <= costs[index]:
+                population[index] = trial
+                costs[index] = result.cost
+        best = min((seen or screened).values(), key=lambda result: result.cost)
+        report(f"hand stage: {len(seen)}/{count} candidates, best cost {best.cost:.2f}"
+               f" ({'meets' if best.feasible else 'misses'} the hand rows)")
+    if len(seen) < count:
+        report(f"hand stage: no new candidate in {DE_STALE_ROUNDS} generations, "
+               f"stopped after {len(seen)}")
 
 
 # ---------------------------------------------------------------------------
@@ -697,7 +773,7 @@ class Settings:
 def size(problem, settings, start=(), report=None):
     """Both stages; returns (best Evaluation, refiner, hand results)."""
     ranked = hand_search(problem.space, hand_scorer(problem), settings.hand_count, settings.seed,
-                         start, problem.workers, report)
+                         start, problem.workers, report, screen=area_screen(problem))
     feasible = [result for result in ranked if result.feasible]
     if not feasible:
         best = ranked[0]
@@ -737,7 +813,8 @@ def not_judged(problem):
     return missing
 
 
-def comparison_text(command, settings, guided, blind, hand_count):
+def comparison_text(command, settings, guided, blind, hand_count, guided_seconds, blind_seconds,
+                    cores):
     def reached(refiner):
         entry = refiner.first_meeting()
         if entry is None:
@@ -757,19 +834,22 @@ def comparison_text(command, settings, guided, blind, hand_count):
         "",
         "The 10T cell was sized twice for the same spec, with the same optimiser "
         "(differential evolution over the snapped grid), the same seed and the same "
-        f"count of {settings.population * (settings.generations + 1)} candidates in ngspice. "
+        f"count of {settings.population * (settings.generations + 1)} candidates in ngspice, "
+        "and neither search was given a start candidate. "
         f"The first search starts from the {settings.population} best candidates of "
         f"{hand_count} that the hand model scored on the fits, and the second from "
         f"{settings.population} seeded random candidates. A candidate meets a row on the "
         "ngspice figure of its bench where signoff lists one, at every corner of both "
         "locked files, and on the hand figure otherwise.",
         "",
-        "The ngspice runs that each search needed are given in the following table.",
+        f"The ngspice runs that each search needed are given in the following table, with "
+        f"the wall time of each on {cores} cores. The time of the first search includes "
+        "its hand stage.",
         "",
-        "| Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) |",
-        "|---|---:|---:|---:|---:|",
-        f"| hand model first | {len(guided.evaluations())} | {guided.runs} | {reached(guided)} | {best_area(guided)} |",
-        f"| black box | {len(blind.evaluations())} | {blind.runs} | {reached(blind)} | {best_area(blind)} |",
+        "| Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) | Wall time (s) |",
+        "|---|---:|---:|---:|---:|---:|",
+        f"| hand model first | {len(guided.evaluations())} | {guided.runs} | {reached(guided)} | {best_area(guided)} | {guided_seconds:.0f} |",
+        f"| black box | {len(blind.evaluations())} | {blind.runs} | {reached(blind)} | {best_area(blind)} | {blind_seconds:.0f} |",
         "",
         "A figure of runs to meet every row counts every ngspice run up to and "
         "including the first candidate that met the limits, margins aside.",

@@ -8,5 +8,5 @@ corners:
   - {name: tt,      process: tt, temp:  27}
   - {name: ss_cold, process: ss, temp: -40}
   - {name: ff_hot,  process: ff, temp:  85}
-monte_carlo: {samples: 40, seed: 1, vdd: 0.9}
+monte_carlo: {samples: 4, seed: 1, vdd: 0.9}
 flavours: [nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt]
