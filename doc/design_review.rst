@@ -86,9 +86,10 @@ signoff/pending.
        -40 C.
      - Sizing and prediction work at all seven corners of both locked files.
      - alybitsizer size judges every candidate at the seven corners, on the
-       hand model's read excursion and in ngspice where a bench exists. make
-       full runs the hold rows at all seven corners after extraction, and the
-       read rows wait for their bench (sram10t_full:spec:read_no_flip).
+       hand model's read excursion and read butterflies, and in ngspice
+       where a bench exists. make full runs read_no_flip, read_snm_any_load
+       and the hold rows at all seven corners after extraction, and the read
+       mismatch rows at sf_cold.
    * - L3
      - high
      - The pull-down and write-gate faults cannot fail their rows in a sound
@@ -200,3 +201,68 @@ following table with its state.
        at all seven corners and the read mismatch rows at sf_cold. It now
        meets every row but pattern_errors, which waits for the 8x8 tile and
        stands under sram10t_full on the pending list.
+
+3. Review of the read-stability plan
+====================================
+
+The plan's changes for read stability into any load, the 8x8 tile and its
+views were reviewed once more, with runs on the extracted first cell with
+the studied read gate and on a tile of 64 such cells without wiring. Each
+finding is listed in the following table with the part that covers it.
+"Open" means that the part is not built yet and stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - R1
+     - high
+     - A read of a 1 into 60 fF takes 47.2 ns to 90% at sf and -40 C
+       against 35.8 ns at ss and -40 C, because MPR is a standard pfet, so
+       a pattern test with 45 ns reads fails at sf and -40 C only.
+     - The read window of the pattern test is set from the slowest of the
+       seven corners, measured on the extracted tile, with margin.
+     - Open for the tile (alybitsizer:sram10t_8x8). The read_disturb bench
+       already sets its reads so: each read lasts 1.6 ns per fF of the
+       Data_Out load, at least 1.8 times the slowest read of the seven
+       corners, and prints no flips figure when a read falls short of 90%
+       of its swing.
+   * - R2
+     - high
+     - One pattern transient of 1689 ns with a 200 ps maximum step takes
+       about 250 s of CPU, so three corners and the pattern faults exceed
+       the CI budget on 2 cores.
+     - The pattern run takes a coarse maximum step during the long reads,
+       with breakpoints at the edges, and the budget counts every fault and
+       the arcs check's runs on the tile.
+     - Open (alybitsizer:sram10t_8x8, alybitsizer:views).
+   * - R3
+     - medium-high
+     - A checkerboard, its inverse and two fixed diagonals give equal data
+       to 72 of the 224 column pairs of a row, so a Data_In swap between
+       them is invisible.
+     - The diagonal walks one column on each pass, and the planted swap is
+       a same-parity pair off the first diagonal.
+     - Open (sram10t:faults:column_swap, alybitsizer:sram10t_8x8).
+   * - R4
+     - medium
+     - The arcs check requires the cell to fail at 70% of each published
+       constraint, and the cell passes at a gap of 0 ns and a 0.5 ns pulse,
+       so a Liberty that publishes the contract values fails.
+     - The Liberty publishes characterised minima at each corner, and the
+       1.0 ns pulse and the 0.5 ns gap stay the operating contract in the
+       datasheet and the Verilog.
+     - Open (alybitsizer:views).
+   * - R5
+     - medium
+     - The long read nfet cannot be turned along the cell height, because
+       n-diffusion must stay 0.34 um from the N-well (difftap.9), and a
+       3.08 um diffusion would make the cell about 31 um2.
+     - The read nfet stays across the width of the cell.
+     - AREA_R5_PLACEHOLDER
+

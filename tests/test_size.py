@@ -142,3 +142,77 @@ def test_short_sizing(tmp_path, capsys):
     for device in result:
         assert device.w >= sizes.W_MIN_UM and device.l >= sizes.L_MIN_UM
     assert "candidate 5/5" in printed.out
+
+
+# ---------------------------------------------------------------------------
+# Hand stage
+# ---------------------------------------------------------------------------
+
+def _area_problem(limit):
+    row = dataclasses.replace(spec_row("cell_area"), max=limit)
+    return type("AreaOnly", (), {"row": staticmethod(lambda name: row)})()
+
+
+def spec_row(name):
+    from alybitsizer import spec
+    return next(row for row in spec.load().rows if row.name == name)
+
+
+def test_screen_turns_away_a_cell_just_over_the_area_row():
+    devices = sizes.load(CASES.parent / "studied.sizes.yaml").devices
+    area = sizing.cell_area(devices)
+    assert sizing.screen_by_area(_area_problem(area), devices) is None
+    screened = sizing.screen_by_area(_area_problem(area - 0.01), devices)
+    assert screened is not None and not screened.feasible
+    assert screened.cost > sizing.INFEASIBLE_COST * (1 + sizing.AREA_FIRST_PENALTY)
+
+
+def test_evolution_improves_on_the_random_draws():
+    # A stand-in score with its least at W = L = 1.0 um, away from the
+    # small devices that the random draws favour
+    def score(devices):
+        cost = sum((device.w - 1.0) ** 2 + (device.l - 1.0) ** 2 for device in devices.values())
+        return sizing.Scored(devices, cost, [])
+
+    drawn = sizing.hand_search(SPACE, score, 100, 5, report=lambda text: None, random_share=1.0)
+    evolved = sizing.hand_search(SPACE, score, 400, 5, report=lambda text: None)
+    assert evolved[0].cost < 0.5 * drawn[0].cost
+
+
+def test_screened_candidates_do_not_count():
+    def score(devices):
+        return sizing.Scored(devices, sizing.gate_area(devices), [])
+
+    def screen(devices):
+        if devices["MNR"].l > 0.5:
+            return sizing.Scored(devices, 1e9, [])
+        return None
+
+    ranked = sizing.hand_search(SPACE, score, 60, 3, report=lambda text: None, screen=screen)
+    assert len(ranked) == 60
+    assert all(result.devices["MNR"].l <= 0.5 for result in ranked)
+
+
+@pytest.fixture(scope="module")
+def read_problem():
+    from alybitsizer import fit, sim, spec
+    conditions = spec.load()
+    return sizing.Problem(spec=conditions, fits=fit.load(FITS), space=SPACE,
+                          extra_rows=tuple(sim.config_rows(CONFIG)))
+
+
+def test_read_guide_below_a_one_lobe_butterfly(read_problem):
+    one_lobe = sizes.load(CASES / "one_lobe.sizes.yaml").devices
+    studied = sizes.load(CASES.parent / "studied.sizes.yaml").devices
+
+    guided = [check for check in sizing.hand_checks(read_problem, one_lobe)
+              if check.row == "read_snm_any_load"]
+    assert len(guided) == len(read_problem.spec.corners)
+    assert not any(check.met for check in guided)
+    by_corner = {check.corner: check.value for check in guided}
+    assert by_corner["ss_cold"] < -100 and by_corner["sf_cold"] < -100
+
+    stable = [check for check in sizing.hand_checks(read_problem, studied)
+              if check.row == "read_snm_any_load"]
+    assert all(check.value > 0 for check in stable)
+    assert min(stable, key=lambda check: check.value).corner in ("sf_cold", "fs_hot")

@@ -164,15 +164,10 @@ def test_length_under_minimum_is_refused(write_yaml, valid_sizes):
     assert "0.35" in message
 
 
-def test_width_just_past_maximum_is_refused(write_yaml, valid_sizes):
-    valid_sizes["devices"]["MPH"]["w"] = 10.01
-    message = refused(write_yaml(valid_sizes), device="MPH", key="w")
-    assert "maximum of 10.0 um" in message
-
-
-def test_length_just_past_maximum_is_refused(write_yaml, valid_sizes):
-    valid_sizes["devices"]["MNR"]["l"] = 10.01
-    message = refused(write_yaml(valid_sizes), device="MNR", key="l")
+@pytest.mark.parametrize("device, key", [("MPH", "w"), ("MNR", "l")])
+def test_size_just_past_maximum_is_refused(write_yaml, valid_sizes, device, key):
+    valid_sizes["devices"][device][key] = 10.01
+    message = refused(write_yaml(valid_sizes), device=device, key=key)
     assert "maximum of 10.0 um" in message
 
 
