@@ -97,12 +97,13 @@ signoff/pending.
      - Both entries are kept as the specification names them and stay
        pending with their figures. The design is never weakened to catch
        them.
-     - Open. The pull-downs of the sized cell are already 0.42 um wide, so
-       pulldown_min_width has nothing to change
-       (alybitsizer:fault:pulldown_min_width). write_gate_long is planted
-       against write_time and survives, as the review expected, and stands
-       as sram10t:faults:write_gate_long with its figures. No other row
-       catches it.
+     - Partly open. write_gate_long is planted against write_time and is
+       caught on the read-stable cell: with MNW at 1.92 um the extracted
+       write of a 1 takes 1.21 ns at ss_cold, because MPW is narrow and long
+       and MNW carries much of that edge. The pull-downs of the sized cell
+       are 0.43 um wide, so pulldown_min_width would narrow them by 0.01 um,
+       which no row can see; it is not planted
+       (alybitsizer:fault:pulldown_min_width).
    * - L5
      - medium
      - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has
@@ -113,7 +114,11 @@ signoff/pending.
        after W falls.
      - alybitsizer.model.write_edges with tests/test_model.py:
        test_write_with_constant_currents. The write bench prints t90_ns only
-       when both bits still hold 5 ns after W falls, on every signoff run.
+       when both bits have settled 5 ns after W falls (Q within 10% of vdd
+       of its rail and X within 10% of vdd of Q), on every signoff run.
+       tests/test_benches.py runs it on a cell with standard pull-ups whose
+       written 0 hangs at 0.39 V at ss_cold, which the earlier half-supply
+       test counted as held.
    * - L6
      - low
      - The spec file had no L, so L of at least 0.35 um was never checked.

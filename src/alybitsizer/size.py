@@ -41,17 +41,20 @@ INFEASIBLE_COST = 1000.0
 # ---------------------------------------------------------------------------
 
 # A candidate must clear each limit by these amounts, on the hand model in
-# the first stage and on ngspice where a bench exists in the second.
+# the first stage and on ngspice where a bench exists in the second. The
+# schematic leaves out the wiring, which added 0.23 ns to the write at
+# ss_cold and took 4 mV off the read SNM at sf_cold in a 28.08 um2 cell,
+# and the write and read SNM margins cover that and 4 sigma of mismatch.
 MARGINS = {
     "hold_snm":            25.0,     # mV
     "hold_snm_mc_mean":    40.0,     # mV, nominal run at the row's vdd
     "hold_snm_mc500_mean": 40.0,     # mV, the same
-    "write_time":          0.2,      # ns
-    "write_time_mc":       0.2,      # ns, nominal run at the row's corner
+    "write_time":          0.35,     # ns
+    "write_time_mc":       0.35,     # ns, nominal run at the row's corner
     "hold_leakage":        0.2,      # nA
     "read_margin_mc_mean": 80.0,     # mV, nominal run at the row's corner
-    "read_snm_any_load":   70.0,     # mV
-    "read_snm_mc_mean":    70.0,     # mV, nominal run at the row's corner
+    "read_snm_any_load":   80.0,     # mV
+    "read_snm_mc_mean":    80.0,     # mV, nominal run at the row's corner
     "cell_area":           0.0,      # um2
 }
 
@@ -59,7 +62,7 @@ MARGINS = {
 # at sf and -40 C about 40 mV high and the read SNM there about 17 mV high,
 # so the first stage holds wider margins there, to keep its best candidates
 # inside the margins of the second.
-HAND_MARGINS = dict(MARGINS, hold_leakage=0.3, read_snm_any_load=90.0, read_snm_mc_mean=90.0)
+HAND_MARGINS = dict(MARGINS, hold_leakage=0.3, read_snm_any_load=100.0, read_snm_mc_mean=100.0)
 HAND_READ_MARGIN_MV = 130.0
 
 # Q must stay this far from the trip point of inverter 1 in a read, on the
