@@ -97,13 +97,13 @@ signoff/pending.
      - Both entries are kept as the specification names them and stay
        pending with their figures. The design is never weakened to catch
        them.
-     - Partly open. write_gate_long is planted against write_time and is
-       caught on the read-stable cell: with MNW at 1.92 um the extracted
-       write of a 1 takes 1.21 ns at ss_cold, because MPW is narrow and long
-       and MNW carries much of that edge. The pull-downs of the sized cell
-       are 0.43 um wide, so pulldown_min_width would narrow them by 0.01 um,
-       which no row can see; it is not planted
-       (alybitsizer:fault:pulldown_min_width).
+     - Open. write_gate_long is planted against write_time and survives,
+       as the review expected: with MNW at 1.48 um the extracted cell still
+       writes in 0.621 ns at ss_cold. It stands as
+       sram10t:faults:write_gate_long with its figures, and no other row
+       catches it. The pull-downs of the sized cell are 0.42 and 0.43 um
+       wide, so pulldown_min_width would narrow MN1 by 0.01 um, which no row
+       can see; it is not planted (alybitsizer:fault:pulldown_min_width).
    * - L5
      - medium
      - With W held 1.0 ns, a written 0 is lost at ss and -40 C because X has

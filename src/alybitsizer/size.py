@@ -44,7 +44,8 @@ INFEASIBLE_COST = 1000.0
 # the first stage and on ngspice where a bench exists in the second. The
 # schematic leaves out the wiring, which added 0.23 ns to the write at
 # ss_cold and took 4 mV off the read SNM at sf_cold in a 28.08 um2 cell,
-# and the write and read SNM margins cover that and 4 sigma of mismatch.
+# and the write and read SNM margins leave room for that and for the
+# spread under mismatch.
 MARGINS = {
     "hold_snm":            25.0,     # mV
     "hold_snm_mc_mean":    40.0,     # mV, nominal run at the row's vdd

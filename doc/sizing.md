@@ -10,7 +10,7 @@ The ngspice runs that each search needed are given in the following table, with 
 
 | Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) | Wall time (s) |
 |---|---:|---:|---:|---:|---:|
-| hand model first | 24 | 720 | 210 | 28.08 | 1441 |
-| black box | 24 | 720 | not reached in 720 | - | 935 |
+| hand model first | 24 | 720 | 30 | 28.44 | 1307 |
+| black box | 24 | 720 | not reached in 720 | - | 639 |
 
 A figure of runs to meet every row counts every ngspice run up to and including the first candidate that met the limits, margins aside.
