@@ -269,10 +269,10 @@ finding is listed in the following table with the part that covers it.
        n-diffusion must stay 0.34 um from the N-well (difftap.9), and a
        3.08 um diffusion would make the cell about 31 um2.
      - The read nfet stays across the width of the cell.
-     - Met. The sized read nfet (nfet_01v8 0.42/1.57 um) is drawn across
-       the width, and the cell measures 6.44 by 4.36 um. In
+     - Met. The sized read nfet (nfet_01v8 0.42/1.91 um) is drawn across
+       the width, and the cell measures 6.74 by 4.22 um. In
        signoff run signoff/sram10t.toml on the sized cell, cell_area is
-       28.08 um2 against at most 30 um2, and the lone cell and its 2x2 and
+       28.44 um2 against at most 30 um2, and the lone cell and its 2x2 and
        3x3 arrays are clean in the kit's KLayout deck, in Magic's full rules
        and in LVS.
 

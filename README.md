@@ -4,9 +4,9 @@ alybitsizer sizes transmission-gate SRAM bitcells on SKY130 at a supply of 1.2 V
 
 ## 1. Design
 
-The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and mirrored 2x2 and 3x3 arrays are all built from it. The sized cell measures 6.44 by 4.36 um (28.08 um2).
+The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and mirrored 2x2 and 3x3 arrays are all built from it. The sized cell measures 6.74 by 4.22 um (28.44 um2).
 
-The cell is read-stable into any load on Data_Out. With Data_Out held at either rail and R asserted, its read butterfly keeps two lobes at every corner and under mismatch, so a read cannot flip it however long the line takes to charge, and the load sets only the access time. The read nfet MNR is a long standard nfet (0.42/1.57 um), so the hold path of MP2 and TH wins against it, and the read of a 1 rests mainly on MPR, a standard pfet of 0.96/0.42 um. MNR is drawn across the width of the cell, because n-diffusion must keep 0.34 um from the N-well of the upper half (difftap.9).
+The cell is read-stable into any load on Data_Out. With Data_Out held at either rail and R asserted, its read butterfly keeps two lobes at every corner and under mismatch, so a read cannot flip it however long the line takes to charge, and the load sets only the access time. The read nfet MNR is a long standard nfet (0.42/1.91 um), so the hold path of MP2 and TH wins against it, and the read of a 1 rests mainly on MPR, a standard pfet of 0.69/0.59 um. MNR is drawn across the width of the cell, because n-diffusion must keep 0.34 um from the N-well of the upper half (difftap.9).
 
 The cell ports are listed in the following table, in the order of the subcircuit.
 
@@ -41,17 +41,17 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 
 The spec file (specs/sram10t.yaml) drives what the tool simulates. Its Data_Out load (data_out_load_ff, 50 fF) reaches every bench that loads Data_Out (read_disturb and write) as the parameter dout_load, in `size`, in `predict` and in the signoff runs, which include build/benches/params.spice written from it by `alybitsizer params`. The locked row read_no_flip is specified at 50 fF, which the committed spec file keeps. Its monte_carlo count and seed set the tool's own mismatch runs, in which sample i takes seed (seed + i - 1), so a seed of 1 draws the same samples as signoff.
 
-`make full` runs `signoff run signoff/sram10t_full.toml`, which adds the skewed corners sf and fs at -40 C and 85 C and the 500-sample mismatch rows, in about ⟦FULL_MIN⟧ minutes on 8 cores. A release needs SIGNOFF PASS from both `make test` and `make full` on the same commit, so the full run keeps a row on signoff/pending until it has passed on the current layout.
+`make full` runs `signoff run signoff/sram10t_full.toml`, which adds the skewed corners sf and fs at -40 C and 85 C and the 500-sample mismatch rows, in about 2.5 minutes on 8 cores. A release needs SIGNOFF PASS from both `make test` and `make full` on the same commit, so the full run keeps a row on signoff/pending until it has passed on the current layout.
 
 No make goal runs the device stage. `alybitsizer characterise` sweeps ID of each of the four flavours at each of the seven corners into build/characterise/ (28 ngspice runs, one thread each, sharing the cores), and `alybitsizer fit` fits one alpha-power model per flavour and corner into design/fits.json and writes its errors into doc/fits.md. On 8 cores the sweeps took 17 s and the fits about 23 s in the run that made the committed fits. Their medians are at most 4.5%, but 18 of the 28 fits miss the stated worst error of 20% in places, which stand on signoff/pending. The grid ends at L = 1.4 um and the sizer searches L up to 3.0 um, because a read-stable cell wants a long read nfet. Sweeps at L = 2.0 and 3.0 um, run once to judge this, put the committed nfet_01v8 fits within 11% of the on-current there at every corner, and tests/test_characterise.py holds them within 15% at 2.5 and 3.0 um. A refit on a grid extended to 3.0 um made the short devices worse (24 of 28 fits missed), so the committed fits keep the grid.
 
-`alybitsizer size --cell sram6t` sizes the peer. It searches the hand model of alybitsizer.peer for the least gate area that meets the peer's criteria at all seven corners, with the cell kept symmetric. The six smallest candidates that meet them are run with the peer_read bench on the schematic netlist at every corner, and the smallest whose read SNM holds there is written together with its worst figures. The default count is 2000 candidates. ⟦PEER_RUN⟧ `make size` runs both sizings and then `make update-views`.
+`alybitsizer size --cell sram6t` sizes the peer. It searches the hand model of alybitsizer.peer for the least gate area that meets the peer's criteria at all seven corners, with the cell kept symmetric. The six smallest candidates that meet them are run with the peer_read bench on the schematic netlist at every corner, and the smallest whose read SNM holds there is written together with its worst figures. The default count is 2000 candidates. The committed run stopped at 1422, when five generations of the evolution gave no new candidate, and took 58 s on 8 cores. All six devices stay at 0.42/0.35 um, as in the first sizing. `make size` runs both sizings and then `make update-views`.
 
 ## 3. Sizing and Prediction
 
 `make size` runs `alybitsizer size`, which sizes the cell in two stages and rewrites design/sram10t.sizes.yaml and the committed views. Neither stage is given a start candidate. The first stage scores 8000 candidates of flavour, W and L on the hand model (alybitsizer.model) at the seven corners of both locked files, with a margin on each row. It draws a quarter of them at random, with small devices drawn more often, and evolves the best 40 by differential evolution on the snapped grid for the rest. A candidate whose layout plan is over the cell_area row is scored on its area alone, without the hand model, and is not counted. The second stage refines the 8 best by differential evolution (scipy, seed 1, 24 candidates at most, of which repeats are run once) with ngspice runs, on the schematic netlist, of every bench that a binding row of signoff/sram10t.toml names, at the corners where the row holds. Benches that feed only stretch rows are not run, and a mismatch row is judged on one nominal run at its corner. The objective is the cell area of the layout generator's own plan, with the total gate area breaking ties. The chosen candidate is then run on the schematic netlist for every mismatch row, with the spec file's count and seed, and the sizes file's header records those figures. `alybitsizer size --cell sram6t` sizes the peer on its own criteria (see alybitsizer.peer).
 
-The run that made the committed sizes scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1441 s on 8 cores. Its mismatch runs of the chosen candidate took another 150 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took ⟦BB_SECONDS⟧ s and ⟦BB_RUNS⟧ ngspice runs ⟦BB_RESULT⟧. ⟦SEED2⟧
+The run that made the committed sizes scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1307 s on 8 cores, and its first candidate in ngspice already met every row. Its mismatch runs of the chosen candidate took another 115 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took 639 s and 720 ngspice runs without reaching a candidate that met every row. ⟦SEED2⟧
 
 The margins that the two stages hold are given in the following table. The hand stage holds wider margins where the hand model is known to read optimistic, so that its best candidates still clear the margins of the second stage.
 
@@ -61,19 +61,39 @@ The margins that the two stages hold are given in the following table. The hand 
 | hold_snm_mc_mean, hold_snm_mc500_mean | hold.snm_mv at 0.9 V and tt | 40 mV | hold SNM at 0.9 V | 40 mV |
 | read_no_flip | read_disturb.flips and margin_mv | no flip, 80 mV | lowest Q of a 1 (highest of a 0) in a read into the spec file's load, against the trip point | 130 mV |
 | read_no_flip_mc, read_margin_mc_mean | read_disturb at the row's corner | no flip, 80 mV | as read_no_flip | |
-| read_snm_any_load | read.snm_mv, smallest of the four lobes | 70 mV | read SNM of both butterflies | 90 mV |
-| read_snm_mc_mean | read.snm_mv at the row's corner | 70 mV | as read_snm_any_load | 90 mV |
-| write_time, write_time_mc | write.t90_ns, printed only if both bits settled | 0.2 ns | t90 of the worse edge | 0.2 ns |
+| read_snm_any_load | read.snm_mv, smallest of the four lobes | 80 mV | read SNM of both butterflies | 100 mV |
+| read_snm_mc_mean | read.snm_mv at the row's corner | 80 mV | as read_snm_any_load | 100 mV |
+| write_time, write_time_mc | write.t90_ns, printed only if both bits settled | 0.35 ns | t90 of the worse edge | 0.35 ns |
 | write_time | | | settling of Q, QB and X before TH closes | 0.2 ns inside the 1.0 ns of W |
 | read_after_write | write.read_after_write_flips | no lost bit | | |
 | hold_leakage | leakage.ileak_na at tt | 0.2 nA | sum of off currents at tt | 0.3 nA |
 | cell_area | layout plan | none | layout plan | none |
 
-A butterfly with one lobe has a read SNM of zero whatever the sizes, so where the hand model finds one, the first stage follows the DC divider of Q against the trip point of inverter 1 instead, which is negative past it. The read SNM margin of 70 mV is chosen so that the goal read_snm_mc_4sigma holds with a sigma of about 14 mV at sf_cold.
+A butterfly with one lobe has a read SNM of zero whatever the sizes, so where the hand model finds one, the first stage follows the DC divider of Q against the trip point of inverter 1 instead, which is negative past it. The schematic leaves out the wiring of the layout, so the write and read SNM margins leave room for it and for the spread under mismatch. A first sizing of this session held 0.2 ns on the write and 70 mV on the read SNM and gave a 28.08 um2 cell whose extracted write took 0.843 ns at ss_cold (0.949 ns in the worst of 40 samples) and whose read SNM at sf_cold kept only 9.3 mV of mean less 4 sigma, so the margins were widened and the cell sized again.
 
 `alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `make test`.
 
-⟦PREDICT_TABLE⟧
+| Row | Corner | Hand | Schematic | Extracted |
+|---|---|---:|---:|---:|
+| hold_snm (mV) | tt | 451.0 | 450.4 | 456.0 |
+| hold_snm (mV) | ss_cold | 508.1 | 513.0 | 516.9 |
+| hold_snm (mV) | ff_hot | 378.6 | 378.8 | 385.9 |
+| read_snm (mV) | tt | 265.1 | 263.4 | 263.6 |
+| read_snm (mV) | ss_cold | 213.5 | 206.0 | 204.3 |
+| read_snm (mV) | ff_hot | 226.6 | 227.2 | 232.9 |
+| read_snm (mV) | sf_cold | 101.1 | 84.4 | 81.8 |
+| read margin (mV) | tt | 445.0 | 430.5 | 442.7 |
+| read margin (mV) | ss_cold | 463.1 | 419.4 | 430.0 |
+| read margin (mV) | ff_hot | 419.2 | 420.8 | 428.1 |
+| write_time (ns) | tt | 0.299 | 0.284 | 0.405 |
+| write_time (ns) | ss_cold | 0.397 | 0.349 | 0.515 |
+| write_time (ns) | ff_hot | 0.251 | 0.260 | 0.359 |
+| hold_leakage (nA) | tt | 0.678 | 0.686 | 0.686 |
+| read_access at 250 fF (ns) | tt | 40.19 | 41.62 | 42.20 |
+| read_access at 250 fF (ns) | ss_cold | 81.44 | 85.20 | 86.20 |
+| read_access at 250 fF (ns) | ff_hot | 26.48 | 27.05 | 27.48 |
+
+The hold SNM predictions lie within 1.5% of the schematic at all seven corners, and no corner is a miss. The hand read SNM lies within 4.1% of the schematic at six corners and reads 17 mV (19.8%) high at sf_cold, the corner that binds it, which the wider margin of the first stage covers. The read margin is the closest approach of Q to the trip point of inverter 1 during a read into 50 fF (read_disturb.margin_mv), and its least value on the schematic is 322.5 mV at sf_hot. The hand write time leaves out the wiring of the layout, which adds 0.10 to 0.17 ns after extraction. The extracted read SNM at sf_cold comes from `make full`, and the extracted read margins were read from the read_disturb logs of the signoff run.
 
 ## 4. Benches
 
@@ -95,7 +115,66 @@ The minimum gap from W falling to R rising is 0.5 ns, both at 50%. The write ben
 
 The SNM is computed by alybitsizer.snm, the bench's post script, from the two curves that the deck writes. A butterfly with no lobe beside its metastable point is a measured SNM of zero, flagged monostable, and a curve that does not span the sweep or a file that does not parse is an error.
 
-⟦FIGURES⟧
+The figures below came from `signoff run signoff/sram10t.toml` on the committed sizes, after extraction with R and C, at tt, ss_cold and ff_hot. The binding rows are given in the following table.
+
+| Row | Worst figure and corner | Other corners | Limit |
+|---|---|---|---|
+| hold_snm | 385.9 mV at ff_hot | 456.0 mV tt, 516.9 mV ss_cold | at least 250 mV |
+| hold_snm_mc_mean | 343.5 mV, mean of 40 samples at tt and 0.9 V | | at least 80 mV |
+| hold_snm_mc_4sigma (goal) | 307.8 mV (sigma 8.9 mV) | | at least 80 mV |
+| read_no_flip | 0 flips at every corner, every read complete | | at most 0 |
+| write_time | 0.515 ns at ss_cold | 0.405 ns tt, 0.359 ns ff_hot | at most 1.0 ns |
+| hold_leakage | 0.686 nA at tt | | at most 1.0 nA |
+| cell_area | 28.44 um2 (6.74 by 4.22 um) | | at most 30 um2 |
+| pattern_errors | not measured, the 8x8 tile is not built yet | | at most 0 |
+
+The project's own rows are given in the following table.
+
+| Row | Figure | Limit |
+|---|---|---|
+| read_after_write | 0 bits lost at every corner, R asserted 0.5 ns after W falls | at most 0 |
+| read_no_flip_mc | 0 flips in each of 40 samples at ff_hot | at most 0 |
+| read_margin_mc_mean | 426.5 mV, sigma 8.7 mV, at ff_hot (least margin of the CI corners: 442.7 mV tt, 430.0 mV ss_cold, 428.1 mV ff_hot) | at least 0 |
+| read_margin_mc_4sigma (goal) | 391.8 mV | at least 0 |
+| write_time_mc | worst 0.565 ns of 40 samples at ss_cold | at most 1.0 ns |
+| read_snm_any_load | 204.3 mV at ss_cold (263.6 mV tt, 232.9 mV ff_hot) | at least 1 mV |
+| read_snm_mc_mean | 206.7 mV, sigma 12.4 mV, 40 samples at ss_cold | at least 1 mV |
+| read_snm_mc_4sigma (goal) | 157.0 mV | at least 0 |
+
+The stretch rows gate nothing and are given in the following table.
+
+| Row | Figure | Target |
+|---|---|---|
+| read_access | in the table below | Table I of the reference paper |
+| cell_area_dense | 28.44 um2, missed | at most 20 um2 |
+| hold_leakage_hot | 124.9 nA at ff_hot, missed | at most 1 nA |
+| read_snm | as read_snm_any_load | none |
+| peer_read_snm | 212.3 mV at ff_hot, 222.2 mV tt, 231.4 mV ss_cold | none |
+| write_trip | 567.9 mV ss_cold, 591.1 mV tt, 595.5 mV ff_hot | none |
+| retention_voltage | 230 mV tt, 260 mV ss_cold, 330 mV ff_hot | none |
+
+The cell keeps its bit in a read into every load of the reference paper's sweep at every corner, so the access bench gives a figure at each point. The read access times (t50 from R to Data_Out, worse edge) are given in the following table, from the same run for the CI corners and from `make full` for sf_cold, the slowest corner. A read grows linearly with the load, because the read current through MPR and MNR sets it. The reference paper's figures (1.43 to 6.19 ns at 90 nm) are not a target at 1.2 V on SKY130 with a read nfet sized for stability.
+
+| Load (fF) | tt (ns) | ss_cold (ns) | ff_hot (ns) | sf_cold (ns) |
+|---:|---:|---:|---:|---:|
+| 250 | 42.2 | 86.2 | 27.5 | 94.4 |
+| 500 | 83.7 | 170.9 | 54.5 | 187.1 |
+| 750 | 125.2 | 255.5 | 81.6 | 279.7 |
+| 1000 | 166.7 | 340.1 | 108.7 | 372.4 |
+
+`make full` (`signoff run signoff/sram10t_full.toml`, 146 s of wall time on 8 cores) met every binding row and every project row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 372.9 mV at fs_hot, no flip in any read, a write of 0.515 ns at ss_cold and a mean hold SNM of 343.8 mV with a sigma of 7.6 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 313.3 mV). At sf_cold, where read stability is worst, no sample of 40 flipped, Q kept a mean of 340.1 mV from the trip point with a sigma of 12.2 mV, and the read SNM had a mean of 85.2 mV with a sigma of 17.1 mV (mean less 4 sigma 17.0 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
+
+| Corner | sram10t read SNM (mV) | sram6t read SNM (mV) |
+|---|---:|---:|
+| tt | 263.6 | 222.2 |
+| ss_cold | 204.3 | 231.4 |
+| ff_hot | 232.9 | 212.3 |
+| sf_cold | 81.8 | 157.6 |
+| sf_hot | 240.2 | 163.3 |
+| fs_cold | 253.8 | 268.8 |
+| fs_hot | 214.8 | 279.5 |
+
+The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held at each rail, while the 6T figure is the usual read butterfly with both bit lines at vdd. The 10T cell is weakest at sf_cold, where the kit's slow pfets weaken the hold path of MP2 and TH against the read nfet.
 
 ## 5. Sign-off
 
