@@ -69,7 +69,7 @@ The margins that the two stages hold are given in the following table. The hand 
 | hold_leakage | leakage.ileak_na at tt | 0.2 nA | sum of off currents at tt | 0.3 nA |
 | cell_area | layout plan | none | layout plan | none |
 
-A butterfly with one lobe has a read SNM of zero whatever the sizes, so where the hand model finds one, the first stage follows the DC divider of Q against the trip point of inverter 1 instead, which is negative past it. The schematic leaves out the wiring of the layout, so the write and read SNM margins leave room for it and for the spread under mismatch. A first sizing of this session held 0.2 ns on the write and 70 mV on the read SNM and gave a 28.08 um2 cell whose extracted write took 0.843 ns at ss_cold (0.949 ns in the worst of 40 samples) and whose read SNM at sf_cold kept only 9.3 mV of mean less 4 sigma, so the margins were widened and the cell sized again.
+A butterfly with one lobe has a read SNM of zero whatever the sizes, so where the hand model finds one, the first stage follows the DC divider of Q against the trip point of inverter 1 instead, which is negative past it. The schematic leaves out the wiring of the layout, so the write and read SNM margins leave room for it and for the spread under mismatch. An earlier sizing with the same command, holding 0.2 ns on the write and 70 mV on the read SNM, gave a 28.08 um2 cell whose extracted write took 0.843 ns at ss_cold (0.949 ns in the worst of 40 samples) and whose read SNM at sf_cold kept only 9.3 mV of mean less 4 sigma, so the margins were widened and the cell sized again.
 
 `alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `make test`.
 
