@@ -216,3 +216,10 @@ def test_read_guide_below_a_one_lobe_butterfly(read_problem):
               if check.row == "read_snm_any_load"]
     assert all(check.value > 0 for check in stable)
     assert min(stable, key=lambda check: check.value).corner in ("sf_cold", "fs_hot")
+
+
+def test_settings_defaults_match_the_command_line():
+    defaults = cli.SIZE_DEFAULTS[sizes.CELL]
+    settings = sizing.Settings()
+    assert (settings.hand_count, settings.population, settings.generations) == \
+        (defaults["hand_count"], defaults["population"], defaults["generations"])

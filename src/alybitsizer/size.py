@@ -552,7 +552,8 @@ def bench_checks(problem, devices, folder, report=None):
         tag = corner_name if vdd == problem.spec.vdd else f"{corner_name}_{vdd:g}v"
         try:
             run = sim.run_bench(bench_named(problem, bench), netlist_path, corner,
-                                Path(folder) / f"{bench}_{tag}", params=params.bench_params(problem.spec))
+                                Path(folder) / f"{bench}_{tag}",
+                                params=params.bench_params(problem.spec))
             figures[(bench, corner_name, vdd)] = run.figures
         except sim.SimError as error:
             (report or progress)(f"run failed: {error}")
@@ -768,7 +769,7 @@ def header(result, command, hand_count, refiner, seed, not_judged, mismatch_resu
 
 @dataclass
 class Settings:
-    hand_count: int = 3000
+    hand_count: int = 8000
     population: int = 8
     generations: int = 2
     seed: int = 1
