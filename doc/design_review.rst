@@ -210,9 +210,10 @@ following table with its state.
 3. Review of the read-stability plan
 ====================================
 
-The plan's changes for read stability into any load, the 8x8 tile and its
-views were reviewed once more, with runs on the extracted first cell with
-the studied read gate and on a tile of 64 such cells without wiring. Each
+A second round of the plan's review covered its changes for read
+stability into any load, the 8x8 tile and its views, with runs on the
+extracted first cell with the studied read gate and on a tile of 64 such
+cells without wiring. Each
 finding is listed in the following table with the part that covers it.
 "Open" means that the part is not built yet and stands on signoff/pending.
 

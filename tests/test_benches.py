@@ -123,7 +123,7 @@ def test_read_disturb_against_hand(studied_read, studied_hand):
 
 @pytest.mark.xfail(reason="the hand model leaves out the kick that R's rising edge couples into "
                           "Q through the 0.42/2.50 um gate of MNR, which sets the highest Q of a "
-                          "read of 0 (190 mV at sf_cold against 83 mV by hand)")
+                          "read of 0 (190 mV at sf_cold against 83 mV on the hand model)")
 def test_read_disturb_of_a_zero_against_hand(studied_read, studied_hand):
     excursions, _ = studied_hand
     assert studied_read["q0_max_mv"] == pytest.approx(excursions[0] * 1e3, abs=60)
