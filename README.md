@@ -51,7 +51,7 @@ No make goal runs the device stage. `alybitsizer characterise` sweeps ID of each
 
 `make size` runs `alybitsizer size`, which sizes the cell in two stages and rewrites design/sram10t.sizes.yaml and the committed views. Neither stage is given a start candidate. The first stage scores 8000 candidates of flavour, W and L on the hand model (alybitsizer.model) at the seven corners of both locked files, with a margin on each row. It draws a quarter of them at random, with small devices drawn more often, and evolves the best 40 by differential evolution on the snapped grid for the rest. A candidate whose layout plan is over the cell_area row is scored on its area alone, without the hand model, and is not counted. The second stage refines the 8 best by differential evolution (scipy, seed 1, 24 candidates at most, of which repeats are run once) with ngspice runs, on the schematic netlist, of every bench that a binding row of signoff/sram10t.toml names, at the corners where the row holds. Benches that feed only stretch rows are not run, and a mismatch row is judged on one nominal run at its corner. The objective is the cell area of the layout generator's own plan, with the total gate area breaking ties. The chosen candidate is then run on the schematic netlist for every mismatch row, with the spec file's count and seed, and the sizes file's header records those figures. `alybitsizer size --cell sram6t` sizes the peer on its own criteria (see alybitsizer.peer).
 
-The run that made the committed sizes scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1307 s on 8 cores, and its first candidate in ngspice already met every limit, margins aside. Its mismatch runs of the chosen candidate took another 115 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took 639 s and 720 ngspice runs without reaching a candidate that met every row. ⟦SEED2⟧
+The run that made the committed sizes scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1307 s on 8 cores, and its first candidate in ngspice already met every limit, margins aside. Its mismatch runs of the chosen candidate took another 115 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took 639 s and 720 ngspice runs without reaching a candidate that met every row. A second pair of searches with seed 2 (`alybitsizer size --seed 2 --compare doc/sizing_seed2.md --out build/size_seed2/sram10t.sizes.yaml`) gave the same picture in doc/sizing_seed2.md: the hand-first search met the limits after 90 ngspice runs and ended at 28.43 um2 in 1258 s, and the black box reached no candidate that met every row in 720 runs (513 s). The seed-2 sizes differ from the committed ones (MPR a low-threshold pfet of 0.42/0.94 um) and were neither committed nor signed off.
 
 The margins that the two stages hold are given in the following table. The hand stage holds wider margins where the hand model is known to read optimistic, so that its best candidates still clear the margins of the second stage.
 
