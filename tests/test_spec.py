@@ -243,6 +243,16 @@ def test_bad_sample_count_is_refused(write_yaml, conditions, value):
     refused(write_yaml(conditions), key="monte_carlo.samples")
 
 
+@pytest.mark.parametrize("seed, accepted", [(0, False), (1, True)])
+def test_seed_just_under_one_is_refused(write_yaml, conditions, seed, accepted):
+    conditions["monte_carlo"]["seed"] = seed
+    if accepted:
+        assert spec.load(write_yaml(conditions)).monte_carlo.seed == seed
+    else:
+        message = refused(write_yaml(conditions), key="monte_carlo.seed")
+        assert "minimum of 1" in message
+
+
 def test_seed_that_is_no_whole_number_is_refused(write_yaml, conditions):
     conditions["monte_carlo"]["seed"] = "one"
     refused(write_yaml(conditions), key="monte_carlo.seed")

@@ -196,7 +196,8 @@ def _check_monte_carlo(path, value):
     _check_keys(path, "monte_carlo.", entry, MONTE_CARLO_KEYS)
     return MonteCarlo(
         samples=_integer(path, "monte_carlo.samples", entry["samples"], 1),
-        seed=_integer(path, "monte_carlo.seed", entry["seed"], 0),
+        # ngspice seeds from the clock for 0, so the first sample takes 1 or more
+        seed=_integer(path, "monte_carlo.seed", entry["seed"], 1),
         vdd=_supply(path, "monte_carlo.vdd", entry["vdd"]))
 
 
