@@ -223,3 +223,11 @@ def test_settings_defaults_match_the_command_line():
     settings = sizing.Settings()
     assert (settings.hand_count, settings.population, settings.generations) == \
         (defaults["hand_count"], defaults["population"], defaults["generations"])
+
+
+def test_mismatch_row_at_an_unknown_corner_is_refused(read_problem):
+    row = dataclasses.replace(spec_row("hold_snm_mc_mean"), corners=("tt", "hot_nowhere"))
+    with pytest.raises(sizing.SizeError, match="hot_nowhere"):
+        sizing._mismatch_corners(read_problem, row)
+    corners = sizing._mismatch_corners(read_problem, spec_row("hold_snm_mc_mean"))
+    assert [(corner.name, corner.vdd) for corner in corners] == [("tt", 0.9)]

@@ -96,24 +96,30 @@ def _check_row(row, bench_names, corners):
                             or not 0 < vdd <= spec.VDD_MAX_V):
         refuse(f"at vdd {vdd!r} is not a supply in V")
 
-    # A row without corners runs at tt, as signoff runs it
+    return Plan(row, bench, figure, row_corners(row, corners))
+
+
+def row_corners(row, corners):
+    """Corners of a mismatch row at the row's own vdd; a row without corners runs at tt."""
+    name = getattr(row, "name", None) or "unnamed row"
     if row.corners:
         if isinstance(row.corners, str):
-            refuse(f"corners {row.corners!r} is not a list")
+            raise MismatchError(f"{name}: corners {row.corners!r} is not a list")
         known = {corner.name: corner for corner in corners}
         unknown = [corner for corner in row.corners if corner not in known]
         if unknown:
-            refuse(f"corner {', '.join(map(str, unknown))} is not in the spec file")
+            raise MismatchError(f"{name}: corner {', '.join(map(str, unknown))} "
+                                "is not in the spec file")
         chosen = [known[corner] for corner in row.corners]
     else:
         chosen = [corner for corner in corners if corner.process == "tt"]
         if not chosen:
-            refuse("no corners, and the spec file has no tt corner")
+            raise MismatchError(f"{name}: no corners, and the spec file has no tt corner")
 
-    chosen = tuple(batch.Corner(corner.name, corner.process, corner.temp,
-                                float(vdd) if vdd is not None else corner.vdd)
-                   for corner in chosen)
-    return Plan(row, bench, figure, chosen)
+    vdd = (row.at or {}).get("vdd")
+    return tuple(batch.Corner(corner.name, corner.process, corner.temp,
+                              float(vdd) if vdd is not None else corner.vdd)
+                 for corner in chosen)
 
 
 def plan(rows, benches, corners):

@@ -317,13 +317,10 @@ def hand_checks_or_failure(problem, devices, benched=()):
 
 def _mismatch_corners(problem, row):
     """Corners of a mismatch row's nominal run, at the row's own vdd."""
-    if row.corners:
-        found = [corner for corner in problem.spec.corners if corner.name in row.corners]
-    else:
-        found = [corner for corner in problem.spec.corners if corner.process == "tt"]
-    vdd = float(row.at["vdd"]) if row.at and "vdd" in row.at else None
-    return [batch.Corner(corner.name, corner.process, corner.temp, vdd or corner.vdd)
-            for corner in found]
+    try:
+        return list(mismatch.row_corners(row, problem.spec.corners))
+    except mismatch.MismatchError as error:
+        raise SizeError(str(error)) from None
 
 
 def cost(devices, checks):
