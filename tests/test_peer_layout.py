@@ -19,7 +19,7 @@ PEER_LABELS = {
 
 # Digest of every box of sram10t drawn from VALID_DEVICES. It changes only
 # when the 10T drawing itself changes, and must then be taken again on purpose.
-SRAM10T_DIGEST = "e908e41e1afaea05"
+SRAM10T_DIGEST = "f40f350c96070edd"
 
 
 def _devices(table, cell):

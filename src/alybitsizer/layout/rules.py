@@ -31,6 +31,7 @@ _RULES = [
     Rule("poly.2",      0.21,   "poly spacing"),
     Rule("poly.4",      0.075,  "poly on field spacing to diff"),
     Rule("poly.5",      0.055,  "poly spacing to tap (Magic)"),
+    Rule("poly.6",      0.30,   "gate spacing to tap, in projection"),
     Rule("poly.7",      0.25,   "source and drain length beyond gate"),
     Rule("poly.8",      0.13,   "poly endcap beyond diff"),
 
@@ -39,7 +40,8 @@ _RULES = [
     Rule("licon.2",     0.17,   "licon spacing"),
     Rule("licon.5c",    0.06,   "diff enclosure of licon"),
     Rule("licon.7",     0.12,   "tap enclosure of licon, one direction"),
-    Rule("licon.8a",    0.08,   "poly enclosure of licon"),
+    Rule("licon.8",     0.05,   "poly enclosure of licon"),
+    Rule("licon.8a",    0.08,   "poly enclosure of licon, one direction"),
     Rule("licon.9",     0.235,  "poly licon spacing to p+ diff (Magic, with psdm.5a)"),
     Rule("licon.11",    0.055,  "diff licon spacing to gate"),
     Rule("licon.13",    0.09,   "diff licon spacing to npc"),
@@ -83,6 +85,7 @@ _RULES = [
 
     # Via 2 and metal 3
     Rule("via2.1a",     0.20,   "via2 size"),
+    Rule("via2.2",      0.20,   "via2 spacing"),
     Rule("via2.4",      0.04,   "met2 enclosure of via2"),
     Rule("via2.5",      0.085,  "met2 enclosure of via2, one direction"),
     Rule("m3.1",        0.30,   "met3 width"),

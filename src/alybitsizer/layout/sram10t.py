@@ -1,66 +1,86 @@
 # ---------------------------------------------------------------------------
 # sram10t.py  Floorplan and drawing of the 10T bitcell
 # ---------------------------------------------------------------------------
-# The nfets sit in one row over the substrate and the pfets in one row in the
-# N-well. Each row holds two diffusion islands, QB|1|rail|2|X|H|Q|W|DIN and
-# Q|R|DOUT. The gates of inverters 1 and 2 run through both rows and are
-# contacted in the gap between them, and every transmission gate is contacted
-# in the band outside its row and taken up to its word line in met3.
+# From the VSS edge up the cell holds the read nfet MNR alone, the nfet row
+# QB|1|VSS|2|X|H|Q|W|DIN and the pfet row QB|1|VDD|2|X|H|Q|W|DIN, then the
+# island Q|R|DOUT. Inverter 1 is contacted below the nfet row, over the Q
+# contact of MNR, and inverter 2 in the gap between the rows. Every
+# transmission gate is contacted in the band outside its row.
 
 from dataclasses import dataclass, field
 
 from .canvas import Canvas, snap
 from .rules import rule
 
+
+class PlanError(ValueError):
+    pass
+
+
 # ---------------------------------------------------------------------------
-# Fixed dimensions
+# Dimensions from the rule table
 # ---------------------------------------------------------------------------
 
 LICON = rule("licon.1")
-HALF_LICON = LICON / 2
-DIFF_ENC = rule("licon.5c")
-GATE_CLEAR = rule("licon.11") + HALF_LICON          # gate edge to contact centre
-CONTACT_CLEAR = 2 * rule("li.1")                   # poly-pad centre to strap centre
-LVT_CLEAR = rule("lvtn.4b") + rule("lvtn.3c")       # gate to gate where lvtn steps
-END_EXT = HALF_LICON + DIFF_ENC                     # contact centre to island end
-EDGE_DIFF = rule("difftap.8")                       # nwell edge of a lone cell
+HALF = LICON / 2
+END_EXT = HALF + rule("licon.5c")                      # contact centre to island end
+INSET = rule("li.5")                                   # licon inside a row edge, li flush with it
+GATE_CLEAR = rule("licon.11") + HALF                   # gate edge to contact centre
+STRAP_CLEAR = rule("li.1") + rule("li.3")              # pad centre to a li column's centre
+PAD_TO_NDIFF = rule("licon.14") + HALF
+PAD_TO_PDIFF = rule("licon.9") + HALF
+PAD_HALF = HALF + rule("licon.8a")
+LI_LONG = HALF + rule("li.5")                          # half length of a pad's li
+NPC_HALF = HALF + rule("licon.15")
+OVER_GATE = rule("poly.8") + rule("poly.2") + PAD_HALF  # diff edge to a pad over another gate
+LVT_CLEAR = rule("lvtn.4b") + rule("lvtn.3c")
+STEP_CLEAR = rule("poly.7") + rule("poly.4") + 0.005
+EDGE_PDIFF = rule("difftap.8")                         # nwell of a lone cell ends at its edge
 ISLAND_GAP = rule("difftap.3")
-PAD_TO_NDIFF = rule("licon.14") + HALF_LICON        # poly-pad centre to n+ diff edge
-PAD_TO_PDIFF = rule("licon.9") + HALF_LICON         # poly-pad centre to p+ diff edge
-PAD_POLY = HALF_LICON + rule("licon.8a")            # poly-pad half height
-STEP_CLEAR = rule("poly.7") + rule("poly.4") + 0.005  # gate to gate where widths step
-GAP_PAD_STEP = 0.42                                 # c1 pad centre to c2 pad centre
-NPC_HALF = HALF_LICON + rule("licon.15")
+TAP_ENCLOSURE = rule("licon.7")
+TAP_MIN = LICON + 2 * rule("licon.5c")                 # tap across its licons
+TAP_N_HEIGHT = LICON + 2 * 0.04
+TAP_N_EDGE = rule("difftap.10")
+GATE_TO_TAP = rule("poly.6")
+GAP_SHARED_LVTN = PAD_TO_NDIFF + PAD_TO_PDIFF
+GAP_SPLIT_LVTN = 2 * rule("lvtn.4b") + rule("lvtn.1a")
 
-RAIL = 0.30                                         # half rail inside the cell
-RAIL_MCON = 0.18                                    # keeps mcon.2 to a mirrored copy
-RAIL_VIA = 0.16                                     # keeps via.2 to a mirrored copy
-BAND_N = 0.845                                      # cell edge to nfet diffusion
-BAND_P = 0.89                                       # pfet diffusion to cell edge
-TAP_EDGE_N = rule("difftap.10")                     # n-tap inside the nwell edge
-TAP_EDGE_P = rule("difftap.3") / 2
-TAP_HEIGHT = 0.29
-EDGE_MET2 = 0.34                                    # supply met2 inside the cell
+MCON_X = HALF + rule("m1.5")                           # met1 over mcon, long and short half
+MCON_Y = HALF + rule("m1.4")
+VIA1_HALF = rule("via.1a") / 2
+LAND_X = max(MCON_X, VIA1_HALF + rule("via.5a"))       # met1 under mcon and via1
+LAND_Y = max(MCON_Y, VIA1_HALF + rule("via.4a"))
+M2_VIA1_X = VIA1_HALF + rule("m2.4")
+M2_VIA1_Y = VIA1_HALF + rule("m2.5")
+VIA2_HALF = rule("via2.1a") / 2
+M2_VIA2_X = VIA2_HALF + rule("via2.4")
+M2_VIA2_Y = VIA2_HALF + rule("via2.5")
+TRACK_HALF = rule("m2.1") / 2
+MET3_HALF = max(rule("m3.1") / 2, VIA2_HALF + rule("m3.4"))
+M1_SPACE = rule("m1.2")
+M2_SPACE = rule("m2.2")
+RAIL = rule("m1.1")                                    # half rail inside the cell
+STRIP = rule("m2.1")                                   # supply met2 inside the cell
 
-M1_PAD_X = 0.16                                     # mcon plus via1 landing
-M1_PAD_Y = 0.13
-M1_LINE = 0.115                                     # half height of met1 over mcon
-VIA1_PAD_X = 0.13
-VIA1_PAD_Y = 0.16
-TRACK_HALF = 0.14                                   # met2 half width at via2
-VIA2_PAD_Y = 0.185
-TRACK_PITCH = 0.42
-MET3_HALF = 0.20
-SIGNAL_MET2 = 0.07
+# Same-net shapes that face a mirrored copy across a seam keep this much
+# over their spacing rule, so that no seam sits exactly at a rule.
+SEAM_MARGIN = 0.02
+SEAM_MCON = rule("ct.2") / 2 + SEAM_MARGIN + HALF
+SEAM_VIA = rule("via.2") / 2 + SEAM_MARGIN + VIA1_HALF
+SEAM_LICON = rule("licon.2") / 2 + SEAM_MARGIN + HALF
+RAIL_WIDE = max(SEAM_MCON + HALF + rule("m1.4"), SEAM_VIA + VIA1_HALF + rule("via.4a"))
+STRIP_WIDE = SEAM_VIA + VIA1_HALF + rule("m2.4")
+SEAM_PAD = max(RAIL + M1_SPACE + LAND_Y,
+               PAD_HALF + rule("poly.2") / 2,
+               M2_VIA2_Y + M2_SPACE / 2,
+               MET3_HALF + rule("m3.2") / 2)
 
-N_ISLANDS = (("MN1", "MN2", "MNH", "MNW"), ("MNR",))
-P_ISLANDS = (("MP1", "MP2", "MPH", "MPW"), ("MPR",))
+ROW_WIDTH_MIN = 0.42                                   # narrowest device the sizes file allows
 
-# Nets of the seven contacts s0..s6, nfet row and pfet row
-CONTACT_NETS_N = ("QB", "VSS", "X", "Q", "DIN", "Q", "DOUT")
-CONTACT_NETS_P = ("QB", "VDD", "X", "Q", "DIN", "Q", "DOUT")
+N_ROW = ("MN1", "MN2", "MNH", "MNW")
+P_ROW = ("MP1", "MP2", "MPH", "MPW")
 
-# Word line of each transmission gate, and which band contacts it
+# Word line of each transmission gate
 GATE_LINES = {
     "MNH": "WB", "MPH": "W",
     "MNW": "W",  "MPW": "WB",
@@ -75,16 +95,6 @@ def _is_lvt(device):
     return device.flavour.endswith("_lvt")
 
 
-def place_rows(plan, n_width, p_width):
-    """The nfet row, the gate pads between the rows and the pfet row, bottom up."""
-    plan.n_bottom = BAND_N
-    plan.n_top = BAND_N + n_width
-    plan.pad_low = snap(plan.n_top + PAD_TO_NDIFF)
-    plan.pad_high = snap(plan.pad_low + GAP_PAD_STEP)
-    plan.p_bottom = snap(plan.pad_high + PAD_TO_PDIFF)
-    plan.p_top = plan.p_bottom + p_width
-
-
 def pair_clear(a, b):
     """Gate edge to contact centre between devices a and b of one island."""
     clear = GATE_CLEAR
@@ -95,6 +105,25 @@ def pair_clear(a, b):
     return clear
 
 
+def _merge_spans(spans, bridge=0.0):
+    """Join [x0, x1] spans that touch or lie closer than bridge."""
+    merged = []
+    for span in sorted(spans):
+        if merged and span[0] - merged[-1][1] < bridge + 1e-9:
+            merged[-1][1] = max(merged[-1][1], span[1])
+        else:
+            merged.append(list(span))
+    return merged
+
+
+def _clear_of(x, others, distance):
+    return all(abs(x - other) >= distance - 1e-9 for other in others)
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
 @dataclass
 class Plan:
     """Every coordinate of the cell, in um, from one set of sizes."""
@@ -102,88 +131,223 @@ class Plan:
     devices: dict
     gates: list = field(default_factory=list)        # x of columns c1..c5
     contacts: list = field(default_factory=list)     # x of contacts s0..s6
-    tracks: dict = field(default_factory=dict)       # x of met2 tracks
+    tracks: dict = field(default_factory=dict)       # x of met2 tracks and stacks
     lines: dict = field(default_factory=dict)        # y of met3 word lines
+    lvtn: dict = field(default_factory=dict)         # low-threshold spans of each row
     width: float = 0.0
     height: float = 0.0
 
-    # -----------------------------------------------------------------------
-    # Columns
-    # -----------------------------------------------------------------------
     def column_devices(self, column):
-        n_row = N_ISLANDS[0] + N_ISLANDS[1]
-        p_row = P_ISLANDS[0] + P_ISLANDS[1]
-        return self.devices[n_row[column]], self.devices[p_row[column]]
+        if column < 4:
+            return self.devices[N_ROW[column]], self.devices[P_ROW[column]]
+        return (self.devices["MPR"],)
 
     def column_length(self, column):
         return max(device.l for device in self.column_devices(column))
 
     def contact_clear(self, left, right):
-        """Gate edge to contact centre between columns left and right."""
-        return max(pair_clear(self.column_devices(left)[row], self.column_devices(right)[row])
-                   for row in (0, 1))
+        """Gate edge to contact centre between columns left and right of island 1."""
+        return max(pair_clear(self.devices[row[left]], self.devices[row[right]])
+                   for row in (N_ROW, P_ROW))
 
-    def solve(self):
+    # -----------------------------------------------------------------------
+    # Columns, left to right
+    # -----------------------------------------------------------------------
+    def _columns(self):
         lengths = [self.column_length(column) for column in range(5)]
+        mnr = self.devices["MNR"]
 
-        # island 1
-        s0 = snap(EDGE_DIFF + END_EXT)
-        contacts = [s0]
+        contacts = [snap(EDGE_PDIFF + END_EXT)]
         gates = []
         for column in range(4):
             left = contacts[-1]
             clear_left = GATE_CLEAR if column == 0 else self.contact_clear(column - 1, column)
             gate = left + clear_left + lengths[column] / 2
             if column in (0, 1):
-                gate = max(gate, left + CONTACT_CLEAR)
+                gate = max(gate, left + STRAP_CLEAR)
             gate = snap(gate)
             clear_right = GATE_CLEAR if column == 3 else self.contact_clear(column, column + 1)
             right = gate + lengths[column] / 2 + clear_right
             if column in (0, 1):
-                right = max(right, gate + CONTACT_CLEAR)
+                right = max(right, gate + STRAP_CLEAR)
+
+            # The VSS column runs down across MNR, so it must keep clear
+            # of the DOUT contact of a short read nfet.
+            if column == 0:
+                drain = gate + 2 * GATE_CLEAR + mnr.l
+                if right > drain - STRAP_CLEAR:
+                    right = max(right, drain + STRAP_CLEAR)
             gates.append(gate)
             contacts.append(snap(right))
+        self.gates = gates
+        self.contacts = contacts
 
-        # met2 tracks right of c4, then island 2
-        tracks = {
-            "T3": gates[2],
-            "T4N": gates[3],
-        }
-        tracks["T4P"] = snap(gates[3] + TRACK_PITCH)
-        tracks["DIN"] = snap(tracks["T4P"] + TRACK_PITCH)
+        # met2 tracks right of column 4, then island 2
+        c3, c4 = gates[2], gates[3]
+        tracks = {"T3": c3, "T4N": c4}
+        tracks["T4P"] = snap(c4 + M2_VIA1_X + M2_SPACE + M2_VIA2_X)
+        tracks["DIN"] = snap(tracks["T4P"] + M2_VIA2_X + M2_SPACE + TRACK_HALF)
         s5 = contacts[4] + 2 * END_EXT + ISLAND_GAP
         gate5 = s5 + GATE_CLEAR + lengths[4] / 2
-        gate5 = max(gate5, tracks["DIN"] + TRACK_PITCH)
+        gate5 = max(gate5, tracks["T4P"] + 2 * LAND_X + M1_SPACE)
         gate5 = snap(gate5)
         s5 = snap(gate5 - lengths[4] / 2 - GATE_CLEAR)
         s6 = snap(gate5 + lengths[4] / 2 + GATE_CLEAR)
         gates.append(gate5)
         contacts += [s5, s6]
-        tracks["T5"] = gate5
-        tracks["DOUT"] = snap(max(s6, gate5 + TRACK_PITCH))
-
-        self.gates = gates
-        self.contacts = contacts
+        # the stack of MPR may sit left of its pad, clear of MPW's met1
+        tracks["RB"] = snap(max(tracks["DIN"] + TRACK_HALF + M2_SPACE + M2_VIA2_X,
+                                tracks["T4P"] + 2 * LAND_X + M1_SPACE,
+                                tracks["T4P"] + M2_VIA1_X + M2_SPACE + M2_VIA2_X))
+        tracks["DOUT"] = snap(max(tracks["RB"] + M2_VIA2_X + M2_SPACE + TRACK_HALF,
+                                  tracks["DIN"] + TRACK_HALF + M2_SPACE + M2_VIA1_X,
+                                  s5 + MCON_X + M1_SPACE + LAND_X))
         self.tracks = tracks
-        self.width = snap(max(s6 + END_EXT + EDGE_DIFF,
-                              tracks["DOUT"] + TRACK_HALF + rule("m2.2") + EDGE_MET2), 0.01)
 
-        # rows
-        n_width = max(self.devices[name].w for name in N_ISLANDS[0] + N_ISLANDS[1])
-        p_width = max(self.devices[name].w for name in P_ISLANDS[0] + P_ISLANDS[1])
-        place_rows(self, n_width, p_width)
-        self.height = snap(self.p_top + BAND_P, 0.01)
-        gap = self.p_bottom - self.n_top
+        # the read strip
+        self.mnr_source = gates[0]
+        self.mnr_drain = snap(self.mnr_source + 2 * GATE_CLEAR + mnr.l)
+        self.tap_p_left = snap(self.mnr_drain + END_EXT + ISLAND_GAP)
+
+        self.width = snap(max(s6 + END_EXT + EDGE_PDIFF,
+                              tracks["DOUT"] + TRACK_HALF + M2_SPACE + STRIP_WIDE,
+                              self.tap_p_left + TAP_MIN,
+                              self.tap_p_left + HALF + SEAM_MCON), 0.01)
+
+    # -----------------------------------------------------------------------
+    # Rows and bands, bottom up
+    # -----------------------------------------------------------------------
+    def _rows(self):
+        mnr = self.devices["MNR"]
+        n_width = max(self.devices[name].w for name in N_ROW)
+        p_width = max(self.devices[name].w for name in P_ROW + ("MPR",))
+
+        self.pad_r = snap(SEAM_PAD)
+        self.mnr_bottom = snap(self.pad_r + PAD_TO_NDIFF)
+        self.mnr_top = self.mnr_bottom + mnr.w
+        self.pad_low = snap(self.mnr_top + OVER_GATE)
+        self.n_bottom = snap(self.pad_low + PAD_TO_NDIFF)
+        self.n_top = self.n_bottom + n_width
+
+        self._lvtn_spans()
+        gap = GAP_SHARED_LVTN if self.lvtn_shared else max(GAP_SHARED_LVTN, GAP_SPLIT_LVTN)
+        self.pad_gap = snap(self.n_top + PAD_TO_NDIFF)
+        self.p_bottom = snap(self.n_top + gap)
+        self.p_top = self.p_bottom + p_width
+        self.pad_high = snap(self.p_top + PAD_TO_PDIFF)
+        self.height = snap(max(self.pad_high + SEAM_PAD,
+                               self.p_top + GATE_TO_TAP + TAP_N_HEIGHT + TAP_N_EDGE), 0.01)
+
         low = self.n_top + rule("difftap.9")
         high = self.p_bottom - rule("difftap.8")
+        if low > high + 1e-9:
+            raise PlanError("no room for the N-well edge between the rows")
         self.well_edge = snap((low + high) / 2)
-        assert gap > 0 and low <= high
-        self.band_low = snap(self.n_bottom - PAD_TO_NDIFF)
-        self.band_high = snap(self.p_top + PAD_TO_PDIFF)
 
-        # met3 word lines, evenly spread
-        for index, name in enumerate(LINE_ORDER):
-            self.lines[name] = snap(self.height * (2 * index + 1) / 8)
+        self.q_n = self.n_bottom + ROW_WIDTH_MIN / 2
+        self.q_p = self.p_bottom + ROW_WIDTH_MIN / 2
+        self.q_r = self.mnr_bottom + mnr.w / 2
+        for name, y in zip(LINE_ORDER, (self.pad_r, self.pad_low, self.pad_gap, self.pad_high)):
+            self.lines[name] = y
+
+    def _lvtn_spans(self):
+        """Low-threshold spans of each row, and whether they join across the gap."""
+        gates, contacts = self.gates, self.contacts
+        rows = {
+            "n": [(N_ROW, (0, 1, 2, 3, 4), 0)],
+            "p": [(P_ROW, (0, 1, 2, 3, 4), 0), (("MPR",), (5, 6), 4)],
+        }
+        for row, islands in rows.items():
+            spans = []
+            for names, indices, first_column in islands:
+                for position, name in enumerate(names):
+                    device = self.devices[name]
+                    if not _is_lvt(device):
+                        continue
+                    gate = gates[first_column + position]
+                    x0 = gate - device.l / 2 - rule("lvtn.4b")
+                    x1 = gate + device.l / 2 + rule("lvtn.4b")
+                    if position == 0 or _is_lvt(self.devices[names[position - 1]]):
+                        x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
+                    if position == len(names) - 1 or _is_lvt(self.devices[names[position + 1]]):
+                        x1 = contacts[indices[position + 1]] + (END_EXT if position == len(names) - 1 else 0)
+                    spans.append([x0, x1])
+            spans = _merge_spans(spans, bridge=rule("lvtn.1a"))
+
+            # a span that reaches an end island reaches the side edge, so
+            # that mirrored copies merge rather than fall inside lvtn.2
+            if spans and abs(spans[0][0] - (contacts[0] - END_EXT)) < 1e-9:
+                spans[0][0] = 0.0
+            last = contacts[6] if row == "p" else contacts[4]
+            if row == "p" and spans and abs(spans[-1][1] - (last + END_EXT)) < 1e-9:
+                spans[-1][1] = self.width
+            self.lvtn[row] = spans
+
+        # Spans of the two rows join across the gap only where every pair
+        # that lies within lvtn.1a overlaps by at least lvtn.1a.
+        shared = True
+        for n_span in self.lvtn["n"]:
+            for p_span in self.lvtn["p"]:
+                overlap = min(n_span[1], p_span[1]) - max(n_span[0], p_span[0])
+                if overlap > -rule("lvtn.1a") and overlap < rule("lvtn.1a") - 1e-9:
+                    shared = False
+        self.lvtn_shared = shared
+
+    # -----------------------------------------------------------------------
+    # Taps and the gate stack of MNR
+    # -----------------------------------------------------------------------
+    def _taps(self):
+        width, height = self.width, self.height
+        c3 = self.gates[2]
+        hold_length = self.devices["MPH"].l
+
+        right = min(c3 - LI_LONG - rule("li.3"),
+                    c3 - max(PAD_HALF, hold_length / 2) - rule("poly.5"))
+        self.tap_n = (snap(TAP_N_EDGE), snap(height - TAP_N_EDGE - TAP_N_HEIGHT),
+                      round(right, 6), snap(height - TAP_N_EDGE))
+        if self.tap_n[2] - self.tap_n[0] < LICON + 2 * TAP_ENCLOSURE - 1e-9:
+            raise PlanError("no room for the n-tap left of the hold gate")
+        mcon_last = min(self.tap_n[2] - HALF, c3 - LAND_X - M1_SPACE - MCON_X)
+        self.mcons_n = _positions(max(SEAM_MCON, self.tap_n[0] + HALF), mcon_last,
+                                  LICON + rule("ct.2"))
+
+        # The VSS column takes its own mcon to the rail unless its li lands
+        # on the p-tap's, and the tap's mcons keep clear of that one.
+        vss = self.contacts[1]
+        pitch = LICON + rule("ct.2")
+        self.tap_p = (self.tap_p_left, 0.0, width, self.mnr_top)
+        self.vss_mcon = vss + HALF < self.tap_p_left
+        self.mcons_p = [x for x in _positions(self.tap_p_left + HALF, width - SEAM_MCON, pitch)
+                        if not self.vss_mcon or abs(x - vss) >= pitch - 1e-9]
+        if not self.mcons_n or not self.mcons_p:
+            raise PlanError("a tap holds no mcon to its rail")
+
+        # gate stack of MNR in the bottom band, nearest the middle of its gate
+        channel = (self.mnr_source + GATE_CLEAR, self.mnr_drain - GATE_CLEAR)
+        middle = (channel[0] + channel[1]) / 2
+        rail_start = self.mcons_p[0] - MCON_X
+        best = None
+        x = snap(STRIP + M2_SPACE + M2_VIA2_X)
+        while x <= width:
+            fits = (_clear_of(x, [vss], max(LI_LONG + rule("li.3") + HALF,
+                                            LAND_X + M1_SPACE + MCON_X))
+                    and x + LI_LONG + rule("li.3") <= self.tap_p_left + 1e-9
+                    and x + LAND_X + M1_SPACE <= rail_start + 1e-9
+                    and _clear_of(x, [self.tracks["DIN"], self.tracks["DOUT"]],
+                                  M2_VIA2_X + M2_SPACE + TRACK_HALF)
+                    and x + M2_VIA2_X + M2_SPACE <= width - STRIP_WIDE + 1e-9)
+            if fits and (best is None or abs(x - middle) < abs(best - middle)):
+                best = x
+            x = snap(x + 0.005)
+        if best is None:
+            raise PlanError("no room for the gate stack of MNR in the bottom band")
+        self.tracks["R"] = best
+        self.mnr_channel = channel
+
+    def solve(self):
+        self._columns()
+        self._rows()
+        self._taps()
         return self
 
     @property
@@ -191,297 +355,350 @@ class Plan:
         return self.width * self.height
 
 
+def _positions(first, last, pitch):
+    found = []
+    x = snap(first)
+    while x <= last + 1e-9:
+        found.append(x)
+        x = snap(x + pitch)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Primitives
+# ---------------------------------------------------------------------------
+
+def _licons_up(canvas, x, bottom, top):
+    """A column of licons between bottom and top, with li flush to both ends."""
+    span = top - bottom - 2 * INSET
+    count = max(1, int((span - LICON) / (2 * LICON) + 1e-9) + 1)
+    used = LICON + (count - 1) * 2 * LICON
+    start = bottom + INSET + (span - used) / 2
+    for index in range(count):
+        y0 = snap(start + index * 2 * LICON)
+        canvas.box("licon", x - HALF, y0, x + HALF, y0 + LICON)
+    canvas.box("li", x - HALF, bottom, x + HALF, top)
+
+
+def _pad(canvas, x, y, along):
+    """Poly licon with its li, long across x or along y."""
+    canvas.box("poly", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+    canvas.box("licon", x - HALF, y - HALF, x + HALF, y + HALF)
+    if along == "x":
+        canvas.box("li", x - LI_LONG, y - HALF, x + LI_LONG, y + HALF)
+    else:
+        canvas.box("li", x - HALF, y - LI_LONG, x + HALF, y + LI_LONG)
+
+
+def _mcon(canvas, x, y):
+    canvas.box("mcon", x - HALF, y - HALF, x + HALF, y + HALF)
+
+
+def _via1(canvas, x, y):
+    canvas.box("via1", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
+
+
+def _via2(canvas, x, y):
+    canvas.box("via2", x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF)
+
+
+def _landing(canvas, x0, x1, y):
+    """met1 from an mcon at x0 to a via1 at x1."""
+    canvas.box("met1", min(x0, x1) - LAND_X, y - LAND_Y, max(x0, x1) + LAND_X, y + LAND_Y)
+
+
+def _up_to_met3(canvas, x, y):
+    """via1 and via2 stacked at one point, onto a met3 line."""
+    _via1(canvas, x, y)
+    canvas.box("met2", x - M2_VIA2_X, y - M2_VIA2_Y, x + M2_VIA2_X, y + M2_VIA2_Y)
+    _via2(canvas, x, y)
+
+
+def _track(canvas, x, y0, y1):
+    """met2 from a via1 at y0 to a via2 on a met3 line at y1."""
+    canvas.box("met2", x - M2_VIA1_X, y0 - M2_VIA1_Y, x + M2_VIA1_X, y0 + M2_VIA1_Y)
+    canvas.box("met2", x - TRACK_HALF, min(y0, y1), x + TRACK_HALF, max(y0, y1))
+    canvas.box("met2", x - M2_VIA2_X, y1 - M2_VIA2_Y, x + M2_VIA2_X, y1 + M2_VIA2_Y)
+    _via1(canvas, x, y0)
+    _via2(canvas, x, y1)
+
+
+def _npc(canvas, xs, y):
+    """npc over the pads of one band, joined where closer than npc.2."""
+    spans = _merge_spans([[x - NPC_HALF, x + NPC_HALF] for x in xs], bridge=rule("npc.2"))
+    for x0, x1 in spans:
+        canvas.box("npc", x0, y - NPC_HALF, x1, y + NPC_HALF)
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+def _island(canvas, plan, names, indices, first_column, bottom):
+    """Diffusion, contacts and nothing else of one island; returns contact li ends."""
+    contacts = plan.contacts
+    devices = [plan.devices[name] for name in names]
+
+    # a wider device keeps its full width for a source or drain length and
+    # steps down clear of the narrower neighbour's poly
+    for position, device in enumerate(devices):
+        if position == 0:
+            x0 = contacts[indices[0]] - END_EXT
+        else:
+            neighbour = devices[position - 1]
+            x0 = plan.gates[first_column + position - 1] + neighbour.l / 2
+            if device.w > neighbour.w:
+                x0 += rule("poly.4") + 0.005
+        if position == len(devices) - 1:
+            x1 = contacts[indices[-1]] + END_EXT
+        else:
+            neighbour = devices[position + 1]
+            x1 = plan.gates[first_column + position + 1] - neighbour.l / 2
+            if device.w > neighbour.w:
+                x1 -= rule("poly.4") + 0.005
+        canvas.box("diff", x0, bottom, x1, bottom + device.w)
+
+    ends = {}
+    for position, index in enumerate(indices):
+        neighbours = [device.w for device in devices[max(position - 1, 0):position + 1]]
+        top = bottom + min(neighbours)
+        _licons_up(canvas, contacts[index], bottom, top)
+        ends[index] = (bottom, top)
+    return ends
+
+
+def _lvtn(canvas, plan):
+    rows = {"n": (plan.n_bottom, plan.n_top), "p": (plan.p_bottom, plan.p_top)}
+    enclosure = rule("lvtn.4b")
+    for row, (bottom, top) in rows.items():
+        for x0, x1 in plan.lvtn[row]:
+            canvas.box("lvtn", x0, bottom - enclosure, x1, top + enclosure)
+    if plan.lvtn_shared:
+        for n_span in plan.lvtn["n"]:
+            for p_span in plan.lvtn["p"]:
+                x0, x1 = max(n_span[0], p_span[0]), min(n_span[1], p_span[1])
+                if x1 > x0:
+                    canvas.box("lvtn", x0, plan.n_top, x1, plan.p_bottom)
+
+    mnr = plan.devices["MNR"]
+    if _is_lvt(mnr):
+        canvas.box("lvtn", plan.mnr_channel[0] - enclosure, plan.mnr_bottom - enclosure,
+                   plan.mnr_channel[1] + enclosure, plan.mnr_top + enclosure)
+
+
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 
-def _licon_column(canvas, x, bottom, top):
-    """Licons up a contact between bottom and top, with their li strip."""
-    span = top - bottom - 2 * DIFF_ENC
-    count = max(1, int((span - LICON) / (2 * LICON) + 1e-9) + 1)
-    used = LICON + (count - 1) * 2 * LICON
-    start = bottom + DIFF_ENC + (span - used) / 2
-    ys = []
-    for index in range(count):
-        y0 = snap(start + index * 2 * LICON)
-        canvas.box("licon", x - HALF_LICON, y0, x + HALF_LICON, y0 + LICON)
-        ys.append(y0)
-    li_bottom = ys[0] - rule("li.5")
-    li_top = ys[-1] + LICON + rule("li.5")
-    canvas.box("li", x - HALF_LICON, li_bottom, x + HALF_LICON, li_top)
-    return li_bottom, li_top
-
-
-def _row(canvas, plan, islands, bottom, kind):
-    """Diffusion, gates and contact strips of one row."""
-    contacts = plan.contacts
-    strips = {}
-    implant_boxes = []
-    island_contacts = ((0, 1, 2, 3, 4), (5, 6))
-    column = 0
-    for names, indices in zip(islands, island_contacts):
-        widths = [plan.devices[name].w for name in names]
-
-        # diffusion; a wider device keeps its full width for a source or
-        # drain length and steps down clear of the narrower neighbour's poly
-        first, last = indices[0], indices[-1]
-        for position, name in enumerate(names):
-            device = plan.devices[name]
-            gate = plan.gates[column + position]
-            if position == 0:
-                x0 = contacts[first] - END_EXT
-            else:
-                neighbour = plan.devices[names[position - 1]]
-                x0 = plan.gates[column + position - 1] + neighbour.l / 2
-                if device.w > neighbour.w:
-                    x0 += rule("poly.4") + 0.005
-            if position == len(names) - 1:
-                x1 = contacts[last] + END_EXT
-            else:
-                neighbour = plan.devices[names[position + 1]]
-                x1 = plan.gates[column + position + 1] - neighbour.l / 2
-                if device.w > neighbour.w:
-                    x1 -= rule("poly.4") + 0.005
-            canvas.box("diff", x0, bottom, x1, bottom + device.w)
-
-        # contact strips
-        for position, index in enumerate(indices):
-            neighbours = widths[max(position - 1, 0):position + 1]
-            strips[index] = _licon_column(canvas, contacts[index], bottom, bottom + min(neighbours))
-
-        # threshold implant over low-threshold devices
-        boxes = []
-        for position, name in enumerate(names):
-            device = plan.devices[name]
-            if not _is_lvt(device):
-                continue
-            x0 = plan.gates[column + position] - device.l / 2 - rule("lvtn.4b")
-            x1 = plan.gates[column + position] + device.l / 2 + rule("lvtn.4b")
-            if position == 0 or _is_lvt(plan.devices[names[position - 1]]):
-                x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
-            if position == len(names) - 1 or _is_lvt(plan.devices[names[position + 1]]):
-                x1 = contacts[indices[position + 1]] + (END_EXT if position == len(names) - 1 else 0)
-            boxes.append([x0, x1, max(widths)])
-        implant_boxes += _merge_spans(boxes)
-        column += len(names)
-
-    # lvtn reaches the side edges from an end device, so that mirrored copies
-    # merge rather than fall inside lvtn.2, and bridges a narrow gap
-    implant_boxes = _merge_spans(implant_boxes, bridge=rule("lvtn.1a"))
-    if implant_boxes and abs(implant_boxes[0][0] - (contacts[0] - END_EXT)) < 1e-9:
-        implant_boxes[0][0] = 0
-    if implant_boxes and abs(implant_boxes[-1][1] - (contacts[6] + END_EXT)) < 1e-9:
-        implant_boxes[-1][1] = plan.width
-    for x0, x1, height in implant_boxes:
-        canvas.box("lvtn", x0, bottom - rule("lvtn.4b"), x1, bottom + height + rule("lvtn.4b"))
-    return strips
-
-
-def _merge_spans(boxes, bridge=0.0):
-    """Join [x0, x1, height] spans that touch or lie closer than bridge."""
-    merged = []
-    for box in sorted(boxes):
-        if merged and box[0] - merged[-1][1] < bridge + 1e-9:
-            merged[-1][1] = max(merged[-1][1], box[1])
-            merged[-1][2] = max(merged[-1][2], box[2])
-        else:
-            merged.append(list(box))
-    return merged
-
-
-def _gap_gate(canvas, plan, column, n_device, p_device):
-    """Poly of a gate shared by both rows, nfet part then pfet part."""
-    x = plan.gates[column]
-    middle = (plan.pad_low + plan.pad_high) / 2
-    canvas.box("poly", x - n_device.l / 2, plan.n_bottom - rule("poly.8"),
-               x + n_device.l / 2, middle)
-    canvas.box("poly", x - p_device.l / 2, middle,
-               x + p_device.l / 2, plan.p_bottom + p_device.w + rule("poly.8"))
-
-
-def _band_gate(canvas, plan, column, device, row_bottom, pad_y, below):
-    """Poly of a transmission gate, contacted in the band outside its row."""
-    x = plan.gates[column]
-    half = device.l / 2
-    if below:
-        canvas.box("poly", x - half, pad_y - PAD_POLY, x + half, pad_y + PAD_POLY)
-        canvas.box("poly", x - half, pad_y, x + half, row_bottom + device.w + rule("poly.8"))
-    else:
-        canvas.box("poly", x - half, row_bottom - rule("poly.8"), x + half, pad_y)
-        canvas.box("poly", x - half, pad_y - PAD_POLY, x + half, pad_y + PAD_POLY)
-    _poly_contact(canvas, x, pad_y, horizontal=True)
-
-
-def _poly_contact(canvas, x, y, horizontal):
-    canvas.box("licon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON)
-    if horizontal:
-        canvas.box("li", x - HALF_LICON - 0.085, y - HALF_LICON, x + HALF_LICON + 0.085, y + HALF_LICON)
-    else:
-        canvas.box("li", x - HALF_LICON, y - HALF_LICON - rule("li.5"),
-                   x + HALF_LICON, y + HALF_LICON + rule("li.5"))
-
-
-def _mcon(canvas, x, y):
-    canvas.box("mcon", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON)
-
-
-def _via1(canvas, x, y):
-    half = rule("via.1a") / 2
-    canvas.box("via1", x - half, y - half, x + half, y + half)
-
-
-def _via2(canvas, x, y):
-    half = rule("via2.1a") / 2
-    canvas.box("via2", x - half, y - half, x + half, y + half)
-
-
-def _stack(canvas, plan, gate_x, pad_y, track_x, line_y):
-    """Band poly contact up to a met3 word line."""
-    _mcon(canvas, gate_x, pad_y)
-    canvas.box("met1", min(gate_x, track_x) - M1_PAD_X, pad_y - M1_PAD_Y,
-               max(gate_x, track_x) + M1_PAD_X, pad_y + M1_PAD_Y)
-    _via1(canvas, track_x, pad_y)
-    low = min(pad_y - VIA1_PAD_Y, line_y - VIA2_PAD_Y)
-    high = max(pad_y + VIA1_PAD_Y, line_y + VIA2_PAD_Y)
-    canvas.box("met2", track_x - TRACK_HALF, low, track_x + TRACK_HALF, high)
-    _via2(canvas, track_x, line_y)
-
-
 def draw(plan, canvas):
     devices = plan.devices
     width, height = plan.width, plan.height
-    contacts, gates, tracks = plan.contacts, plan.gates, plan.tracks
+    contacts, gates, tracks, lines = plan.contacts, plan.gates, plan.tracks, plan.lines
+    endcap = rule("poly.8")
+    implant = rule("nsd.enc")
 
     # -----------------------------------------------------------------------
     # Wells and implants
     # -----------------------------------------------------------------------
+    tap_p = plan.tap_p
+    tap_n = plan.tap_n
+    p_box_left = tap_p[0] - ISLAND_GAP / 2
+    p_box_top = tap_p[3] + implant
+    n_box_right = tap_n[2] + implant
+    n_box_bottom = tap_n[1] - implant
     canvas.box("nwell", 0, plan.well_edge, width, height)
-    canvas.box("nsdm", 0, plan.n_bottom - rule("nsd.enc"), width, plan.well_edge)
-    canvas.box("psdm", 0, plan.well_edge, width, plan.p_top + rule("nsd.enc"))
+    canvas.box("nsdm", 0, 0, p_box_left, p_box_top)
+    canvas.box("nsdm", 0, p_box_top, width, plan.well_edge)
+    canvas.box("psdm", p_box_left, 0, width, p_box_top)
+    canvas.box("psdm", 0, plan.well_edge, width, n_box_bottom)
+    canvas.box("psdm", n_box_right, n_box_bottom, width, height)
+    canvas.box("nsdm", 0, n_box_bottom, n_box_right, height)
+    _lvtn(canvas, plan)
 
     # -----------------------------------------------------------------------
-    # Rows
+    # Rows and the read strip
     # -----------------------------------------------------------------------
-    n_strips = _row(canvas, plan, N_ISLANDS, plan.n_bottom, "n")
-    p_strips = _row(canvas, plan, P_ISLANDS, plan.p_bottom, "p")
+    n_ends = _island(canvas, plan, N_ROW, (0, 1, 2, 3, 4), 0, plan.n_bottom)
+    p_ends = _island(canvas, plan, P_ROW, (0, 1, 2, 3, 4), 0, plan.p_bottom)
+    p_ends.update(_island(canvas, plan, ("MPR",), (5, 6), 4, plan.p_bottom))
+
+    mnr = devices["MNR"]
+    source, drain = plan.mnr_source, plan.mnr_drain
+    canvas.box("diff", source - END_EXT, plan.mnr_bottom, drain + END_EXT, plan.mnr_top)
+    _licons_up(canvas, source, plan.mnr_bottom, plan.mnr_top)
+    _licons_up(canvas, drain, plan.mnr_bottom, plan.mnr_top)
 
     # -----------------------------------------------------------------------
-    # Inverter gates, contacted in the gap
+    # Gates
     # -----------------------------------------------------------------------
-    _gap_gate(canvas, plan, 0, devices["MN1"], devices["MP1"])
-    _gap_gate(canvas, plan, 1, devices["MN2"], devices["MP2"])
-    _poly_contact(canvas, gates[0], plan.pad_low, horizontal=False)
-    _poly_contact(canvas, gates[1], plan.pad_high, horizontal=False)
-    canvas.box("npc", gates[0] - NPC_HALF, plan.pad_low - NPC_HALF,
-               gates[1] + NPC_HALF, plan.pad_high + NPC_HALF)
+    # inverters: nfet part up to the gap pad, pfet part above it
+    for column in (0, 1):
+        x = gates[column]
+        n_device, p_device = devices[N_ROW[column]], devices[P_ROW[column]]
+        low = plan.pad_low - PAD_HALF if column == 0 else plan.n_bottom - endcap
+        canvas.box("poly", x - n_device.l / 2, low, x + n_device.l / 2, plan.pad_gap)
+        canvas.box("poly", x - p_device.l / 2, plan.pad_gap,
+                   x + p_device.l / 2, plan.p_bottom + p_device.w + endcap)
+    _pad(canvas, gates[0], plan.pad_low, along="y")
+    _pad(canvas, gates[1], plan.pad_gap, along="y")
+    _npc(canvas, [gates[1]], plan.pad_gap)
+
+    # transmission gates of the rows, contacted in the bands
+    for column, name in ((2, "MNH"), (3, "MNW")):
+        device = devices[name]
+        x = gates[column]
+        canvas.box("poly", x - device.l / 2, plan.pad_low,
+                   x + device.l / 2, plan.n_bottom + device.w + endcap)
+        _pad(canvas, x, plan.pad_low, along="x")
+    _npc(canvas, [gates[0], gates[2], gates[3]], plan.pad_low)
+    for column, name in ((2, "MPH"), (3, "MPW"), (4, "MPR")):
+        device = devices[name]
+        x = gates[column]
+        canvas.box("poly", x - device.l / 2, plan.p_bottom - endcap,
+                   x + device.l / 2, plan.pad_high)
+        _pad(canvas, x, plan.pad_high, along="x")
+    _npc(canvas, gates[2:5], plan.pad_high)
+
+    # read nfet, contacted in the bottom band
+    channel = plan.mnr_channel
+    canvas.box("poly", channel[0], plan.mnr_bottom - endcap, channel[1], plan.mnr_top + endcap)
+    x_r = tracks["R"]
+    reach = rule("poly.1a")
+    x0 = min(x_r - PAD_HALF, channel[1] - reach)
+    x1 = max(x_r + PAD_HALF, channel[0] + reach)
+    canvas.box("poly", x0, plan.pad_r - PAD_HALF, x1, plan.pad_r + PAD_HALF)
+    _pad(canvas, x_r, plan.pad_r, along="x")
+    _npc(canvas, [x_r], plan.pad_r)
 
     # -----------------------------------------------------------------------
-    # Transmission gates, contacted in the bands
+    # li: straps across the gap, storage nodes and supplies
     # -----------------------------------------------------------------------
-    for column, (n_name, p_name) in zip((2, 3, 4), (("MNH", "MPH"), ("MNW", "MPW"), ("MNR", "MPR"))):
-        _band_gate(canvas, plan, column, devices[n_name], plan.n_bottom, plan.band_low, below=True)
-        _band_gate(canvas, plan, column, devices[p_name], plan.p_bottom, plan.band_high, below=False)
-    canvas.box("npc", gates[2] - NPC_HALF, plan.band_low - NPC_HALF,
-               gates[4] + NPC_HALF, plan.band_low + NPC_HALF)
-    canvas.box("npc", gates[2] - NPC_HALF, plan.band_high - NPC_HALF,
-               gates[4] + NPC_HALF, plan.band_high + NPC_HALF)
-
-    # -----------------------------------------------------------------------
-    # Straps across the gap
-    # -----------------------------------------------------------------------
-    for index in (0, 2, 3, 4, 5, 6):
-        canvas.box("li", contacts[index] - HALF_LICON, n_strips[index][1],
-                   contacts[index] + HALF_LICON, p_strips[index][0])
+    for index in (0, 2, 3, 4):
+        canvas.box("li", contacts[index] - HALF, n_ends[index][1],
+                   contacts[index] + HALF, p_ends[index][0])
 
     # QB to the gate of inverter 2
-    canvas.box("li", contacts[0] - HALF_LICON, plan.pad_high - HALF_LICON,
-               gates[1] + HALF_LICON, plan.pad_high + HALF_LICON)
-    canvas.label("li", "QB", contacts[0], plan.pad_high)
-    canvas.label("li", "X", contacts[2], (plan.pad_low + plan.pad_high) / 2)
+    canvas.box("li", contacts[0] - HALF, plan.pad_gap - HALF, gates[1] + HALF, plan.pad_gap + HALF)
+    canvas.label("li", "QB", contacts[0], plan.pad_gap)
+    canvas.label("li", "X", contacts[2], plan.pad_gap)
 
-    # Q to the gate of inverter 1 and to the read gate, in met1
-    for x in (gates[0], contacts[3], contacts[5]):
-        _mcon(canvas, x, plan.pad_low)
-    canvas.box("met1", gates[0] - M1_PAD_X + 0.015, plan.pad_low - M1_LINE,
-               contacts[5] + M1_PAD_X - 0.015, plan.pad_low + M1_LINE)
-    canvas.label("met1", "Q", contacts[3], plan.pad_low)
+    # Q of MNR up to the gate of inverter 1
+    canvas.box("li", source - HALF, plan.mnr_top, source + HALF, plan.pad_low)
+
+    # VSS down across MNR to the rail, VDD up to the n-tap
+    vss = contacts[1]
+    canvas.box("li", vss - HALF, SEAM_MCON - HALF, vss + HALF, n_ends[1][0])
+    if plan.vss_mcon:
+        _mcon(canvas, vss, SEAM_MCON)
+        canvas.box("met1", vss - MCON_X, 0, vss + MCON_X, RAIL_WIDE)
+    canvas.box("li", vss - HALF, p_ends[1][1], vss + HALF, tap_n[3])
 
     # -----------------------------------------------------------------------
-    # Taps and rails
+    # met1: storage node Q and the data contacts
     # -----------------------------------------------------------------------
-    tap_x0 = EDGE_DIFF
-    tap_x1 = snap(min(gates[2] - HALF_LICON - 0.085 - rule("li.3") - 0.05,
-                      gates[2] - plan.column_length(2) / 2 - rule("poly.5") - 0.05))
-    _tap(canvas, tap_x0, tap_x1, TAP_EDGE_P, TAP_EDGE_P + TAP_HEIGHT,
-         implant="psdm", implant_box=(0, 0, tap_x1 + rule("nsd.enc"), TAP_EDGE_P + TAP_HEIGHT + rule("nsd.enc")),
-         li_to=0)
-    _tap(canvas, tap_x0, tap_x1, height - TAP_EDGE_N - TAP_HEIGHT, height - TAP_EDGE_N,
-         implant="nsdm", implant_box=(0, height - TAP_EDGE_N - TAP_HEIGHT - rule("nsd.enc"), tap_x1 + rule("nsd.enc"), height),
-         li_to=height)
-    canvas.box("li", contacts[1] - HALF_LICON, TAP_EDGE_P + TAP_HEIGHT / 2,
-               contacts[1] + HALF_LICON, n_strips[1][0] + 0.01)
-    canvas.box("li", contacts[1] - HALF_LICON, p_strips[1][1] - 0.01,
-               contacts[1] + HALF_LICON, height - TAP_EDGE_N - TAP_HEIGHT / 2)
+    q_n, q_p, q_r = plan.q_n, plan.q_p, plan.q_r
+    _mcon(canvas, gates[0], plan.pad_low)
+    canvas.box("met1", gates[0] - MCON_Y, plan.pad_low - MCON_X, gates[0] + MCON_Y, q_n + MCON_Y)
+    _mcon(canvas, contacts[3], q_n)
+    canvas.box("met1", gates[0] - MCON_Y, q_n - MCON_Y, contacts[3] + MCON_X, q_n + MCON_Y)
+    _mcon(canvas, contacts[3], q_p)
+    _mcon(canvas, contacts[5], q_p)
+    canvas.box("met1", contacts[3] - MCON_X, q_p - MCON_Y, contacts[5] + MCON_X, q_p + MCON_Y)
+    canvas.label("met1", "Q", contacts[3], q_n)
+
+    # DIN from the nfet row, DOUT from MPR and MNR
+    for x, y, track in ((contacts[4], q_n, "DIN"), (contacts[6], q_p, "DOUT"),
+                        (drain, q_r, "DOUT")):
+        _mcon(canvas, x, y)
+        _landing(canvas, x, tracks[track], y)
+        _via1(canvas, tracks[track], y)
+        canvas.box("met2", tracks[track] - M2_VIA1_X, y - M2_VIA1_Y,
+                   tracks[track] + M2_VIA1_X, y + M2_VIA1_Y)
+    for net in ("DIN", "DOUT"):
+        track = tracks[net]
+        canvas.box("met2", track - TRACK_HALF, 0, track + TRACK_HALF, height)
+        canvas.label("met2", net, track, height / 2)
+
+    # -----------------------------------------------------------------------
+    # Taps, rails and supply met2
+    # -----------------------------------------------------------------------
+    _tap(canvas, tap_p)
+    _tap(canvas, tap_n)
+    canvas.box("li", tap_p[0], 0, tap_p[2], tap_p[3])
+    canvas.box("li", tap_n[0], tap_n[1], tap_n[2], height - SEAM_MCON + HALF)
+    for x in plan.mcons_p:
+        _mcon(canvas, x, SEAM_MCON)
+    for x in plan.mcons_n:
+        _mcon(canvas, x, height - SEAM_MCON)
 
     canvas.box("met1", 0, 0, width, RAIL)
     canvas.box("met1", 0, height - RAIL, width, height)
+    canvas.box("met1", plan.mcons_p[0] - MCON_X, 0, width, RAIL_WIDE)
+    canvas.box("met1", 0, height - RAIL_WIDE, plan.mcons_n[-1] + MCON_X, height)
     canvas.label("met1", "VSS", width / 2, RAIL / 2)
     canvas.label("met1", "VDD", width / 2, height - RAIL / 2)
-    x = tap_x0 + 0.2
-    while x + HALF_LICON + 0.1 < tap_x1:
-        _mcon(canvas, x, RAIL_MCON)
-        _mcon(canvas, x, height - RAIL_MCON)
-        x += 0.38
 
-    # supply met2 on both side edges
-    canvas.box("met2", 0, 0, EDGE_MET2, height)
-    canvas.box("met2", width - EDGE_MET2, 0, width, height)
-    _via1(canvas, EDGE_MET2 / 2, RAIL_VIA)
-    _via1(canvas, width - EDGE_MET2 / 2, height - RAIL_VIA)
-
-    # -----------------------------------------------------------------------
-    # Data lines
-    # -----------------------------------------------------------------------
-    for net, index in (("DIN", 4), ("DOUT", 6)):
-        track = tracks[net]
-        _mcon(canvas, contacts[index], plan.pad_high)
-        canvas.box("met1", min(contacts[index], track) - M1_PAD_X, plan.pad_high - M1_PAD_Y,
-                   max(contacts[index], track) + M1_PAD_X, plan.pad_high + M1_PAD_Y)
-        _via1(canvas, track, plan.pad_high)
-        canvas.box("met2", track - SIGNAL_MET2, 0, track + SIGNAL_MET2, height)
-        canvas.box("met2", track - VIA1_PAD_X, plan.pad_high - VIA1_PAD_Y,
-                   track + VIA1_PAD_X, plan.pad_high + VIA1_PAD_Y)
-        canvas.label("met2", net, track, plan.pad_high)
+    # VDD on the left edge, VSS on the right
+    canvas.box("met2", 0, 0, STRIP, height)
+    canvas.box("met2", 0, height - SEAM_VIA - M2_VIA1_Y, STRIP_WIDE, height)
+    _via1(canvas, SEAM_VIA, height - SEAM_VIA)
+    canvas.box("met2", width - STRIP, 0, width, height)
+    canvas.box("met2", width - STRIP_WIDE, 0, width, SEAM_VIA + M2_VIA1_Y)
+    _via1(canvas, width - SEAM_VIA, SEAM_VIA)
 
     # -----------------------------------------------------------------------
     # Word lines
     # -----------------------------------------------------------------------
-    for name, y in plan.lines.items():
+    for name, y in lines.items():
         canvas.box("met3", 0, y - MET3_HALF, width, y + MET3_HALF)
         canvas.label("met3", name, width / 2, y)
 
-    lines = plan.lines
-    _stack(canvas, plan, gates[2], plan.band_low, tracks["T3"], lines[GATE_LINES["MNH"]])
-    _stack(canvas, plan, gates[2], plan.band_high, tracks["T3"], lines[GATE_LINES["MPH"]])
-    _stack(canvas, plan, gates[3], plan.band_low, tracks["T4N"], lines[GATE_LINES["MNW"]])
-    _stack(canvas, plan, gates[3], plan.band_high, tracks["T4P"], lines[GATE_LINES["MPW"]])
-    _stack(canvas, plan, gates[4], plan.band_low, tracks["T5"], lines[GATE_LINES["MNR"]])
-    _stack(canvas, plan, gates[4], plan.band_high, tracks["T5"], lines[GATE_LINES["MPR"]])
+    # R, WB from MNH and RB go straight up from their pads
+    _mcon(canvas, x_r, plan.pad_r)
+    _landing(canvas, x_r, x_r, plan.pad_r)
+    _up_to_met3(canvas, x_r, lines["R"])
+
+    _mcon(canvas, gates[2], plan.pad_low)
+    _landing(canvas, gates[2], gates[2], plan.pad_low)
+    _up_to_met3(canvas, gates[2], lines["WB"])
+
+    _mcon(canvas, gates[4], plan.pad_high)
+    _landing(canvas, gates[4], tracks["RB"], plan.pad_high)
+    _up_to_met3(canvas, tracks["RB"], lines["RB"])
+
+    # W from MNW and MPH, WB from MPW, on met2 segments
+    _mcon(canvas, gates[3], plan.pad_low)
+    _landing(canvas, gates[3], tracks["T4N"], plan.pad_low)
+    _track(canvas, tracks["T4N"], plan.pad_low, lines["W"])
+
+    _mcon(canvas, gates[2], plan.pad_high)
+    _landing(canvas, gates[2], tracks["T3"], plan.pad_high)
+    _track(canvas, tracks["T3"], plan.pad_high, lines["W"])
+
+    _mcon(canvas, gates[3], plan.pad_high)
+    _landing(canvas, gates[3], tracks["T4P"], plan.pad_high)
+    _track(canvas, tracks["T4P"], plan.pad_high, lines["WB"])
 
     canvas.box("boundary", 0, 0, width, height)
 
 
-def _tap(canvas, x0, x1, y0, y1, implant, implant_box, li_to):
+def _tap(canvas, box):
+    """Tap with a grid of licons, each kept clear of a mirrored copy's."""
+    x0, y0, x1, y1 = box
     canvas.box("tap", x0, y0, x1, y1)
-    canvas.box(implant, *implant_box)
-    y = (y0 + y1) / 2
-    x = x0 + rule("licon.7")
-    while x + LICON + rule("licon.7") <= x1 + 1e-9:
-        canvas.box("licon", x, y - HALF_LICON, x + LICON, y + HALF_LICON)
-        x += 2 * LICON
-    li_low = min(li_to, y - HALF_LICON)
-    li_high = max(li_to, y + HALF_LICON)
-    canvas.box("li", x0, li_low, x1, li_high)
+    xs = _positions(x0 + TAP_ENCLOSURE + HALF, x1 - max(TAP_ENCLOSURE, SEAM_LICON - HALF) - HALF,
+                    2 * LICON)
+    if not xs:
+        xs = [snap((x0 + x1) / 2)]
+    height = y1 - y0
+    if height < LICON + 2 * TAP_ENCLOSURE:
+        ys = [snap((y0 + y1) / 2 - HALF) + HALF]
+    else:
+        ys = _positions(max(y0 + INSET + HALF, SEAM_LICON if y0 == 0 else 0.0),
+                        y1 - TAP_ENCLOSURE - HALF, 2 * LICON)
+    for x in xs:
+        for y in ys:
+            canvas.box("licon", x - HALF, y - HALF, x + HALF, y + HALF)
 
 
 def build(devices, layout=None):

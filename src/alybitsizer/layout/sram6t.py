@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 from .canvas import Canvas, snap
 from .rules import rule
-from .sram10t import (
+from .parts import (
     CONTACT_CLEAR, EDGE_DIFF, END_EXT, GATE_CLEAR,
     HALF_LICON, M1_LINE, M1_PAD_X, M1_PAD_Y, NPC_HALF,
     PAD_TO_NDIFF, RAIL, RAIL_MCON, SIGNAL_MET2,
