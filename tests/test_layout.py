@@ -143,3 +143,58 @@ def test_array_gds_places_mirrored_copies_and_labels_ports(tmp_path):
     assert box.width() == pytest.approx(2 * plan.width, abs=1e-6)
     assert box.height() == pytest.approx(2 * plan.height, abs=1e-6)
     assert set(_labels(layout, top)) == set(array.array_ports(2, 2))
+
+
+# ---------------------------------------------------------------------------
+# Floorplan over the search space and at the seams
+# ---------------------------------------------------------------------------
+
+def test_every_candidate_of_the_search_space_is_planned_and_drawn():
+    import numpy as np
+    from alybitsizer import size
+    space = size.make_space("sram10t", sizes.FLAVOURS)
+    rng = np.random.default_rng(7)
+    for _ in range(150):
+        devices = space.decode(space.random(rng))
+        layout, plan = sram10t.build(devices)
+        box = layout.cell("sram10t").dbbox()
+        assert box.width() == pytest.approx(plan.width, abs=1e-6)
+        assert box.height() == pytest.approx(plan.height, abs=1e-6)
+
+
+def test_longest_and_shortest_read_nfet_are_planned():
+    for length in (0.35, 0.36, 0.6, 3.0):
+        table = copy.deepcopy(VALID_DEVICES)
+        table["MNR"]["l"] = length
+        plan = sram10t.Plan(devices=_devices(table)).solve()
+        vss, drain = plan.contacts[1], plan.mnr_drain
+        assert abs(vss - drain) >= sram10t.STRAP_CLEAR - 1e-9
+
+
+# Shapes of these layers either touch a cell edge, and join the mirrored
+# copy's, or keep half their spacing rule and half the seam margin from it.
+SEAM_LAYERS = {"tap": "difftap.3", "licon": "licon.2", "mcon": "ct.2", "via1": "via.2",
+               "via2": "via2.2"}
+
+
+@pytest.mark.parametrize("table", ["committed", "valid"])
+def test_same_net_shapes_at_the_seams_are_shared_or_keep_margin(table):
+    from alybitsizer.layout.rules import rule
+    devices = sizes.load(COMMITTED_SIZES).devices if table == "committed" else _devices(VALID_DEVICES)
+    layout, plan = sram10t.build(devices)
+    cell = layout.cell("sram10t")
+    for name, rule_name in SEAM_LAYERS.items():
+        keep = (rule(rule_name) + sram10t.SEAM_MARGIN) / 2 - 1e-6
+        index = layout.find_layer(*LAYERS[name])
+        for shape in cell.shapes(index).each():
+            box = shape.dbbox()
+            for distance in (box.left, box.bottom, plan.width - box.right, plan.height - box.top):
+                shared = name == "tap" and distance < 1e-6
+                assert shared or distance >= keep, (name, str(box))
+
+
+def test_bands_and_parts_add_up_to_the_cell():
+    plan = sram10t.Plan(devices=_devices(VALID_DEVICES)).solve()
+    assert sum(value for _, value in plan.heights()) == pytest.approx(plan.height, abs=1e-6)
+    assert sum(value for _, value in plan.widths()) == pytest.approx(plan.width, abs=1e-6)
+    assert dict(plan.heights())["read strip"] == pytest.approx(VALID_DEVICES["MNR"]["w"])

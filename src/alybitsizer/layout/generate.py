@@ -65,6 +65,9 @@ def main(sizes_path, out_dir):
     else:
         plan = write_gds(sizes.devices, out_dir)
     print(f"{sizes.cell}  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
+    if hasattr(plan, "heights"):
+        for label, parts in (("height", plan.heights()), ("width", plan.widths())):
+            print(f"  {label}: " + ", ".join(f"{name} {value:.3f}" for name, value in parts))
     return 0
 
 

@@ -354,6 +354,28 @@ class Plan:
     def area(self):
         return self.width * self.height
 
+    def heights(self):
+        """Height of each band and strip from the VSS edge up, in um."""
+        marks = [("bottom band", self.mnr_bottom), ("read strip", self.mnr_top),
+                 ("lower band", self.n_bottom), ("nfet row", self.n_top),
+                 ("gap", self.p_bottom), ("pfet row", self.p_top), ("top band", self.height)]
+        found, below = [], 0.0
+        for name, top in marks:
+            found.append((name, round(top - below, 3)))
+            below = top
+        return found
+
+    def widths(self):
+        """Width of each part from the VDD edge across, in um."""
+        contacts = self.contacts
+        marks = [("edge to island 1", contacts[0]), ("island 1", contacts[4]),
+                 ("island gap and MPR", contacts[6]), ("MPR to edge", self.width)]
+        found, left = [], 0.0
+        for name, right in marks:
+            found.append((name, round(right - left, 3)))
+            left = right
+        return found
+
 
 def _positions(first, last, pitch):
     found = []
