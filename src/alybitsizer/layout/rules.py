@@ -38,7 +38,8 @@ _RULES = [
     # Local contact
     Rule("licon.1",     0.17,   "licon size"),
     Rule("licon.2",     0.17,   "licon spacing"),
-    Rule("licon.5c",    0.06,   "diff enclosure of licon"),
+    Rule("licon.5a",    0.04,   "diff enclosure of licon"),
+    Rule("licon.5c",    0.06,   "diff enclosure of licon, one of two adjacent directions"),
     Rule("licon.7",     0.12,   "tap enclosure of licon, one direction"),
     Rule("licon.8",     0.05,   "poly enclosure of licon"),
     Rule("licon.8a",    0.08,   "poly enclosure of licon, one direction"),

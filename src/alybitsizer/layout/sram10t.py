@@ -9,6 +9,7 @@
 
 from dataclasses import dataclass, field
 
+from .. import sizes
 from .canvas import Canvas, snap
 from .rules import rule
 
@@ -39,7 +40,7 @@ EDGE_PDIFF = rule("difftap.8")                         # nwell of a lone cell en
 ISLAND_GAP = rule("difftap.3")
 TAP_ENCLOSURE = rule("licon.7")
 TAP_MIN = LICON + 2 * rule("licon.5c")                 # tap across its licons
-TAP_N_HEIGHT = LICON + 2 * 0.04
+TAP_N_HEIGHT = LICON + 2 * rule("licon.5a")
 TAP_N_EDGE = rule("difftap.10")
 GATE_TO_TAP = rule("poly.6")
 GAP_SHARED_LVTN = PAD_TO_NDIFF + PAD_TO_PDIFF
@@ -75,7 +76,6 @@ SEAM_PAD = max(RAIL + M1_SPACE + LAND_Y,
                M2_VIA2_Y + M2_SPACE / 2,
                MET3_HALF + rule("m3.2") / 2)
 
-ROW_WIDTH_MIN = 0.42                                   # narrowest device the sizes file allows
 
 N_ROW = ("MN1", "MN2", "MNH", "MNW")
 P_ROW = ("MP1", "MP2", "MPH", "MPW")
@@ -244,8 +244,8 @@ class Plan:
             raise PlanError("no room for the N-well edge between the rows")
         self.well_edge = snap((low + high) / 2)
 
-        self.q_n = self.n_bottom + ROW_WIDTH_MIN / 2
-        self.q_p = self.p_bottom + ROW_WIDTH_MIN / 2
+        self.q_n = self.n_bottom + sizes.W_MIN_UM / 2
+        self.q_p = self.p_bottom + sizes.W_MIN_UM / 2
         self.q_r = self.mnr_bottom + mnr.w / 2
         for name, y in zip(LINE_ORDER, (self.pad_r, self.pad_low, self.pad_gap, self.pad_high)):
             self.lines[name] = y
