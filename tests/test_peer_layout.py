@@ -10,11 +10,19 @@ import pytest
 from alybitsizer import cli, sizes
 from alybitsizer.layout import generate, sram6t, sram10t
 from alybitsizer.layout.layers import LABEL_OF, LAYERS
+from alybitsizer.layout.rules import rule
 from conftest import COMMITTED_PEER_SIZES, VALID_DEVICES, VALID_PEER_DEVICES
 
 PEER_LABELS = {
     "BL": "met2", "BLB": "met2", "WL": "met1", "VDD": "met1", "VSS": "met1",
     "Q": "li", "QB": "li",
+}
+
+# Spacing rule of each layer to a mirrored copy of itself
+SEAM_RULES = {
+    "diff": "difftap.3", "tap": "difftap.3", "poly": "poly.2", "npc": "npc.2",
+    "licon": "licon.2", "li": "li.3", "mcon": "ct.2", "met1": "m1.2",
+    "via1": "via.2", "met2": "m2.2", "lvtn": "lvtn.1a", "nsdm": "nsd.1", "psdm": "nsd.1",
 }
 
 # Digest of every box of sram10t drawn from VALID_DEVICES. It changes only
@@ -80,6 +88,36 @@ def test_peer_takes_flavour_and_size_from_the_sizes():
     wider = sram6t.Plan(devices=devices).solve()
     committed = sram6t.Plan(devices=sizes.load(COMMITTED_PEER_SIZES).devices).solve()
     assert wider.area > committed.area
+
+
+@pytest.mark.parametrize("table", ["committed", "valid"])
+def test_peer_shapes_meet_mirrored_copies_shared_or_with_margin(table):
+    devices = (sizes.load(COMMITTED_PEER_SIZES).devices if table == "committed"
+               else _devices(VALID_PEER_DEVICES, "sram6t"))
+    layout, plan = sram6t.build(devices)
+    top = layout.cell("sram6t")
+    width, height = round(plan.width * 1000), round(plan.height * 1000)
+    shared = set()
+    for name, rule_name in SEAM_RULES.items():
+        for polygon in _region(layout, top, name).merged().each():
+            box = polygon.bbox()
+            for edge, gap in (("VSS", box.bottom), ("VDD", height - box.top),
+                              ("left", box.left), ("right", width - box.right)):
+                if gap == 0:
+                    shared.add((name, edge))
+                else:
+                    assert 2 * gap >= round((rule(rule_name) + sram6t.SEAM_MARGIN) * 1000), (name, edge)
+    assert {("tap", "VSS"), ("li", "VSS"), ("met1", "VSS"), ("met1", "VDD")} <= shared
+
+
+def test_lone_peer_keeps_its_own_taps():
+    layout, _ = sram6t.build(sizes.load(COMMITTED_PEER_SIZES).devices)
+    top = layout.cell("sram6t")
+    taps = _region(layout, top, "tap")
+    well = _region(layout, top, "nwell")
+    assert not (taps & well).is_empty()
+    assert not (taps - well).is_empty()
+    assert (taps & well).inside(well.sized(-round(rule("difftap.10") * 1000))).count() == 1
 
 
 def test_contact_nets_agree_with_the_cell_table():

@@ -1,26 +1,49 @@
 # ---------------------------------------------------------------------------
 # sram6t.py  Floorplan and drawing of the 6T peer cell
 # ---------------------------------------------------------------------------
-# The nfets sit in one island BL|A1|Q|2|rail|1|QB|A2|BLB over the substrate
-# and the pfets in one island Q|2|rail|1|QB in the N-well. The inverter gates
-# run through both rows and are cross-coupled in li across the gap. The
-# access gates are contacted below the nfet row and joined by the met1 word
-# line.
+# From the VSS edge up the cell holds the word-line pads on either side of
+# the p-tap, the nfet row BL|A1|Q|2|VSS|1|QB|A2|BLB, the gap with the gate
+# contact of inverter 1, the pfet row Q|2|VDD|1|QB, then the gate contact
+# of inverter 2 beside the n-tap. Q reaches inverter 1 in li across the
+# gap, and QB reaches inverter 2 in met1 over the pfet row.
 
 from dataclasses import dataclass, field
 
+from .. import sizes
 from .canvas import Canvas, snap
 from .rules import rule
-from .parts import (
-    CONTACT_CLEAR, EDGE_DIFF, END_EXT, GATE_CLEAR,
-    HALF_LICON, M1_LINE, M1_PAD_X, M1_PAD_Y, NPC_HALF,
-    PAD_TO_NDIFF, RAIL, RAIL_MCON, SIGNAL_MET2,
-    TAP_EDGE_N, TAP_EDGE_P, TAP_HEIGHT, VIA1_PAD_X, VIA1_PAD_Y,
-    _band_gate, _is_lvt, _licon_column, _mcon, _merge_spans, _poly_contact,
-    _tap, _via1, pair_clear, place_rows,
+from .sram10t import (
+    END_EXT, GAP_SHARED_LVTN, GAP_SPLIT_LVTN, GATE_CLEAR, HALF, ISLAND_GAP,
+    LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
+    MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
+    SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
+    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF,
+    PlanError, _is_lvt, _island, _mcon, _merge_spans, _npc, _pad,
+    _positions, _tap, _via1, pair_clear,
 )
 
 CELL_NAME = "sram6t"
+
+# ---------------------------------------------------------------------------
+# Dimensions from the rule table
+# ---------------------------------------------------------------------------
+
+# The bit-line ends of mirrored columns face each other across a side
+# edge, so each end keeps half the island spacing and half the margin.
+SEAM_DIFF = (ISLAND_GAP + SEAM_MARGIN) / 2
+
+# gate pad centre to the VSS or VDD edge
+SEAM_GATE = max(RAIL + M1_SPACE + MCON_Y,
+                PAD_HALF + rule("poly.2") / 2,
+                NPC_HALF + rule("npc.2") / 2,
+                LI_LONG + rule("li.3") / 2)
+
+PAD_OVER_PDIFF = max(PAD_TO_PDIFF, LI_LONG + rule("li.3"))  # pad li clear of the pfet contacts
+TAP_P_MIN = 2 * SEAM_LICON                                  # p-tap with its licons centred
+WORD_RISE = RAIL_WIDE + M1_SPACE                            # word line over the wide VSS rail
+WIRE = rule("m1.1")
+MCON_PITCH = LICON + rule("ct.2")
+IMPLANT = rule("nsd.enc")
 
 # ---------------------------------------------------------------------------
 # Columns and contacts
@@ -36,8 +59,10 @@ CONTACT_NETS_P = (None, "Q", "VDD", "QB", None)
 
 BIT_LINES = (("BL", 0), ("BLB", 4))
 
-BAND_PAD_HALF = HALF_LICON + 0.085                  # half width of a band poly-pad li
-TAP_MARGIN = 0.05
+
+def _floor(value):
+    """Round down to the manufacturing grid."""
+    return -snap(-value)
 
 
 @dataclass
@@ -47,12 +72,10 @@ class Plan:
     devices: dict
     gates: list = field(default_factory=list)        # x of columns c0..c3
     contacts: list = field(default_factory=list)     # x of contacts s0..s4
+    lvtn: dict = field(default_factory=dict)         # low-threshold spans of each row
     width: float = 0.0
     height: float = 0.0
 
-    # -----------------------------------------------------------------------
-    # Columns
-    # -----------------------------------------------------------------------
     def column_devices(self, column):
         return [self.devices[name] for name in (N_ROW[column], P_ROW[column]) if name]
 
@@ -65,43 +88,136 @@ class Plan:
                                    for row in (N_ROW, P_ROW)
                                    if row[left] is not None and row[right] is not None])
 
-    def solve(self):
+    # -----------------------------------------------------------------------
+    # Columns, left to right
+    # -----------------------------------------------------------------------
+    def _columns(self):
         lengths = [self.column_length(column) for column in range(4)]
 
-        # the gap contacts of c1 and c2 keep li spacing to the Q and QB straps
-        contacts = [snap(EDGE_DIFF + END_EXT)]
+        # The gap pad of c2 keeps li spacing to the contacts on both sides,
+        # and the top pad of c1 to the VDD strap on its right.
+        contacts = [snap(SEAM_DIFF + END_EXT)]
         gates = []
         for column in range(4):
             left = contacts[-1]
             clear_left = GATE_CLEAR if column == 0 else self.contact_clear(column - 1, column)
             gate = left + clear_left + lengths[column] / 2
-            if column == 1:
-                gate = max(gate, left + CONTACT_CLEAR)
+            if column == 2:
+                gate = max(gate, left + STRAP_CLEAR)
             gate = snap(gate)
             clear_right = GATE_CLEAR if column == 3 else self.contact_clear(column, column + 1)
             right = gate + lengths[column] / 2 + clear_right
-            if column == 2:
-                right = max(right, gate + CONTACT_CLEAR)
+            if column in (1, 2):
+                right = max(right, gate + STRAP_CLEAR)
             gates.append(gate)
             contacts.append(snap(right))
         self.gates = gates
         self.contacts = contacts
-        self.width = snap(contacts[4] + END_EXT + EDGE_DIFF, 0.01)
+        self.width = snap(contacts[4] + END_EXT + SEAM_DIFF, 0.01)
 
-        # rows
+    # -----------------------------------------------------------------------
+    # Rows and bands, bottom up
+    # -----------------------------------------------------------------------
+    def _rows(self):
         n_width = max(self.devices[name].w for name in N_ROW)
         p_width = max(self.devices[name].w for name in P_ROW if name)
-        place_rows(self, n_width, p_width)
-        self.height = snap(self.p_top + rule("difftap.3") + TAP_HEIGHT + TAP_EDGE_N, 0.01)
-        self.tap_bottom = self.height - TAP_EDGE_N - TAP_HEIGHT
+
+        self.pad_word = snap(SEAM_GATE)
+        self.n_bottom = snap(max(self.pad_word + PAD_TO_NDIFF, TAP_P_MIN + ISLAND_GAP))
+        self.n_top = self.n_bottom + n_width
+
+        self._lvtn_spans()
+        gap = GAP_SHARED_LVTN if self.lvtn_shared else max(GAP_SHARED_LVTN, GAP_SPLIT_LVTN)
+        self.pad_gap = snap(self.n_top + PAD_TO_NDIFF)
+        self.p_bottom = snap(self.n_top + gap)
+        self.p_top = self.p_bottom + p_width
+        self.pad_top = snap(self.p_top + PAD_OVER_PDIFF)
+        self.height = snap(max(self.pad_top + SEAM_GATE,
+                               self.p_top + ISLAND_GAP + TAP_N_HEIGHT + TAP_N_EDGE), 0.01)
+
         low = self.n_top + rule("difftap.9")
         high = self.p_bottom - rule("difftap.8")
-        assert low <= high
+        if low > high + 1e-9:
+            raise PlanError("no room for the N-well edge between the rows")
         self.well_edge = snap((low + high) / 2)
 
-        # word line under the nfet row, clear of the VSS rail
-        self.band_low = snap(self.n_bottom - PAD_TO_NDIFF)
-        assert self.band_low - M1_LINE >= RAIL + rule("m1.2") - 1e-9
+        self.q_n = self.n_bottom + sizes.W_MIN_UM / 2
+        self.q_p = self.p_bottom + sizes.W_MIN_UM / 2
+
+    def _lvtn_spans(self):
+        """Low-threshold spans of each row, and whether they join across the gap."""
+        gates, contacts = self.gates, self.contacts
+        islands = {"n": (N_ROW, (0, 1, 2, 3, 4), 0), "p": (P_ROW[1:3], (1, 2, 3), 1)}
+        for row, (names, indices, first_column) in islands.items():
+            spans = []
+            last = len(names) - 1
+            for position, name in enumerate(names):
+                device = self.devices[name]
+                if not _is_lvt(device):
+                    continue
+                gate = gates[first_column + position]
+                x0 = gate - device.l / 2 - rule("lvtn.4b")
+                x1 = gate + device.l / 2 + rule("lvtn.4b")
+                if position == 0 or _is_lvt(self.devices[names[position - 1]]):
+                    x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
+                if position == last or _is_lvt(self.devices[names[position + 1]]):
+                    x1 = contacts[indices[position + 1]] + (END_EXT if position == last else 0)
+                spans.append([x0, x1])
+            spans = _merge_spans(spans, bridge=rule("lvtn.1a"))
+
+            # a span that reaches a bit-line end reaches the side edge, so
+            # that mirrored copies merge rather than fall inside lvtn.2
+            if row == "n" and spans:
+                if abs(spans[0][0] - (contacts[0] - END_EXT)) < 1e-9:
+                    spans[0][0] = 0.0
+                if abs(spans[-1][1] - (contacts[4] + END_EXT)) < 1e-9:
+                    spans[-1][1] = self.width
+            self.lvtn[row] = spans
+
+        # Spans of the two rows join across the gap only where every pair
+        # that lies within lvtn.1a overlaps by at least lvtn.1a.
+        shared = True
+        for n_span in self.lvtn["n"]:
+            for p_span in self.lvtn["p"]:
+                overlap = min(n_span[1], p_span[1]) - max(n_span[0], p_span[0])
+                if overlap > -rule("lvtn.1a") and overlap < rule("lvtn.1a") - 1e-9:
+                    shared = False
+        self.lvtn_shared = shared
+
+    # -----------------------------------------------------------------------
+    # Taps and rail contacts
+    # -----------------------------------------------------------------------
+    def _tap_clear(self, column, li_half):
+        """Gate column to the near edge of a tap beside its pad."""
+        return max(li_half + rule("li.3"),
+                   HALF + rule("licon.14"),
+                   max(PAD_HALF, self.column_length(column) / 2) + max(rule("poly.5"), IMPLANT))
+
+    def _taps(self):
+        width, height = self.width, self.height
+        c0, c1, c3 = self.gates[0], self.gates[1], self.gates[3]
+
+        # p-tap between the word-line pads, shared across the VSS edge
+        self.tap_p = (snap(c0 + self._tap_clear(0, LI_LONG)), 0.0,
+                      _floor(c3 - self._tap_clear(3, LI_LONG)), round(self.n_bottom - ISLAND_GAP, 6))
+        land = MCON_X + M1_SPACE + MCON_X
+        self.mcons_p = _positions(max(self.tap_p[0] + HALF, c0 + land),
+                                  min(self.tap_p[2] - HALF, c3 - land), MCON_PITCH)
+
+        # n-tap right of the top pad, up to the right edge
+        self.tap_n = (snap(c1 + self._tap_clear(1, HALF)), snap(height - TAP_N_EDGE - TAP_N_HEIGHT),
+                      _floor(width - TAP_N_EDGE), snap(height - TAP_N_EDGE))
+        self.mcons_n = _positions(max(self.tap_n[0] + HALF, c1 + land),
+                                  min(self.tap_n[2] - HALF, width - SEAM_MCON), MCON_PITCH)
+        if not self.mcons_p or not self.mcons_n:
+            raise PlanError("a tap holds no mcon to its rail")
+        if self.contacts[2] + HALF <= self.tap_n[0]:
+            raise PlanError("the VDD strap misses the n-tap")
+
+    def solve(self):
+        self._columns()
+        self._rows()
+        self._taps()
         return self
 
     @property
@@ -113,172 +229,137 @@ class Plan:
 # Drawing
 # ---------------------------------------------------------------------------
 
-def _island(canvas, plan, names, columns, indices, bottom):
-    """Diffusion, contact strips and lvtn of one island."""
-    contacts = plan.contacts
-    devices = [plan.devices[name] for name in names]
-    widths = [device.w for device in devices]
-
-    # diffusion; a wider device keeps its full width for a source or drain
-    # length and steps down clear of the narrower neighbour's poly
-    for position, device in enumerate(devices):
-        if position == 0:
-            x0 = contacts[indices[0]] - END_EXT
-        else:
-            neighbour = devices[position - 1]
-            x0 = plan.gates[columns[position - 1]] + neighbour.l / 2
-            if device.w > neighbour.w:
-                x0 += rule("poly.4") + 0.005
-        if position == len(devices) - 1:
-            x1 = contacts[indices[-1]] + END_EXT
-        else:
-            neighbour = devices[position + 1]
-            x1 = plan.gates[columns[position + 1]] - neighbour.l / 2
-            if device.w > neighbour.w:
-                x1 -= rule("poly.4") + 0.005
-        canvas.box("diff", x0, bottom, x1, bottom + device.w)
-
-    # contact strips
-    strips = {}
-    for position, index in enumerate(indices):
-        neighbours = widths[max(position - 1, 0):position + 1]
-        strips[index] = _licon_column(canvas, contacts[index], bottom, bottom + min(neighbours))
-
-    # threshold implant over low-threshold devices
-    boxes = []
-    last = len(devices) - 1
-    for position, device in enumerate(devices):
-        if not _is_lvt(device):
-            continue
-        gate = plan.gates[columns[position]]
-        x0 = gate - device.l / 2 - rule("lvtn.4b")
-        x1 = gate + device.l / 2 + rule("lvtn.4b")
-        if position == 0 or _is_lvt(devices[position - 1]):
-            x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
-        if position == last or _is_lvt(devices[position + 1]):
-            x1 = contacts[indices[position + 1]] + (END_EXT if position == last else 0)
-        boxes.append([x0, x1, max(widths)])
-    for x0, x1, height in _merge_spans(boxes, bridge=rule("lvtn.1a")):
-        canvas.box("lvtn", x0, bottom - rule("lvtn.4b"), x1, bottom + height + rule("lvtn.4b"))
-    return strips
-
-
-def _gap_gate(canvas, plan, column):
-    """Poly of an inverter gate through both rows, nfet part then pfet part."""
-    x = plan.gates[column]
-    n_device = plan.devices[N_ROW[column]]
-    p_device = plan.devices[P_ROW[column]]
-    middle = (plan.pad_low + plan.pad_high) / 2
-    canvas.box("poly", x - n_device.l / 2, plan.n_bottom - rule("poly.8"),
-               x + n_device.l / 2, middle)
-    canvas.box("poly", x - p_device.l / 2, middle,
-               x + p_device.l / 2, plan.p_bottom + p_device.w + rule("poly.8"))
+def _lvtn(canvas, plan):
+    rows = {"n": (plan.n_bottom, plan.n_top), "p": (plan.p_bottom, plan.p_top)}
+    enclosure = rule("lvtn.4b")
+    for row, (bottom, top) in rows.items():
+        for x0, x1 in plan.lvtn[row]:
+            canvas.box("lvtn", x0, bottom - enclosure, x1, top + enclosure)
+    if plan.lvtn_shared:
+        for n_span in plan.lvtn["n"]:
+            for p_span in plan.lvtn["p"]:
+                x0, x1 = max(n_span[0], p_span[0]), min(n_span[1], p_span[1])
+                if x1 > x0:
+                    canvas.box("lvtn", x0, plan.n_top, x1, plan.p_bottom)
 
 
 def draw(plan, canvas):
     devices = plan.devices
     width, height = plan.width, plan.height
     contacts, gates = plan.contacts, plan.gates
+    tap_p, tap_n = plan.tap_p, plan.tap_n
+    endcap = rule("poly.8")
 
     # -----------------------------------------------------------------------
     # Wells and implants
     # -----------------------------------------------------------------------
+    p_box = (tap_p[0] - IMPLANT, tap_p[2] + IMPLANT, tap_p[3] + IMPLANT)
+    n_box = (tap_n[0] - IMPLANT, tap_n[1] - IMPLANT)
     canvas.box("nwell", 0, plan.well_edge, width, height)
-    canvas.box("nsdm", 0, plan.n_bottom - rule("nsd.enc"), width, plan.well_edge)
-    canvas.box("psdm", 0, plan.well_edge, width, plan.tap_bottom - rule("nsd.enc"))
+    canvas.box("nsdm", 0, 0, p_box[0], p_box[2])
+    canvas.box("nsdm", p_box[1], 0, width, p_box[2])
+    canvas.box("psdm", p_box[0], 0, p_box[1], p_box[2])
+    canvas.box("nsdm", 0, p_box[2], width, plan.well_edge)
+    canvas.box("psdm", 0, plan.well_edge, width, n_box[1])
+    canvas.box("psdm", 0, n_box[1], n_box[0], height)
+    canvas.box("nsdm", n_box[0], n_box[1], width, height)
+    _lvtn(canvas, plan)
 
     # -----------------------------------------------------------------------
     # Rows
     # -----------------------------------------------------------------------
-    n_strips = _island(canvas, plan, N_ROW, (0, 1, 2, 3), (0, 1, 2, 3, 4), plan.n_bottom)
-    p_strips = _island(canvas, plan, P_ROW[1:3], (1, 2), (1, 2, 3), plan.p_bottom)
+    n_ends = _island(canvas, plan, N_ROW, (0, 1, 2, 3, 4), 0, plan.n_bottom)
+    p_ends = _island(canvas, plan, P_ROW[1:3], (1, 2, 3), 1, plan.p_bottom)
 
     # -----------------------------------------------------------------------
-    # Inverter gates, contacted in the gap
+    # Gates
     # -----------------------------------------------------------------------
-    _gap_gate(canvas, plan, 1)
-    _gap_gate(canvas, plan, 2)
-    _poly_contact(canvas, gates[1], plan.pad_high, horizontal=False)
-    _poly_contact(canvas, gates[2], plan.pad_low, horizontal=False)
-    canvas.box("npc", gates[1] - NPC_HALF, plan.pad_low - NPC_HALF,
-               gates[2] + NPC_HALF, plan.pad_high + NPC_HALF)
+    # inverter 2 contacted above the pfet row, inverter 1 in the gap
+    for column, pad_y in ((1, plan.pad_top), (2, plan.pad_gap)):
+        x = gates[column]
+        n_device, p_device = devices[N_ROW[column]], devices[P_ROW[column]]
+        top = pad_y + PAD_HALF if column == 1 else plan.p_top + endcap
+        canvas.box("poly", x - n_device.l / 2, plan.n_bottom - endcap, x + n_device.l / 2, plan.pad_gap)
+        canvas.box("poly", x - p_device.l / 2, plan.pad_gap, x + p_device.l / 2, top)
+        _pad(canvas, x, pad_y, along="y")
+        _npc(canvas, [x], pad_y)
 
-    # -----------------------------------------------------------------------
-    # Access gates, contacted below the nfet row
-    # -----------------------------------------------------------------------
+    # access gates contacted below the nfet row
     for column in (0, 3):
-        _band_gate(canvas, plan, column, devices[N_ROW[column]], plan.n_bottom,
-                   plan.band_low, below=True)
-        canvas.box("npc", gates[column] - NPC_HALF, plan.band_low - NPC_HALF,
-                   gates[column] + NPC_HALF, plan.band_low + NPC_HALF)
+        device = devices[N_ROW[column]]
+        x = gates[column]
+        canvas.box("poly", x - device.l / 2, plan.pad_word - PAD_HALF,
+                   x + device.l / 2, plan.n_bottom + device.w + endcap)
+        _pad(canvas, x, plan.pad_word, along="x")
+    _npc(canvas, [gates[0], gates[3]], plan.pad_word)
 
     # -----------------------------------------------------------------------
     # Storage nodes
     # -----------------------------------------------------------------------
     for index in (1, 3):
-        canvas.box("li", contacts[index] - HALF_LICON, n_strips[index][1],
-                   contacts[index] + HALF_LICON, p_strips[index][0])
+        canvas.box("li", contacts[index] - HALF, n_ends[index][1],
+                   contacts[index] + HALF, p_ends[index][0])
 
-    # Q to the gate of inverter 1, QB to the gate of inverter 2
-    canvas.box("li", contacts[1] - HALF_LICON, plan.pad_low - HALF_LICON,
-               gates[2] + HALF_LICON, plan.pad_low + HALF_LICON)
-    canvas.box("li", gates[1] - HALF_LICON, plan.pad_high - HALF_LICON,
-               contacts[3] + HALF_LICON, plan.pad_high + HALF_LICON)
-    canvas.label("li", "Q", contacts[1], plan.pad_low)
-    canvas.label("li", "QB", contacts[3], plan.pad_high)
+    # Q to inverter 1 in li across the gap
+    canvas.box("li", contacts[1] - HALF, plan.pad_gap - HALF, gates[2], plan.pad_gap + HALF)
+    canvas.label("li", "Q", contacts[1], plan.pad_gap)
+    canvas.label("li", "QB", contacts[3], plan.pad_gap)
+
+    # QB to inverter 2 in met1 from the pfet contact
+    q_p = plan.q_p
+    _mcon(canvas, contacts[3], q_p)
+    canvas.box("met1", gates[1] - MCON_Y, q_p - MCON_Y, contacts[3] + MCON_X, q_p + MCON_Y)
+    canvas.box("met1", gates[1] - MCON_Y, q_p - MCON_Y, gates[1] + MCON_Y, plan.pad_top)
+    canvas.box("met1", gates[1] - MCON_X, plan.pad_top - MCON_Y,
+               gates[1] + MCON_X, plan.pad_top + MCON_Y)
+    _mcon(canvas, gates[1], plan.pad_top)
 
     # -----------------------------------------------------------------------
     # Taps and rails
     # -----------------------------------------------------------------------
-    # the substrate tap sits between the access-gate pads, clear of their li
-    # and poly
-    clear = max(BAND_PAD_HALF + rule("li.3"),
-                max(plan.column_length(0), plan.column_length(3)) / 2 + rule("poly.5"))
-    tap_x0 = snap(gates[0] + clear + TAP_MARGIN)
-    tap_x1 = -snap(-(gates[3] - clear - TAP_MARGIN))        # rounded down
-    tap_top = TAP_EDGE_P + TAP_HEIGHT
-    _tap(canvas, tap_x0, tap_x1, TAP_EDGE_P, tap_top, implant="psdm",
-         implant_box=(tap_x0 - rule("nsd.enc"), 0, tap_x1 + rule("nsd.enc"), tap_top + rule("nsd.enc")),
-         li_to=0)
-    well_x0, well_x1 = EDGE_DIFF, width - EDGE_DIFF
-    _tap(canvas, well_x0, well_x1, plan.tap_bottom, height - TAP_EDGE_N, implant="nsdm",
-         implant_box=(0, plan.tap_bottom - rule("nsd.enc"), width, height),
-         li_to=height)
-    canvas.box("li", contacts[2] - HALF_LICON, TAP_EDGE_P + TAP_HEIGHT / 2,
-               contacts[2] + HALF_LICON, n_strips[2][0] + 0.01)
-    canvas.box("li", contacts[2] - HALF_LICON, p_strips[2][1] - 0.01,
-               contacts[2] + HALF_LICON, plan.tap_bottom + TAP_HEIGHT / 2)
+    vss = contacts[2]
+    _tap(canvas, tap_p)
+    _tap(canvas, tap_n)
+    canvas.box("li", tap_p[0], 0, tap_p[2], tap_p[3])
+    canvas.box("li", min(tap_n[0], vss - HALF), tap_n[1], tap_n[2], height - SEAM_MCON + HALF)
+    canvas.box("li", vss - HALF, tap_p[3], vss + HALF, n_ends[2][0])
+    canvas.box("li", vss - HALF, p_ends[2][1], vss + HALF, tap_n[1])
+    for x in plan.mcons_p:
+        _mcon(canvas, x, SEAM_MCON)
+    for x in plan.mcons_n:
+        _mcon(canvas, x, height - SEAM_MCON)
 
     canvas.box("met1", 0, 0, width, RAIL)
     canvas.box("met1", 0, height - RAIL, width, height)
+    canvas.box("met1", plan.mcons_p[0] - MCON_X, 0, plan.mcons_p[-1] + MCON_X, RAIL_WIDE)
+    canvas.box("met1", plan.mcons_n[0] - MCON_X, height - RAIL_WIDE, width, height)
     canvas.label("met1", "VSS", width / 2, RAIL / 2)
     canvas.label("met1", "VDD", width / 2, height - RAIL / 2)
-    for x0, x1, y in ((tap_x0, tap_x1, RAIL_MCON), (well_x0, well_x1, height - RAIL_MCON)):
-        x = x0 + 0.2
-        while x + HALF_LICON + 0.1 < x1:
-            _mcon(canvas, x, y)
-            x += 0.38
 
     # -----------------------------------------------------------------------
     # Bit lines
     # -----------------------------------------------------------------------
     for net, index in BIT_LINES:
-        x = contacts[index]
-        y = (n_strips[index][0] + n_strips[index][1]) / 2
+        x, y = contacts[index], plan.q_n
         _mcon(canvas, x, y)
-        canvas.box("met1", x - M1_PAD_X, y - M1_PAD_Y, x + M1_PAD_X, y + M1_PAD_Y)
+        canvas.box("met1", x - LAND_X, y - LAND_Y, x + LAND_X, y + LAND_Y)
         _via1(canvas, x, y)
-        canvas.box("met2", x - SIGNAL_MET2, 0, x + SIGNAL_MET2, height)
-        canvas.box("met2", x - VIA1_PAD_X, y - VIA1_PAD_Y, x + VIA1_PAD_X, y + VIA1_PAD_Y)
+        canvas.box("met2", x - M2_VIA1_X, y - M2_VIA1_Y, x + M2_VIA1_X, y + M2_VIA1_Y)
+        canvas.box("met2", x - TRACK_HALF, 0, x + TRACK_HALF, height)
         canvas.label("met2", net, x, y)
 
     # -----------------------------------------------------------------------
     # Word line
     # -----------------------------------------------------------------------
-    canvas.box("met1", 0, plan.band_low - M1_LINE, width, plan.band_low + M1_LINE)
+    # The line sits low at the pads and rises over the wide part of the
+    # VSS rail between them.
+    y = plan.pad_word
+    canvas.box("met1", 0, y - MCON_Y, gates[0] + MCON_X, y + MCON_Y)
+    canvas.box("met1", gates[3] - MCON_X, y - MCON_Y, width, y + MCON_Y)
+    canvas.box("met1", gates[0], WORD_RISE, gates[3], WORD_RISE + WIRE)
     for column in (0, 3):
-        _mcon(canvas, gates[column], plan.band_low)
-    canvas.label("met1", "WL", width / 2, plan.band_low)
+        _mcon(canvas, gates[column], y)
+    canvas.label("met1", "WL", gates[0], y)
 
     canvas.box("boundary", 0, 0, width, height)
 
