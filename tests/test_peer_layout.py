@@ -27,7 +27,7 @@ SEAM_RULES = {
 
 # Digest of every box of sram10t drawn from VALID_DEVICES. It changes only
 # when the 10T drawing itself changes, and must then be taken again on purpose.
-SRAM10T_DIGEST = "f40f350c96070edd"
+SRAM10T_DIGEST = "11f5efef114b523e"
 
 
 def _devices(table, cell):

@@ -76,6 +76,12 @@ SEAM_PAD = max(RAIL + M1_SPACE + LAND_Y,
                M2_VIA2_Y + M2_SPACE / 2,
                MET3_HALF + rule("m3.2") / 2)
 
+# The gate contact of MNR sits nearer the VSS edge than its stack, which
+# climbs on li to clear the rail, and its npc joins the mirrored copy's.
+TAP_TO_STACK = LAND_X + M1_SPACE + MCON_X - HALF       # stack centre to the p-tap, past its rail mcons
+SEAM_POLY_PAD = max(PAD_HALF + rule("poly.2") / 2, LI_LONG + rule("li.3") / 2,
+                    HALF + rule("licon.2") / 2)
+
 
 N_ROW = ("MN1", "MN2", "MNH", "MNW")
 P_ROW = ("MP1", "MP2", "MPH", "MPW")
@@ -202,17 +208,59 @@ class Plan:
         tracks["DOUT"] = snap(max(tracks["RB"] + M2_VIA2_X + M2_SPACE + TRACK_HALF,
                                   tracks["DIN"] + TRACK_HALF + M2_SPACE + M2_VIA1_X,
                                   s5 + MCON_X + M1_SPACE + LAND_X))
+
+        # DOUT steps left below the supply via1 of the VSS strip, so that only
+        # its via1 landings set the width beside the strip
+        tracks["DOUT_LOW"] = snap(max(tracks["DIN"] + 2 * TRACK_HALF + M2_SPACE,
+                                      tracks["DOUT"] + M2_VIA1_X + STRIP - TRACK_HALF - STRIP_WIDE))
+        tracks["DOUT_LOW"] = min(tracks["DOUT_LOW"], tracks["DOUT"])
         self.tracks = tracks
 
-        # the read strip
+        # the read strip, with the gate stack of MNR nearest the middle of
+        # its gate, or past its drain with the p-tap moved right
         self.mnr_source = gates[0]
         self.mnr_drain = snap(self.mnr_source + 2 * GATE_CLEAR + mnr.l)
-        self.tap_p_left = snap(self.mnr_drain + END_EXT + ISLAND_GAP)
+        self.mnr_channel = (self.mnr_source + GATE_CLEAR, self.mnr_drain - GATE_CLEAR)
+        tap_left = snap(self.mnr_drain + END_EXT + ISLAND_GAP)
+        width = self._width(s6, tap_left)
+        middle = sum(self.mnr_channel) / 2
+        found = [x for x in self._stack_places(width) if x + TAP_TO_STACK <= tap_left + 1e-9]
+        if found:
+            stack = min(found, key=lambda x: abs(x - middle))
+        else:
+            beyond = [x for x in self._stack_places(width + 2.0) if x >= self.mnr_drain]
+            if not beyond:
+                raise PlanError("no room for the gate stack of MNR in the bottom band")
+            stack = beyond[0]
+            tap_left = snap(max(tap_left, stack + TAP_TO_STACK))
+            width = self._width(s6, tap_left)
+            if stack + M2_VIA2_X + M2_SPACE > width - STRIP_WIDE + 1e-9:
+                raise PlanError("no room for the gate stack of MNR in the bottom band")
+        tracks["R"] = stack
+        self.tap_p_left = tap_left
+        self.width = width
 
-        self.width = snap(max(s6 + END_EXT + EDGE_PDIFF,
-                              tracks["DOUT"] + TRACK_HALF + M2_SPACE + STRIP_WIDE,
-                              self.tap_p_left + TAP_MIN,
-                              self.tap_p_left + HALF + SEAM_MCON), 0.01)
+    def _width(self, s6, tap_left):
+        tracks = self.tracks
+        return snap(max(s6 + END_EXT + EDGE_PDIFF,
+                        tracks["DOUT"] + M2_VIA1_X + M2_SPACE + STRIP,
+                        tracks["DOUT_LOW"] + TRACK_HALF + M2_SPACE + STRIP_WIDE,
+                        tap_left + TAP_MIN,
+                        tap_left + HALF + SEAM_MCON), 0.01)
+
+    def _stack_places(self, width):
+        """Grid points in the bottom band where the gate stack of MNR fits, tap aside."""
+        vss = self.contacts[1]
+        tracks = [self.tracks[name] for name in ("DIN", "DOUT", "DOUT_LOW")]
+        places = []
+        x = snap(STRIP + M2_SPACE + M2_VIA2_X)
+        while x + M2_VIA2_X + M2_SPACE <= width - STRIP_WIDE + 1e-9:
+            if (_clear_of(x, [vss], max(LI_LONG + rule("li.3") + HALF, LAND_X + M1_SPACE + MCON_X))
+                    and _clear_of(x, [self.mnr_source, self.mnr_drain], STRAP_CLEAR)
+                    and _clear_of(x, tracks, M2_VIA2_X + M2_SPACE + TRACK_HALF)):
+                places.append(x)
+            x = snap(x + 0.005)
+        return places
 
     # -----------------------------------------------------------------------
     # Rows and bands, bottom up
@@ -222,7 +270,8 @@ class Plan:
         n_width = max(self.devices[name].w for name in N_ROW)
         p_width = max(self.devices[name].w for name in P_ROW + ("MPR",))
 
-        self.pad_r = snap(SEAM_PAD)
+        self.pad_r = snap(SEAM_POLY_PAD)
+        self.stack_r = snap(SEAM_PAD)
         self.mnr_bottom = snap(self.pad_r + PAD_TO_NDIFF)
         self.mnr_top = self.mnr_bottom + mnr.w
         self.pad_low = snap(self.mnr_top + OVER_GATE)
@@ -246,8 +295,8 @@ class Plan:
 
         self.q_n = self.n_bottom + sizes.W_MIN_UM / 2
         self.q_p = self.p_bottom + sizes.W_MIN_UM / 2
-        self.q_r = self.mnr_bottom + mnr.w / 2
-        for name, y in zip(LINE_ORDER, (self.pad_r, self.pad_low, self.pad_gap, self.pad_high)):
+        self.q_r = self.mnr_top - HALF
+        for name, y in zip(LINE_ORDER, (self.stack_r, self.pad_low, self.pad_gap, self.pad_high)):
             self.lines[name] = y
 
     def _lvtn_spans(self):
@@ -322,27 +371,6 @@ class Plan:
         if not self.mcons_n or not self.mcons_p:
             raise PlanError("a tap holds no mcon to its rail")
 
-        # gate stack of MNR in the bottom band, nearest the middle of its gate
-        channel = (self.mnr_source + GATE_CLEAR, self.mnr_drain - GATE_CLEAR)
-        middle = (channel[0] + channel[1]) / 2
-        rail_start = self.mcons_p[0] - MCON_X
-        best = None
-        x = snap(STRIP + M2_SPACE + M2_VIA2_X)
-        while x <= width:
-            fits = (_clear_of(x, [vss], max(LI_LONG + rule("li.3") + HALF,
-                                            LAND_X + M1_SPACE + MCON_X))
-                    and x + LI_LONG + rule("li.3") <= self.tap_p_left + 1e-9
-                    and x + LAND_X + M1_SPACE <= rail_start + 1e-9
-                    and _clear_of(x, [self.tracks["DIN"], self.tracks["DOUT"]],
-                                  M2_VIA2_X + M2_SPACE + TRACK_HALF)
-                    and x + M2_VIA2_X + M2_SPACE <= width - STRIP_WIDE + 1e-9)
-            if fits and (best is None or abs(x - middle) < abs(best - middle)):
-                best = x
-            x = snap(x + 0.005)
-        if best is None:
-            raise PlanError("no room for the gate stack of MNR in the bottom band")
-        self.tracks["R"] = best
-        self.mnr_channel = channel
 
     def solve(self):
         self._columns()
@@ -589,8 +617,9 @@ def draw(plan, canvas):
     x0 = min(x_r - PAD_HALF, channel[1] - reach)
     x1 = max(x_r + PAD_HALF, channel[0] + reach)
     canvas.box("poly", x0, plan.pad_r - PAD_HALF, x1, plan.pad_r + PAD_HALF)
-    _pad(canvas, x_r, plan.pad_r, along="x")
-    _npc(canvas, [x_r], plan.pad_r)
+    _pad(canvas, x_r, plan.pad_r, along="y")
+    canvas.box("li", x_r - HALF, plan.pad_r, x_r + HALF, plan.stack_r + HALF)
+    canvas.box("npc", x_r - NPC_HALF, 0, x_r + NPC_HALF, plan.pad_r + NPC_HALF)
 
     # -----------------------------------------------------------------------
     # li: straps across the gap, storage nodes and supplies
@@ -636,10 +665,15 @@ def draw(plan, canvas):
         _via1(canvas, tracks[track], y)
         canvas.box("met2", tracks[track] - M2_VIA1_X, y - M2_VIA1_Y,
                    tracks[track] + M2_VIA1_X, y + M2_VIA1_Y)
+    canvas.box("met2", tracks["DIN"] - TRACK_HALF, 0, tracks["DIN"] + TRACK_HALF, height)
+    step = SEAM_VIA + M2_VIA1_Y + M2_SPACE
+    low = tracks["DOUT_LOW"]
+    canvas.box("met2", low - TRACK_HALF, 0, low + TRACK_HALF, step + 2 * TRACK_HALF)
+    link_top = max(step + 2 * TRACK_HALF, plan.q_r - M2_VIA1_Y)
+    canvas.box("met2", low - TRACK_HALF, step, tracks["DOUT"] + TRACK_HALF, link_top)
+    canvas.box("met2", tracks["DOUT"] - TRACK_HALF, step, tracks["DOUT"] + TRACK_HALF, height)
     for net in ("DIN", "DOUT"):
-        track = tracks[net]
-        canvas.box("met2", track - TRACK_HALF, 0, track + TRACK_HALF, height)
-        canvas.label("met2", net, track, height / 2)
+        canvas.label("met2", net, tracks[net], height / 2)
 
     # -----------------------------------------------------------------------
     # Taps, rails and supply met2
@@ -676,8 +710,8 @@ def draw(plan, canvas):
         canvas.label("met3", name, width / 2, y)
 
     # R, WB from MNH and RB go straight up from their pads
-    _mcon(canvas, x_r, plan.pad_r)
-    _landing(canvas, x_r, x_r, plan.pad_r)
+    _mcon(canvas, x_r, plan.stack_r)
+    _landing(canvas, x_r, x_r, plan.stack_r)
     _up_to_met3(canvas, x_r, lines["R"])
 
     _mcon(canvas, gates[2], plan.pad_low)
@@ -716,7 +750,7 @@ def _tap(canvas, box):
     if height < LICON + 2 * TAP_ENCLOSURE:
         ys = [snap((y0 + y1) / 2 - HALF) + HALF]
     else:
-        ys = _positions(max(y0 + INSET + HALF, SEAM_LICON if y0 == 0 else 0.0),
+        ys = _positions(max(y0 + TAP_ENCLOSURE + HALF, SEAM_LICON if y0 == 0 else 0.0),
                         y1 - TAP_ENCLOSURE - HALF, 2 * LICON)
     for x in xs:
         for y in ys:
