@@ -104,6 +104,58 @@ def test_missing_figure_fails_its_row():
     assert not checks[0].met and not sizing._within_limit(checks[0])
 
 
+def test_figure_that_is_not_a_number_never_meets_its_row():
+    for sense in ("min", "max"):
+        assert not sizing.Check("hold_leakage", "hand", math.nan, "tt", 1.0, sense, 0.3).met
+
+
+# ---------------------------------------------------------------------------
+# Conflicting rows
+# ---------------------------------------------------------------------------
+
+def _scored(cost, leakage_na, write_ns, write_corner="ss_cold"):
+    return sizing.Scored({}, cost, [
+        sizing.Check("hold_leakage_hot", "hand", leakage_na, "ff_hot", 1.0, "max", 0.3, "nA"),
+        sizing.Check("write_time", "hand", write_ns, write_corner, 1.0, "max", 0.35, "ns")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conflict_of_two_rows_names_the_best_of_each(order):
+    results = [_scored(5.0, 3.0, 1.8),
+               _scored(10.0, 0.5, 2.0),
+               _scored(11.0, 0.6, 1.5, "sf_cold"),
+               _scored(12.0, 40.0, 0.4),
+               _scored(13.0, 9.0, 0.5)][::order]
+    report = sizing.infeasible_report(results)
+    lines = report.splitlines()
+    assert lines[0].startswith("no candidate of the hand stage meets every row; unmet rows: "
+                               "hold_leakage_hot, write_time (best candidate: hold_leakage_hot")
+    assert lines[1:] == [
+        "conflicts among the 5 candidates scored by hand:",
+        "  hold_leakage_hot met by 2, which miss write_time (all, best 1.5 ns at sf_cold)",
+        "  write_time met by 2, which miss hold_leakage_hot (all, best 9 nA at ff_hot)",
+    ]
+
+
+def test_row_met_by_no_candidate_gives_its_best_figure():
+    lines = sizing.conflict_lines([_scored(1.0, 30.0, 0.5), _scored(2.0, 4.0, 0.5)])
+    assert lines[1] == "  hold_leakage_hot met by none, best 4 nA at ff_hot"
+
+
+def test_conflicts_of_no_candidates_or_a_garbled_check_fail():
+    with pytest.raises(sizing.SizeError, match="no candidate of the hand stage was scored"):
+        sizing.conflict_lines([])
+    garbled = _scored(1.0, 3.0, 0.5)
+    garbled.checks[1].sense = "below"
+    with pytest.raises(sizing.SizeError, match="write_time: sense 'below'"):
+        sizing.conflict_lines([garbled])
+
+
+def test_candidate_without_a_figure_does_not_meet_its_row():
+    lines = sizing.conflict_lines([_scored(1.0, 3.0, 0.5), _scored(2.0, math.nan, 0.5)])
+    assert lines[1] == "  hold_leakage_hot met by none, best 3 nA at ff_hot"
+
+
 # ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
@@ -116,6 +168,7 @@ def test_infeasible_spec_names_its_rows_and_writes_nothing(tmp_path, capsys):
     error = capsys.readouterr().err
     assert status == cli.EXIT_FAILED
     assert "cell_area" in error and "no sizes file written" in error
+    assert "\n  cell_area met by none, best" in error
     assert not out.exists()
 
 
@@ -216,6 +269,37 @@ def test_read_guide_below_a_one_lobe_butterfly(read_problem):
               if check.row == "read_snm_any_load"]
     assert all(check.value > 0 for check in stable)
     assert min(stable, key=lambda check: check.value).corner in ("sf_cold", "fs_hot")
+
+
+def test_leakage_binding_case_is_the_full_limits_with_the_hot_row_binding():
+    from alybitsizer import spec
+    project = spec.load()
+    case = spec.load(CASES / "leakage_binding.yaml")
+    assert case.locked_corners == project.locked_corners and case.goals == project.goals
+    assert case.rows == [dataclasses.replace(row, stretch=False) if row.name == "hold_leakage_hot"
+                         else row for row in project.rows]
+    assert not next(row for row in case.rows if row.name == "hold_leakage_hot").stretch
+
+
+def test_every_binding_leakage_row_is_checked_by_hand(read_problem):
+    from alybitsizer import spec
+    devices = sizes.load(COMMITTED_SIZES).devices
+    assert not [check for check in sizing.hand_checks(read_problem, devices)
+                if check.row == "hold_leakage_hot"]
+
+    binding = dataclasses.replace(read_problem, spec=spec.load(CASES / "leakage_binding.yaml"))
+    checks = sizing.hand_checks(binding, devices)
+    found = [(check.row, check.corner, check.limit, check.margin) for check in checks
+             if check.unit == "nA"]
+    margin = sizing.HAND_MARGINS["hold_leakage"]
+    assert found == [("hold_leakage", "tt", 1.0, margin),
+                     ("hold_leakage_hot", "ff_hot", 1.0, margin)]
+    hot = next(check for check in checks if check.row == "hold_leakage_hot")
+    assert not hot.met and hot.value > 10.0
+
+    row = next(row for row in binding.rows if row.name == "hold_leakage_hot")
+    assert sizing.row_margin(sizing.MARGINS, row) == sizing.MARGINS["hold_leakage"]
+    assert "hold_leakage_hot" not in sizing.not_judged(binding)
 
 
 def test_settings_defaults_match_the_command_line():

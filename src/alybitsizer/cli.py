@@ -167,6 +167,12 @@ def _cores(jobs):
     return jobs if jobs else max(1, len(os.sched_getaffinity(0)))
 
 
+def _unwritten(error, note):
+    # The note goes on the first line of the error, ahead of any detail lines
+    first, _, rest = str(error).partition("\n")
+    return f"alybitsizer: {first}; {note}" + (f"\n{rest}" if rest else "")
+
+
 def run_predict(arguments):
     from alybitsizer import fit, model, predict, sim
     from alybitsizer import spec as spec_file
@@ -227,7 +233,7 @@ def run_size(arguments):
     if arguments.cell == sizes.PEER_CELL:
         return run_peer_size(arguments)
 
-    from alybitsizer import atomic, fit, mismatch, model, sim
+    from alybitsizer import atomic, fit, mismatch, model, sim, study
     from alybitsizer import size as sizing
     from alybitsizer import spec as spec_file
 
@@ -260,7 +266,7 @@ def run_size(arguments):
     except (fit.FitError, model.ModelError) as error:
         raise InputError(str(error)) from None
     except (sizing.SizeError, sim.SimError) as error:
-        print(f"alybitsizer: {error}; no sizes file written", file=sys.stderr)
+        print(_unwritten(error, "no sizes file written"), file=sys.stderr)
         return EXIT_FAILED
 
     sizing_seconds = time.monotonic() - started
@@ -296,11 +302,71 @@ def run_size(arguments):
             return EXIT_FAILED
         blind_seconds = time.monotonic() - started
         print(f"black-box search took {blind_seconds:.0f} s", flush=True)
+
+        # The hot leakage study of the sizes just written
         compare = Path(arguments.compare)
-        atomic.write_files({compare.name: sizing.comparison_text(
+        try:
+            leakage = _leakage_study(arguments.out, conditions, fits, arguments.config,
+                                     Path(arguments.work) / "study", command,
+                                     _cores(arguments.jobs), settings)
+        except (study.StudyError, sim.SimError, sizing.SizeError) as error:
+            print(f"alybitsizer: hot leakage study: {error}; {arguments.compare} not written",
+                  file=sys.stderr)
+            return EXIT_FAILED
+        files = {compare.name: sizing.comparison_text(
             command, settings, refiner, blind, len(ranked), sizing_seconds, blind_seconds,
-            _cores(arguments.jobs))}, compare.parent)
-        print(f"wrote {arguments.compare}")
+            _cores(arguments.jobs)) + "\n" + study.section(leakage, conditions, 2, command,
+                                                          compare.stem)}
+        files.update(study.sizes_files(leakage.attempts, compare.stem, arguments.out, command))
+        for path in atomic.write_files(files, compare.parent):
+            print(f"wrote {path}")
+
+
+def _leakage_study(sizes_path, conditions, fits, config, folder, command, workers, settings):
+    from alybitsizer import sim, study
+
+    problem = study.hand_problem(conditions, fits, config, folder / "hand", command, workers)
+    runner = study.Runner(conditions, sim.benches(config), workers, command)
+    return study.run(sizes_path, conditions, problem, settings, runner, folder, config)
+
+
+def run_study_leakage(arguments):
+    from alybitsizer import atomic, fit, model, sim, study
+    from alybitsizer import size as sizing
+    from alybitsizer import spec as spec_file
+
+    conditions = spec_file.load(arguments.spec)
+    words = ["study-leakage", "--sizes", arguments.sizes]
+    if arguments.spec:
+        words += ["--spec", arguments.spec]
+    if arguments.config != DEFAULT_CONFIG:
+        words += ["--config", arguments.config]
+    words += ["--hand-count", arguments.hand_count, "--seed", arguments.seed,
+              "--out", arguments.out]
+    command = command_line(*words)
+    settings = sizing.Settings(hand_count=arguments.hand_count, seed=arguments.seed)
+    out = Path(arguments.out)
+
+    started = time.monotonic()
+    try:
+        sizes.load(arguments.sizes)
+        fits = fit.load(arguments.fits)
+        leakage = _leakage_study(arguments.sizes, conditions, fits, arguments.config,
+                                 Path(arguments.work), command, _cores(arguments.jobs),
+                                 settings)
+    except (fit.FitError, model.ModelError) as error:
+        raise InputError(str(error)) from None
+    except (study.StudyError, sim.SimError, sizing.SizeError) as error:
+        print(f"alybitsizer: {error}; {arguments.out} not written", file=sys.stderr)
+        return EXIT_FAILED
+
+    files = {out.name: study.document(leakage, conditions, command, out.stem)}
+    files.update(study.sizes_files(leakage.attempts, out.stem, arguments.sizes, command))
+    for path in atomic.write_files(files, out.parent):
+        print(f"wrote {path}")
+    print(f"hand stage {leakage.conflict.candidates} candidates in "
+          f"{leakage.conflict.seconds:.0f} s, {leakage.runs} ngspice runs in "
+          f"{leakage.seconds:.0f} s, {time.monotonic() - started:.0f} s wall time")
 
 
 def run_peer_size(arguments):
@@ -409,6 +475,19 @@ def parser():
     search.add_argument("--work", help="folder of the ngspice runs")
     search.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
     search.set_defaults(run=run_size)
+
+    leakage = commands.add_parser(
+        "study-leakage", help="hot hold leakage: hand stage with the row binding, and three attempts in ngspice")
+    leakage.add_argument("--sizes", default=DEFAULT_SIZES, help="sizes file that the attempts derive from")
+    leakage.add_argument("--spec", help="spec file, the embedded default if not given")
+    leakage.add_argument("--fits", default=DEFAULT_FITS)
+    leakage.add_argument("--config", default=DEFAULT_CONFIG, help="signoff configuration that lists the benches")
+    leakage.add_argument("--hand-count", type=int, default=8000, help="candidates of the hand stage")
+    leakage.add_argument("--seed", type=int, default=1)
+    leakage.add_argument("--out", required=True, help="markdown file of the study")
+    leakage.add_argument("--work", default="build/study_leakage", help="folder of the runs")
+    leakage.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
+    leakage.set_defaults(run=run_study_leakage)
 
     return top
 

@@ -74,6 +74,16 @@ READ_MARGIN_MV = 80.0
 HANDOVER_MARGIN_NS = 0.2
 READ_MARGIN_FIGURE = "read_disturb.margin_mv"
 
+# Every binding row of this figure is a leakage row, whatever its name, and
+# one that has no margin of its own takes that of hold_leakage.
+LEAKAGE_FIGURE = "leakage.ileak_na"
+
+
+def row_margin(margins, row):
+    if row.name not in margins and row.figure == LEAKAGE_FIGURE:
+        return margins["hold_leakage"]
+    return margins.get(row.name, 0.0)
+
 
 class SizeError(RuntimeError):
     pass
@@ -179,6 +189,9 @@ class Check:
     @property
     def shortfall(self):
         """How far the figure falls short of limit and margin, 0 when met."""
+        # A figure that is not a number never meets its row
+        if math.isnan(self.value):
+            return math.inf
         if self.sense == "min":
             need = self.limit + self.margin
             return max(0.0, need - self.value) / max(abs(need), 1e-12)
@@ -190,13 +203,20 @@ class Check:
         return self.shortfall == 0.0
 
 
+def _slack(check):
+    if check.sense == "min":
+        return check.value - check.limit - check.margin
+    return check.limit - check.margin - check.value
+
+
 def _worst(checks):
     """The check with the largest shortfall, or the one nearest its bound."""
-    def slack(check):
-        if check.sense == "min":
-            return check.value - check.limit - check.margin
-        return check.limit - check.margin - check.value
-    return min(checks, key=lambda check: (-check.shortfall, slack(check)))
+    return min(checks, key=lambda check: (-check.shortfall, _slack(check)))
+
+
+def _best(checks):
+    """The check with the least shortfall, or the one furthest inside its bound."""
+    return min(checks, key=lambda check: (check.shortfall, -_slack(check)))
 
 
 # ---------------------------------------------------------------------------
@@ -280,11 +300,12 @@ def hand_checks(problem, devices, benched=()):
                                 corner.name, 0.0, "min", HANDOVER_MARGIN_NS, "ns",
                                 "hand-over margin"))
 
-    row = problem.row("hold_leakage")
-    if row and "leakage" not in benched:
-        for corner in problem.corners_of(row):
-            checks.append(Check("hold_leakage", "hand", figures[corner.name]["ileak_na"],
-                                corner.name, row.max, "max", HAND_MARGINS["hold_leakage"], "nA"))
+    for row in problem.binding_rows:
+        if row.figure == LEAKAGE_FIGURE and row.max is not None and "leakage" not in benched:
+            for corner in problem.corners_of(row):
+                checks.append(Check(row.name, "hand", figures[corner.name]["ileak_na"],
+                                    corner.name, row.max, "max",
+                                    row_margin(HAND_MARGINS, row), "nA"))
 
     at_vdd = {}
     for row in problem.binding_rows:
@@ -534,7 +555,7 @@ def bench_checks(problem, devices, folder, report=None):
         if limit is None:
             continue
         corners = _mismatch_corners(problem, row) if row.samples else problem.corners_of(row)
-        wanted.append((row.name, name, sense, limit, MARGINS.get(row.name, 0.0), row.unit or "",
+        wanted.append((row.name, name, sense, limit, row_margin(MARGINS, row), row.unit or "",
                        "", plan(bench, corners)))
 
     bench, _, name = READ_MARGIN_FIGURE.partition(".")
@@ -718,6 +739,76 @@ def worst_lines(checks):
     return lines
 
 
+# ---------------------------------------------------------------------------
+# Conflicting rows of the hand stage
+# ---------------------------------------------------------------------------
+
+def _meets(result, row):
+    # A candidate without a figure of the row does not meet it
+    checks = [check for check in result.checks if check.row == row]
+    return bool(checks) and all(check.met for check in checks)
+
+
+def _figure_text(check):
+    if check is None:
+        return "no figure"
+    label = f", {check.label}" if check.label else ""
+    return f"{check.value:.4g} {check.unit}".rstrip() + f" at {check.corner}{label}"
+
+
+def _best_figure(results, row):
+    """The best of the candidates' worst figures of one row."""
+    worst = [_worst([check for check in result.checks if check.row == row])
+             for result in results if any(check.row == row for check in result.checks)]
+    return _best(worst) if worst else None
+
+
+def conflict_lines(results):
+    """For each row that the best candidate misses, the candidates that meet
+    it and the other rows that they miss, with the best figure of each."""
+    if not results:
+        raise SizeError("no candidate of the hand stage was scored, so no row can be judged")
+    for result in results:
+        for check in result.checks:
+            if check.sense not in ("min", "max"):
+                raise SizeError(f"{check.row}: sense {check.sense!r} is not min or max")
+
+    best = min(results, key=lambda result: result.cost)
+    rows = list(dict.fromkeys(check.row for result in results for check in result.checks))
+    lines = [f"conflicts among the {len(results)} candidates scored by hand:"]
+    for row in unmet_rows(best.checks):
+        meeting = [result for result in results if _meets(result, row)]
+        if not meeting:
+            lines.append(f"  {row} met by none, best {_figure_text(_best_figure(results, row))}")
+            continue
+
+        missed = []
+        for other in rows:
+            if other == row:
+                continue
+            count = sum(1 for result in meeting if not _meets(result, other))
+            if count:
+                missed.append((-count, rows.index(other), other, count))
+        parts = []
+        for _, _, other, count in sorted(missed):
+            share = "all" if count == len(meeting) else f"{count} of {len(meeting)}"
+            parts.append(f"{other} ({share}, best {_figure_text(_best_figure(meeting, other))})")
+        lines.append(f"  {row} met by {len(meeting)}, which miss " + ", ".join(parts))
+    return lines
+
+
+def infeasible_report(results):
+    """Text of the error when no candidate of the hand stage meets every row."""
+    lines = conflict_lines(results)
+    best = min(results, key=lambda result: result.cost)
+    first = ("no candidate of the hand stage meets every row; unmet rows: "
+             + ", ".join(unmet_rows(best.checks))
+             + " (best candidate: " + "; ".join(
+                 line.strip() for line in worst_lines(
+                     [check for check in best.checks if not check.met])) + ")")
+    return "\n".join([first] + lines)
+
+
 def mismatch_runs(problem, devices, report=None):
     """The mismatch rows of one candidate, with the spec file's count and seed.
 
@@ -772,18 +863,24 @@ class Settings:
     seed: int = 1
 
 
+def hand_ranked(problem, settings, start=(), report=None):
+    """The hand stage's candidates, ranked by cost."""
+    return hand_search(problem.space, hand_scorer(problem), settings.hand_count, settings.seed,
+                       start, problem.workers, report, screen=area_screen(problem))
+
+
+def hand_stage(problem, settings, start=(), report=None):
+    """The hand stage's candidates, ranked, of which at least one meets every row."""
+    ranked = hand_ranked(problem, settings, start, report)
+    if not any(result.feasible for result in ranked):
+        raise SizeError(infeasible_report(ranked))
+    return ranked
+
+
 def size(problem, settings, start=(), report=None):
     """Both stages; returns (best Evaluation, refiner, hand results)."""
-    ranked = hand_search(problem.space, hand_scorer(problem), settings.hand_count, settings.seed,
-                         start, problem.workers, report, screen=area_screen(problem))
+    ranked = hand_stage(problem, settings, start, report)
     feasible = [result for result in ranked if result.feasible]
-    if not feasible:
-        best = ranked[0]
-        raise SizeError("no candidate of the hand stage meets every row; unmet rows: "
-                        + ", ".join(unmet_rows(best.checks))
-                        + " (best candidate: " + "; ".join(
-                            line.strip() for line in worst_lines(
-                                [check for check in best.checks if not check.met])) + ")")
 
     population = distinct_population(feasible, settings.population, problem.space)
     refiner = refine(problem, "hand_first", population, settings.generations,
@@ -804,12 +901,13 @@ def black_box(problem, settings, report=None):
 
 def not_judged(problem):
     names = {bench.name for bench in problem.bench_list}
-    hand = {"hold_snm", "read_no_flip", "write_time", "hold_leakage", "cell_area",
+    hand = {"hold_snm", "read_no_flip", "write_time", "cell_area",
             "read_snm_any_load", "read_snm_mc_mean"}
     missing = []
     for row in problem.binding_rows:
         bench = row.figure.partition(".")[0]
-        if bench in names or row.name in hand or (row.samples and bench == "hold"):
+        leakage = row.figure == LEAKAGE_FIGURE and row.max is not None
+        if bench in names or row.name in hand or leakage or (row.samples and bench == "hold"):
             continue
         missing.append(row.name)
     return missing

@@ -66,10 +66,14 @@ The margins that the two stages hold are given in the following table. The hand 
 | write_time, write_time_mc | write.t90_ns, printed only if both bits settled | 0.35 ns | t90 of the worse edge | 0.35 ns |
 | write_time | | | settling of Q, QB and X before TH closes | 0.2 ns inside the 1.0 ns of W |
 | read_after_write | write.read_after_write_flips | no lost bit | | |
-| hold_leakage | leakage.ileak_na at tt | 0.2 nA | sum of off currents at tt | 0.3 nA |
+| hold_leakage, and any other binding row of leakage.ileak_na | leakage.ileak_na at the row's corners (tt for hold_leakage) | 0.2 nA | sum of off currents at the row's corners | 0.3 nA |
 | cell_area | layout plan | none | layout plan | none |
 
 A butterfly with one lobe has a read SNM of zero whatever the sizes, so where the hand model finds one, the first stage follows the DC divider of Q against the trip point of inverter 1 instead, which is negative past it. The schematic leaves out the wiring of the layout, so the write and read SNM margins leave room for it and for the spread under mismatch. An earlier sizing with the same command, holding 0.2 ns on the write and 70 mV on the read SNM, gave a 28.08 um2 cell whose extracted write took 0.843 ns at ss_cold (0.949 ns in the worst of 40 samples) and whose read SNM at sf_cold kept only 9.3 mV of mean less 4 sigma, so the margins were widened and the cell sized again.
+
+When no candidate of the hand stage meets every row, the sizer stops with an error that names the unmet rows of the best candidate and the rows that conflict with them. For each unmet row it gives the count of candidates that meet it, and the other rows that those candidates miss, with the best hand figure of each.
+
+The stretch row hold_leakage_hot (at most 1 nA at ff_hot) gives such an error once it is made binding. `alybitsizer study-leakage --sizes FILE --out FILE.md` runs the hand stage with that row binding, which ends in that error, and then runs three attempts derived from the sizes file on the schematic netlist in ngspice. The attempts put the standard pfet in MP1, MP2 and MPW, which each see the full supply in some hold state, first at the given W and L and then widened to 1.2 and 1.7 um. The section that it writes gives the leakage at ff_hot and tt, the worst write of each edge, the flips of read_no_flip at every corner, the worst hold SNM and the cell area of the layout plan for each attempt. `size --compare` appends the same section, for the sizes just written, to its comparison document as section 2, and the attempts' sizes files are written beside either document. On 4 cores the study of the committed sizes took 1331 s, of which the hand stage of 8000 candidates took 1196 s and the 92 ngspice runs 135 s.
 
 `alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `make test`.
 
