@@ -270,10 +270,108 @@ finding is listed in the following table with the part that covers it.
        n-diffusion must stay 0.34 um from the N-well (difftap.9), and a
        3.08 um diffusion would make the cell about 31 um2.
      - The read nfet stays across the width of the cell.
-     - Met. The sized read nfet (nfet_01v8 0.42/1.91 um) is drawn across
-       the width, and the cell measures 6.74 by 4.22 um. In
-       signoff run signoff/sram10t.toml on the sized cell, cell_area is
-       28.44 um2 against at most 30 um2, and the lone cell and its 2x2 and
-       3x3 arrays are clean in the kit's KLayout deck, in Magic's full rules
-       and in LVS.
+     - Met. The sized read nfet (nfet_01v8 0.42/2.89 um) is drawn across
+       the width in a strip of its own along the VSS edge, and the cell
+       measures 4.78 by 4.20 um. In signoff run signoff/sram10t.toml on the
+       sized cell, cell_area is 20.08 um2 against at most 30 um2, and the
+       lone cell and its 2x2 and 3x3 arrays are clean in the kit's KLayout
+       deck, in Magic's full rules and in LVS.
 
+
+4. Review of the denser floorplan
+=================================
+
+The floorplan of the 10T cell in "Floorplan of the 10T Cell" was given to
+one reviewer, with the specification and the plan, before it was drawn. The
+review worked from the rules alone, with gate lengths of 0.35 um where the
+plan gave none, and ran no tool. Each finding is listed in the following
+table with the part that covers it. Several findings were met by changes
+made while the floorplan was drawn, and the floorplan document describes
+the cell as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - F1
+     - high
+     - A pad licon centred on a gate of 0.35 um leaves 0.145 um between its
+       li and the li strap of the next contact, against li.3 0.17 um, at
+       the Q strap between the pads of MNH and MNW, at the VSS strap beside
+       the inverter-1 pad and at the X strap beside the inverter-2 pad.
+     - Each inverter gate keeps 0.34 um (li.1 and li.3) from the contacts
+       on either side, and the Q contact of MNR sits under the inverter-1
+       pad, so no Q strap passes between the pads of MNH and MNW. The pads
+       of the bands carry their li along x, and the li of every row contact
+       ends flush with the row, so a band pad's li keeps 0.19 um from it.
+     - Met. In signoff run signoff/sram10t.toml on the sized cell, the lone
+       cell and its mirrored 2x2 and 3x3 arrays are clean in the kit's
+       KLayout deck and in Magic's full rules, and match in LVS. A seeded
+       sweep of 80 random sizes, each device of a random flavour, through
+       signoff's drc and lvs of the same three layouts, run once from a
+       script outside the project, was clean.
+       tests/test_layout.py plans and draws 150 random candidates of the
+       sizer's search space.
+   * - F2
+     - medium
+     - The npc boxes of the pads of MNH and MNW, and of MPH and MPW, lie
+       0.26 um apart against npc.2 0.27 um.
+     - The npc of the pads of one band is one box wherever two pads lie
+       closer than npc.2.
+     - Met, in the same runs.
+   * - F3
+     - medium
+     - The met2 segment of MPW and the via1 of MNW need 0.41 um between
+       centres, and a DIN line on the next track at 0.28 um pitch would
+       short WB to DIN.
+     - Every met2 track is placed from the rule table: MPW's segment 0.41 um
+       right of MNW's, DIN 0.35 um further, the stack of MPR and DOUT 0.35 um
+       apart beyond, and the width is taken from that chain.
+     - Met, in the same runs.
+   * - F4
+     - medium
+     - Magic keeps a low-threshold gate 0.415 um from a standard one across
+       the source or drain (lvtn.3c), so a change of flavour inside a row
+       fails where the contacted region is 0.28 um.
+     - A contact between devices of different flavours keeps half of
+       lvtn.4b and lvtn.3c on each side, as in the first floorplan, and the
+       plan's area counts it. The sizer keeps its free choice of flavours.
+     - Met, in the same runs and sweep.
+   * - F5
+     - medium
+     - Implants that end short of the cell edge leave gaps under nsd.1 and
+       lvtn.1a between mirrored copies.
+     - nsdm over the n-tap, psdm over the p-tap, the row implants and every
+       lvtn box that reaches an end island are drawn to the cell edge.
+       cell_area is signoff's bounding box, which equals the boundary
+       (tests/test_layout.py: test_area_of_plan_equals_gds_bounding_box).
+     - Met, in the same runs.
+   * - F6
+     - medium
+     - An estimate of 5.64 by 5.22 um, 29.4 um2, with the long read nfet of
+       the plan, within 2% of cell_area and 9.4 um2 over cell_area_dense.
+     - The sizer scores the generator's own plan, and both area rows are
+       judged after `make size`.
+     - Measured. The sized cell is 4.78 by 4.20 um, 20.08 um2, in signoff
+       run signoff/sram10t.toml, so cell_area is met and cell_area_dense is
+       missed by 0.08 um2 (alybitsizer:stretch:cell_area_dense).
+   * - F7
+     - low
+     - Magic keeps a poly licon 0.235 um from a p-tap (licon.9 with psdm),
+       not the 0.19 um of licon.14.
+     - The licon of the gate contact of MNR keeps at least 0.275 um from
+       the p-tap, because its met1 must clear the mcons of the rail over the
+       tap. The inverter-1 pad lies at the far end of MNR from the tap.
+     - Met, in the same runs.
+   * - F8
+     - low
+     - R and RB face the next row's R and RB across the VSS and VDD edges,
+       and must stay 0.15 um from the edge with their widening at via2.
+     - Both lines lie 0.41 um from their edge, and the rule table's seam
+       distance includes m3.2 and m3.4.
+     - Met, in the same runs.

@@ -198,3 +198,15 @@ def test_bands_and_parts_add_up_to_the_cell():
     assert sum(value for _, value in plan.heights()) == pytest.approx(plan.height, abs=1e-6)
     assert sum(value for _, value in plan.widths()) == pytest.approx(plan.width, abs=1e-6)
     assert dict(plan.heights())["read strip"] == pytest.approx(VALID_DEVICES["MNR"]["w"])
+
+
+@pytest.mark.parametrize("n_span, p_span, joins", [
+    ([0.0, 2.0], [1.62, 3.0], True),      # overlap of exactly lvtn.1a
+    ([0.0, 2.0], [1.625, 3.0], False),    # overlap just short of it
+    ([0.0, 1.0], [1.385, 3.0], True),     # apart by just over lvtn.1a
+    ([0.0, 1.0], [1.375, 3.0], False),    # apart by just less
+])
+def test_low_threshold_spans_join_across_the_gap_only_when_clean(n_span, p_span, joins):
+    assert sram10t.lvtn_joins([n_span], [p_span]) is joins
+    assert sram10t.lvtn_joins([p_span], [n_span]) is joins
+    assert sram10t.lvtn_joins([], [p_span]) is True

@@ -180,7 +180,7 @@ def test_rows_of_the_limits_files_are_planned():
     plans = {entry.row.name: entry
              for entry in mismatch.plan(rows, sim.benches(config), loaded.corners)}
     assert {"hold_snm_mc_mean", "hold_snm_mc500_sigma", "read_margin_mc_mean"} <= set(plans)
-    assert [corner.name for corner in plans["read_no_flip_mc"].corners] == ["sf_cold"]
+    assert [corner.name for corner in plans["read_no_flip_mc"].corners] == ["sf_hot"]
     assert plans["hold_snm_mc_sigma"].corners[0].vdd == 0.9
     assert plans["write_time_mc"].corners[0].name == "ss_cold"
 

@@ -186,3 +186,23 @@ def test_command_refuses_a_missing_sizes_file(tmp_path, capsys):
     assert status == cli.EXIT_BAD_INPUT
     assert "none.sizes.yaml" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_study_is_appended_as_a_new_section_only():
+    text = "# Sizing Comparison\n\n## 1. Searches\n\nBody.\n"
+    joined = study.appended(text, "## 2. Hot hold leakage\n\nRows.\n", 2)
+    assert joined.startswith(text.rstrip("\n"))
+    assert joined.endswith("## 2. Hot hold leakage\n\nRows.\n")
+    with pytest.raises(study.StudyError):
+        study.appended(text, "## 1. Hot hold leakage\n", 1)
+    with pytest.raises(study.StudyError):
+        study.appended("  \n", "## 2. Hot hold leakage\n", 2)
+
+
+def test_study_command_refuses_a_missing_document_before_running(tmp_path, capsys):
+    from alybitsizer import cli
+    status = cli.main(["study-leakage", "--out", str(tmp_path / "none.md"), "--section", "2",
+                       "--work", str(tmp_path / "work")])
+    assert status == 2
+    assert "no document" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()

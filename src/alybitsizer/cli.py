@@ -343,9 +343,23 @@ def run_study_leakage(arguments):
         words += ["--config", arguments.config]
     words += ["--hand-count", arguments.hand_count, "--seed", arguments.seed,
               "--out", arguments.out]
+    if arguments.section:
+        words += ["--section", arguments.section]
     command = command_line(*words)
     settings = sizing.Settings(hand_count=arguments.hand_count, seed=arguments.seed)
     out = Path(arguments.out)
+
+    # An appended study needs its document before the long runs start
+    existing = None
+    if arguments.section:
+        if not out.is_file():
+            raise InputError(f"{arguments.out}: no document to append section "
+                             f"{arguments.section} to")
+        existing = out.read_text()
+        try:
+            study.appended(existing, "", arguments.section)
+        except study.StudyError as error:
+            raise InputError(f"{arguments.out}: {error}") from None
 
     started = time.monotonic()
     try:
@@ -360,7 +374,11 @@ def run_study_leakage(arguments):
         print(f"alybitsizer: {error}; {arguments.out} not written", file=sys.stderr)
         return EXIT_FAILED
 
-    files = {out.name: study.document(leakage, conditions, command, out.stem)}
+    if existing is None:
+        files = {out.name: study.document(leakage, conditions, command, out.stem)}
+    else:
+        files = {out.name: study.appended(existing, study.section(
+            leakage, conditions, arguments.section, command, out.stem), arguments.section)}
     files.update(study.sizes_files(leakage.attempts, out.stem, arguments.sizes, command))
     for path in atomic.write_files(files, out.parent):
         print(f"wrote {path}")
@@ -485,6 +503,7 @@ def parser():
     leakage.add_argument("--hand-count", type=int, default=8000, help="candidates of the hand stage")
     leakage.add_argument("--seed", type=int, default=1)
     leakage.add_argument("--out", required=True, help="markdown file of the study")
+    leakage.add_argument("--section", type=int, help="append the study to the existing --out document as this section")
     leakage.add_argument("--work", default="build/study_leakage", help="folder of the runs")
     leakage.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
     leakage.set_defaults(run=run_study_leakage)

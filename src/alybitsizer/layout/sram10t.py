@@ -86,13 +86,6 @@ SEAM_POLY_PAD = max(PAD_HALF + rule("poly.2") / 2, LI_LONG + rule("li.3") / 2,
 N_ROW = ("MN1", "MN2", "MNH", "MNW")
 P_ROW = ("MP1", "MP2", "MPH", "MPW")
 
-# Word line of each transmission gate
-GATE_LINES = {
-    "MNH": "WB", "MPH": "W",
-    "MNW": "W",  "MPW": "WB",
-    "MNR": "R",  "MPR": "RB",
-}
-
 # Word lines from the bottom of the cell to the top
 LINE_ORDER = ("R", "WB", "W", "RB")
 
@@ -120,6 +113,20 @@ def _merge_spans(spans, bridge=0.0):
         else:
             merged.append(list(span))
     return merged
+
+
+def lvtn_joins(n_spans, p_spans):
+    """Whether the low-threshold spans of two rows may join across the gap.
+
+    They may where every pair that lies within lvtn.1a overlaps by at least
+    lvtn.1a.
+    """
+    for n_span in n_spans:
+        for p_span in p_spans:
+            overlap = min(n_span[1], p_span[1]) - max(n_span[0], p_span[0])
+            if -rule("lvtn.1a") < overlap < rule("lvtn.1a") - 1e-9:
+                return False
+    return True
 
 
 def _clear_of(x, others, distance):
@@ -332,15 +339,7 @@ class Plan:
                 spans[-1][1] = self.width
             self.lvtn[row] = spans
 
-        # Spans of the two rows join across the gap only where every pair
-        # that lies within lvtn.1a overlaps by at least lvtn.1a.
-        shared = True
-        for n_span in self.lvtn["n"]:
-            for p_span in self.lvtn["p"]:
-                overlap = min(n_span[1], p_span[1]) - max(n_span[0], p_span[0])
-                if overlap > -rule("lvtn.1a") and overlap < rule("lvtn.1a") - 1e-9:
-                    shared = False
-        self.lvtn_shared = shared
+        self.lvtn_shared = lvtn_joins(self.lvtn["n"], self.lvtn["p"])
 
     # -----------------------------------------------------------------------
     # Taps and the gate stack of MNR

@@ -17,7 +17,7 @@ from .sram10t import (
     LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
     SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
-    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF,
+    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, lvtn_joins,
     PlanError, _is_lvt, _island, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
 )
@@ -174,15 +174,7 @@ class Plan:
                     spans[-1][1] = self.width
             self.lvtn[row] = spans
 
-        # Spans of the two rows join across the gap only where every pair
-        # that lies within lvtn.1a overlaps by at least lvtn.1a.
-        shared = True
-        for n_span in self.lvtn["n"]:
-            for p_span in self.lvtn["p"]:
-                overlap = min(n_span[1], p_span[1]) - max(n_span[0], p_span[0])
-                if overlap > -rule("lvtn.1a") and overlap < rule("lvtn.1a") - 1e-9:
-                    shared = False
-        self.lvtn_shared = shared
+        self.lvtn_shared = lvtn_joins(self.lvtn["n"], self.lvtn["p"])
 
     # -----------------------------------------------------------------------
     # Taps and rail contacts

@@ -4,9 +4,9 @@ alybitsizer sizes transmission-gate SRAM bitcells on SKY130 at a supply of 1.2 V
 
 ## 1. Design
 
-The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and mirrored 2x2 and 3x3 arrays are all built from it. The sized cell measures 6.74 by 4.22 um (28.44 um2).
+The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and mirrored 2x2 and 3x3 arrays are all built from it. The sized cell measures 4.78 by 4.20 um (20.08 um2).
 
-The cell is read-stable into any load on Data_Out. With Data_Out held at either rail and R asserted, its read butterfly keeps two lobes at every corner and under mismatch, so a read cannot flip it however long the line takes to charge, and the load sets only the access time. The read nfet MNR is a long standard nfet (0.42/1.91 um), so the hold path of MP2 and TH wins against it, and the read of a 1 rests mainly on MPR, a standard pfet of 0.69/0.59 um. MNR is drawn across the width of the cell, because n-diffusion must keep 0.34 um from the N-well of the upper half (difftap.9).
+The cell is read-stable into any load on Data_Out. With Data_Out held at either rail and R asserted, its read butterfly keeps two lobes at every corner and under mismatch, so a read cannot flip it however long the line takes to charge, and the load sets only the access time. The read nfet MNR is a long standard nfet (0.42/2.89 um), so the hold path of MP2 and TH wins against it, and the read of a 1 rests mainly on MPR, a standard pfet of 0.55/0.35 um. MNR is drawn along the VSS edge in a strip of its own, because n-diffusion must keep 0.34 um from the N-well of the upper half (difftap.9).
 
 The cell ports are listed in the following table, in the order of the subcircuit.
 
@@ -18,9 +18,11 @@ The cell ports are listed in the following table, in the order of the subcircuit
 | R, RB | input | read select and its complement, horizontal met3 |
 | VDD, VSS | supply | 1.2 V and ground, met1 rails on the top and bottom edges and met2 on the side edges |
 
-The layout places the nfets in one row and the pfets in an N-well row, each with its own tap, so a lone cell is tied and the cell is clean when mirrored about any edge. The storage nodes carry the labels Q, QB and X for probing.
+The layout places MNR alone along the VSS edge, the other nfets in one row above it and the pfets in an N-well row, as described in "Floorplan of the 10T Cell", sections 1 to 3. The cell has its own p-tap and n-tap, so a lone cell is tied, and the cell is clean when mirrored about any edge. The p-tap touches the VSS and side edges, so mirrored copies share it, and every other same-net shape that faces a mirrored copy keeps at least 0.02 um over its spacing rule. The storage nodes carry the labels Q, QB and X for probing.
 
-The 6T peer has two cross-coupled inverters and two nfet access devices, sized in design/sram6t.sizes.yaml. Its schematic, symbol and layout are built from that file in the same way. It is drawn to the same primitives and rules as the 10T cell, with both inverters' gates running through the nfet and pfet rows and a met1 word line, in 3.22 by 3.44 um (11.08 um2). Its ports are listed in the following table, in the order of the subcircuit.
+The cell misses the stretch row cell_area_dense (at most 20 um2) by 0.08 um2. Its width is set by the pfet row, two diffusion islands with the 0.27 um gap between them and 0.18 um of N-well at each side edge of a lone cell. Its height is the sum of the nfet row (0.43 um), the pfet row (0.70 um), MNR (0.42 um) and four bands that rules alone set: 0.545 um below MNR for its gate contact, 0.78 um between MNR and the nfet row, where the gate contacts of inverter 1, MNH and MNW must keep poly.2 from the long gate of MNR, 0.595 um between the rows and 0.73 um above the pfet row for the n-tap and the gate contacts of the top band.
+
+The 6T peer has two cross-coupled inverters and two nfet access devices, sized in design/sram6t.sizes.yaml. Its schematic, symbol and layout are built from that file in the same way. It is drawn to the same rule table and seam margins as the 10T cell, with both inverters' gates running through the nfet and pfet rows, inverter 2 contacted above the pfet row and a met1 word line, in 3.18 by 2.84 um (9.03 um2), as described in "Floorplan of the 6T Peer Cell". Its ports are listed in the following table, in the order of the subcircuit.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -51,7 +53,7 @@ No make goal runs the device stage. `alybitsizer characterise` sweeps ID of each
 
 `make size` runs `alybitsizer size`, which sizes the cell in two stages and rewrites design/sram10t.sizes.yaml and the committed views. Neither stage is given a start candidate. The first stage scores 8000 candidates of flavour, W and L on the hand model (alybitsizer.model) at the seven corners of both locked files, with a margin on each row. It draws a quarter of them at random, with small devices drawn more often, and evolves the best 40 by differential evolution on the snapped grid for the rest. A candidate whose layout plan is over the cell_area row is scored on its area alone, without the hand model, and is not counted. The second stage refines the 8 best by differential evolution (scipy, seed 1, 24 candidates at most, of which repeats are run once) with ngspice runs, on the schematic netlist, of every bench that a binding row of signoff/sram10t.toml names, at the corners where the row holds. Benches that feed only stretch rows are not run, and a mismatch row is judged on one nominal run at its corner. The objective is the cell area of the layout generator's own plan, with the total gate area breaking ties. The chosen candidate is then run on the schematic netlist for every mismatch row, with the spec file's count and seed, and the sizes file's header records those figures. `alybitsizer size --cell sram6t` sizes the peer on its own criteria (see alybitsizer.peer).
 
-The run that made the committed sizes scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1307 s on 8 cores, and its first candidate in ngspice already met every limit, margins aside. Its mismatch runs of the chosen candidate took another 115 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took 639 s and 720 ngspice runs without reaching a candidate that met every row. A second pair of searches with seed 2 (`alybitsizer size --seed 2 --compare doc/sizing_seed2.md --out build/size_seed2/sram10t.sizes.yaml`) gave the same picture in doc/sizing_seed2.md: the hand-first search met the limits after 90 ngspice runs and ended at 28.43 um2 in 1258 s, and the black box reached no candidate that met every row in 720 runs (513 s). The seed-2 sizes differ from the committed ones (MPR a low-threshold pfet of 0.42/0.94 um) and were neither committed nor signed off.
+The run that made the committed sizes, on the floorplan of "Floorplan of the 10T Cell", scored 8000 hand candidates and ran 24 candidates in ngspice, with 720 ngspice runs, in 1272 s on 8 cores, and every one of the 8 candidates of its first generation met every limit, margins aside. Its mismatch runs of the chosen candidate took another 111 s, and the whole of `make size`, with the black box and the peer, 2033 s. doc/sizing.md compares it with a plain black-box search of the same count and seed, also without a start candidate, which took 583 s and 720 ngspice runs without reaching a candidate that met every row. A second pair of searches with seed 2 on the first floorplan (`alybitsizer size --seed 2 --compare doc/sizing_seed2.md --out build/size_seed2/sram10t.sizes.yaml`) gave the same picture in doc/sizing_seed2.md: the hand-first search met the limits after 90 ngspice runs and ended at 28.43 um2 in 1258 s, and the black box reached no candidate that met every row in 720 runs (513 s). The seed-2 sizes differ from the committed ones (MPR a low-threshold pfet of 0.42/0.94 um) and were neither committed nor signed off.
 
 The margins that the two stages hold are given in the following table. The hand stage holds wider margins where the hand model is known to read optimistic, so that its best candidates still clear the margins of the second stage.
 
@@ -123,13 +125,13 @@ The figures below came from `signoff run signoff/sram10t.toml` on the committed 
 
 | Row | Worst figure and corner | Other corners | Limit |
 |---|---|---|---|
-| hold_snm | 385.9 mV at ff_hot | 456.0 mV tt, 516.9 mV ss_cold | at least 250 mV |
-| hold_snm_mc_mean | 343.5 mV, mean of 40 samples at tt and 0.9 V | | at least 80 mV |
-| hold_snm_mc_4sigma (goal) | 307.8 mV (sigma 8.9 mV) | | at least 80 mV |
+| hold_snm | 414.5 mV at ff_hot | 469.7 mV tt, 518.7 mV ss_cold | at least 250 mV |
+| hold_snm_mc_mean | 345.7 mV, mean of 40 samples at tt and 0.9 V | | at least 80 mV |
+| hold_snm_mc_4sigma (goal) | 305.9 mV (sigma 10.0 mV) | | at least 80 mV |
 | read_no_flip | 0 flips at every corner, every read complete | | at most 0 |
-| write_time | 0.515 ns at ss_cold | 0.405 ns tt, 0.359 ns ff_hot | at most 1.0 ns |
-| hold_leakage | 0.686 nA at tt | | at most 1.0 nA |
-| cell_area | 28.44 um2 (6.74 by 4.22 um) | | at most 30 um2 |
+| write_time | 0.576 ns at ss_cold | 0.447 ns tt, 0.383 ns ff_hot | at most 1.0 ns |
+| hold_leakage | 0.680 nA at tt | | at most 1.0 nA |
+| cell_area | 20.08 um2 (4.78 by 4.20 um) | | at most 30 um2 |
 | pattern_errors | not measured, the 8x8 tile is not built yet | | at most 0 |
 
 The project's own rows are given in the following table.
@@ -137,46 +139,46 @@ The project's own rows are given in the following table.
 | Row | Figure | Limit |
 |---|---|---|
 | read_after_write | 0 bits lost at every corner, R asserted 0.5 ns after W falls | at most 0 |
-| read_no_flip_mc | 0 flips in each of 40 samples at ff_hot | at most 0 |
-| read_margin_mc_mean | 426.5 mV, sigma 8.7 mV, at ff_hot (least margin of the CI corners: 442.7 mV tt, 430.0 mV ss_cold, 428.1 mV ff_hot) | at least 0 |
-| read_margin_mc_4sigma (goal) | 391.8 mV | at least 0 |
-| write_time_mc | worst 0.565 ns of 40 samples at ss_cold | at most 1.0 ns |
-| read_snm_any_load | 204.3 mV at ss_cold (263.6 mV tt, 232.9 mV ff_hot) | at least 1 mV |
-| read_snm_mc_mean | 206.7 mV, sigma 12.4 mV, 40 samples at ss_cold | at least 1 mV |
-| read_snm_mc_4sigma (goal) | 157.0 mV | at least 0 |
+| read_no_flip_mc | 0 flips in each of 40 samples at ss_cold | at most 0 |
+| read_margin_mc_mean | 377.3 mV, sigma 11.8 mV, at ss_cold (least margin of the CI corners: 384.8 mV tt, 374.1 mV ss_cold, 382.8 mV ff_hot) | at least 0 |
+| read_margin_mc_4sigma (goal) | 330.3 mV | at least 0 |
+| write_time_mc | worst 0.637 ns of 40 samples at ss_cold | at most 1.0 ns |
+| read_snm_any_load | 220.2 mV at ss_cold (272.7 mV tt, 236.0 mV ff_hot) | at least 1 mV |
+| read_snm_mc_mean | 218.3 mV, sigma 11.7 mV, 40 samples at ss_cold | at least 1 mV |
+| read_snm_mc_4sigma (goal) | 171.5 mV | at least 0 |
 
 The stretch rows gate nothing and are given in the following table.
 
 | Row | Figure | Target |
 |---|---|---|
 | read_access | in the table below | Table I of the reference paper |
-| cell_area_dense | 28.44 um2, missed | at most 20 um2 |
-| hold_leakage_hot | 124.9 nA at ff_hot, missed | at most 1 nA |
+| cell_area_dense | 20.08 um2, missed by 0.08 um2 | at most 20 um2 |
+| hold_leakage_hot | 136.3 nA at ff_hot, missed, out of reach with the binding rows (Sizing Comparison, section 2) | at most 1 nA |
 | read_snm | as read_snm_any_load | none |
-| peer_read_snm | 212.3 mV at ff_hot, 222.2 mV tt, 231.4 mV ss_cold | none |
-| write_trip | 567.9 mV ss_cold, 591.1 mV tt, 595.5 mV ff_hot | none |
-| retention_voltage | 230 mV tt, 260 mV ss_cold, 330 mV ff_hot | none |
+| peer_read_snm | 212.1 mV at ff_hot, 222.0 mV tt, 231.2 mV ss_cold | none |
+| write_trip | 573.5 mV ss_cold, 604.6 mV tt, 619.7 mV ff_hot | none |
+| retention_voltage | 220 mV tt, 260 mV ss_cold, 320 mV ff_hot | none |
 
 The cell keeps its bit in a read into every load of the reference paper's sweep at every corner, so the access bench gives a figure at each point. The read access times (t50 from R to Data_Out, worse edge) are given in the following table, from the same run for the CI corners and from `make full` for sf_cold, the slowest corner. A read grows linearly with the load, because the read current through MPR and MNR sets it. The reference paper's figures (1.43 to 6.19 ns at 90 nm) are not a target at 1.2 V on SKY130 with a read nfet sized for stability.
 
 | Load (fF) | tt (ns) | ss_cold (ns) | ff_hot (ns) | sf_cold (ns) |
 |---:|---:|---:|---:|---:|
-| 250 | 42.2 | 86.2 | 27.5 | 94.4 |
-| 500 | 83.7 | 170.9 | 54.5 | 187.1 |
-| 750 | 125.2 | 255.5 | 81.6 | 279.7 |
-| 1000 | 166.7 | 340.1 | 108.7 | 372.4 |
+| 250 | 40.4 | 82.2 | 26.1 | 97.0 |
+| 500 | 80.2 | 162.7 | 51.9 | 192.0 |
+| 750 | 119.9 | 243.3 | 77.7 | 286.9 |
+| 1000 | 159.7 | 323.8 | 103.6 | 381.8 |
 
-`make full` (`signoff run signoff/sram10t_full.toml`, 146 s of wall time on 8 cores) met every binding row and every project row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 372.9 mV at fs_hot, no flip in any read, a write of 0.515 ns at ss_cold and a mean hold SNM of 343.8 mV with a sigma of 7.6 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 313.3 mV). At sf_cold, where read stability is worst, no sample of 40 flipped, Q kept a mean of 340.1 mV from the trip point with a sigma of 12.2 mV, and the read SNM had a mean of 85.2 mV with a sigma of 17.1 mV (mean less 4 sigma 17.0 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
+`make full` (`signoff run signoff/sram10t_full.toml`, 234 s of check time on 8 cores, shared with a leakage study) met every binding row and every project row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
 
 | Corner | sram10t read SNM (mV) | sram6t read SNM (mV) |
 |---|---:|---:|
-| tt | 263.6 | 222.2 |
-| ss_cold | 204.3 | 231.4 |
-| ff_hot | 232.9 | 212.3 |
-| sf_cold | 81.8 | 157.6 |
-| sf_hot | 240.2 | 163.3 |
-| fs_cold | 253.8 | 268.8 |
-| fs_hot | 214.8 | 279.5 |
+| tt | 272.7 | 222.0 |
+| ss_cold | 220.2 | 231.2 |
+| ff_hot | 236.0 | 212.1 |
+| sf_cold | 101.1 | 157.5 |
+| sf_hot | 252.6 | 163.0 |
+| fs_cold | 262.9 | 268.6 |
+| fs_hot | 179.0 | 279.3 |
 
 The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held at each rail, while the 6T figure is the usual read butterfly with both bit lines at vdd. The 10T cell is weakest at sf_cold, where the kit's slow pfets weaken the hold path of MP2 and TH against the read nfet.
 
