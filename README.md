@@ -75,31 +75,31 @@ A butterfly with one lobe has a read SNM of zero whatever the sizes, so where th
 
 When no candidate of the hand stage meets every row, the sizer stops with an error that names the unmet rows of the best candidate and the rows that conflict with them. For each unmet row it gives the count of candidates that meet it, and the other rows that those candidates miss, with the best hand figure of each.
 
-The stretch row hold_leakage_hot (at most 1 nA at ff_hot) gives such an error once it is made binding. `alybitsizer study-leakage --sizes FILE --out FILE.md` runs the hand stage with that row binding, which ends in that error, and then runs three attempts derived from the sizes file on the schematic netlist in ngspice. The attempts put the standard pfet in MP1, MP2 and MPW, which each see the full supply in some hold state, first at the given W and L and then widened to 1.2 and 1.7 um. The section that it writes gives the leakage at ff_hot and tt, the worst write of each edge, the flips of read_no_flip at every corner, the worst hold SNM and the cell area of the layout plan for each attempt. `size --compare` appends the same section, for the sizes just written, to its comparison document as section 2, and the attempts' sizes files are written beside either document. On 4 cores the study of the committed sizes took 1331 s, of which the hand stage of 8000 candidates took 1196 s and the 92 ngspice runs 135 s.
+The stretch row hold_leakage_hot (at most 1 nA at ff_hot) gives such an error once it is made binding. `alybitsizer study-leakage --sizes FILE --out FILE.md` runs the hand stage with that row binding, which ends in that error, and then runs three attempts derived from the sizes file on the schematic netlist in ngspice. The attempts put the standard pfet in MP1, MP2 and MPW, which each see the full supply in some hold state, first at the given W and L and then widened to 1.2 and 1.7 um. The section that it writes gives the leakage at ff_hot and tt, the worst write of each edge, the flips of read_no_flip at every corner, the worst hold SNM and the cell area of the layout plan for each attempt. `size --compare` appends the same section, for the sizes just written, to its comparison document as section 2, and `study-leakage --section N` appends it to an existing document. The attempts' sizes files are written beside the document. Section 2 of doc/sizing.md was appended so to the comparison of the committed run, in 971 s on 8 cores, of which the hand stage took 900 s (6820 candidates, when five generations gave no new one) and the 92 ngspice runs 71 s. With standard pfets the attempts leak 0.054 nA at ff_hot, but a write of a 1 takes 2.1 to 4.3 ns at the cold corners, and every candidate of the hand stage that meets read_snm_any_load, read_snm_mc_mean or write_time misses hold_leakage_hot, so the row is out of reach with the binding rows.
 
 `alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `make test`.
 
 | Row | Corner | Hand | Schematic | Extracted |
 |---|---|---:|---:|---:|
-| hold_snm (mV) | tt | 451.0 | 450.4 | 456.0 |
-| hold_snm (mV) | ss_cold | 508.1 | 513.0 | 516.9 |
-| hold_snm (mV) | ff_hot | 378.6 | 378.8 | 385.9 |
-| read_snm (mV) | tt | 265.1 | 263.4 | 263.6 |
-| read_snm (mV) | ss_cold | 213.5 | 206.0 | 204.3 |
-| read_snm (mV) | ff_hot | 226.6 | 227.2 | 232.9 |
-| read_snm (mV) | sf_cold | 101.1 | 84.4 | 81.8 |
-| read margin (mV) | tt | 445.0 | 430.5 | 442.7 |
-| read margin (mV) | ss_cold | 463.1 | 419.4 | 430.0 |
-| read margin (mV) | ff_hot | 419.2 | 420.8 | 428.1 |
-| write_time (ns) | tt | 0.299 | 0.284 | 0.405 |
-| write_time (ns) | ss_cold | 0.397 | 0.349 | 0.515 |
-| write_time (ns) | ff_hot | 0.251 | 0.260 | 0.359 |
-| hold_leakage (nA) | tt | 0.678 | 0.686 | 0.686 |
-| read_access at 250 fF (ns) | tt | 40.19 | 41.62 | 42.20 |
-| read_access at 250 fF (ns) | ss_cold | 81.44 | 85.20 | 86.20 |
-| read_access at 250 fF (ns) | ff_hot | 26.48 | 27.05 | 27.48 |
+| hold_snm (mV) | tt | 464.2 | 463.1 | 469.7 |
+| hold_snm (mV) | ss_cold | 511.8 | 513.8 | 518.7 |
+| hold_snm (mV) | ff_hot | 407.3 | 406.5 | 414.5 |
+| read_snm (mV) | tt | 263.7 | 269.7 | 272.7 |
+| read_snm (mV) | ss_cold | 220.6 | 219.0 | 220.2 |
+| read_snm (mV) | ff_hot | 227.3 | 229.2 | 236.0 |
+| read_snm (mV) | sf_cold | 118.9 | 99.0 | 101.1 |
+| read margin (mV) | tt | 414.9 | 366.0 | 384.8 |
+| read margin (mV) | ss_cold | 462.5 | 357.5 | 374.1 |
+| read margin (mV) | ff_hot | 366.6 | 362.0 | 382.8 |
+| write_time (ns) | tt | 0.367 | 0.347 | 0.447 |
+| write_time (ns) | ss_cold | 0.507 | 0.437 | 0.576 |
+| write_time (ns) | ff_hot | 0.298 | 0.308 | 0.383 |
+| hold_leakage (nA) | tt | 0.694 | 0.680 | 0.680 |
+| read_access at 250 fF (ns) | tt | 37.65 | 40.34 | 40.38 |
+| read_access at 250 fF (ns) | ss_cold | 69.51 | 81.98 | 82.17 |
+| read_access at 250 fF (ns) | ff_hot | 25.20 | 26.09 | 26.10 |
 
-The hold SNM predictions lie within 1.5% of the schematic at all seven corners, and no corner is a miss. The hand read SNM lies within 4.1% of the schematic at six corners and reads 17 mV (19.8%) high at sf_cold, the corner that binds it, which the wider margin of the first stage covers. The read margin is the closest approach of Q to the trip point of inverter 1 during a read into 50 fF (read_disturb.margin_mv), and its least value on the schematic is 322.5 mV at sf_hot. The hand write time leaves out the wiring of the layout, which adds 0.10 to 0.17 ns after extraction. The extracted read SNM at sf_cold comes from `make full`, and the extracted read margins were read from the read_disturb logs of the signoff run.
+The hold SNM predictions lie within 1.3% of the schematic at all seven corners, and no corner is a miss. The hand read SNM lies within 2.8% of the schematic at six corners and reads 19.9 mV (20.1%) high at sf_cold, the corner that binds it, which the wider margin of the first stage covers. The read margin is the closest approach of Q to the trip point of inverter 1 during a read into 50 fF (read_disturb.margin_mv), and its least value on the schematic is 256.1 mV at sf_hot. The hand model leaves out the charge that R's rising edge couples into Q through MNR (alybitsizer:model:read_kick) and reads the margin 13% to 54% high at tt, ss_cold, sf_cold and sf_hot, and within 7% at the other corners, so the second stage judges the read on the read_disturb bench alone. The hand write time leaves out the wiring of the layout, which adds 0.08 to 0.14 ns after extraction. The extracted read SNM at sf_cold comes from `make full`, and the extracted read margins were read from the read_disturb logs of the signoff run.
 
 ## 4. Benches
 

@@ -10,7 +10,55 @@ The ngspice runs that each search needed are given in the following table, with 
 
 | Search | Candidates run | ngspice runs | Runs to meet every binding row | Best area (um2) | Wall time (s) |
 |---|---:|---:|---:|---:|---:|
-| hand model first | 24 | 720 | 30 | 28.44 | 1307 |
-| black box | 24 | 720 | not reached in 720 | - | 639 |
+| hand model first | 24 | 720 | 150 | 20.08 | 1272 |
+| black box | 24 | 720 | not reached in 720 | - | 583 |
 
 A figure of runs to meet every row counts every ngspice run up to and including the first candidate that met the limits, margins aside.
+
+## 2. Hot hold leakage
+
+The row hold_leakage_hot limits the hold leakage of one cell to 1 nA at ff_hot (ff, 85 C). It is a stretch row of the specification, so the sizer leaves it unchecked and it is measured only. MP1, MP2 and MPW each see the full supply in some hold state, so their off current sets most of this leakage. The sizes of design/sram10t.sizes.yaml leak 136 nA at ff_hot and 0.68 nA at tt.
+
+### 2.1 Hand stage with the row binding
+
+The hand stage of the sizer was run with hold_leakage_hot binding and every other row as the specification gives it, on 6820 candidates from seed 1, in 900 s on 8 cores. No candidate met every row, and the sizer stopped with the report below.
+
+```text
+no candidate of the hand stage meets every row; unmet rows: read_snm_any_load, read_snm_mc_mean, write_time (best candidate: read_snm_any_load       -213.5 mV   at sf_cold  (hand, limit at least 1, margin 100); read_snm_mc_mean        -67.02 mV   at ss_cold  (hand, limit at least 1, margin 100); write_time               2.173 ns   at sf_cold  (hand, limit at most 1, margin 0.35); write_time, hand-over margin   -0.7528 ns   at sf_cold  (hand, limit at least 0, margin 0.2))
+conflicts among the 6820 candidates scored by hand:
+  read_snm_any_load met by 30, which miss write_time (all, best 2.896 ns at sf_cold), hold_leakage_hot (all, best 31.16 nA at ff_hot), hold_leakage (21 of 30, best 0.1719 nA at tt)
+  read_snm_mc_mean met by 77, which miss write_time (all, best 2.896 ns at sf_cold), hold_leakage_hot (all, best 8.058 nA at ff_hot), hold_leakage (50 of 77, best 0.04361 nA at tt), read_snm_any_load (47 of 77, best 220.4 mV at sf_cold)
+  write_time met by 270, which miss read_snm_any_load (all, best -92.13 mV at sf_cold), read_snm_mc_mean (all, best 21.83 mV at ss_cold), hold_leakage_hot (all, best 41.74 nA at ff_hot), read_no_flip (269 of 270, best 217.9 mV at fs_hot, Q from the trip point in a read), hold_leakage (227 of 270, best 0.1629 nA at tt)
+```
+
+Each line after the first names an unmet row of the best candidate, the count of candidates that meet it, and the other rows that those candidates miss, with the best hand figure of each among them.
+
+### 2.2 Standard pfets in the hold loop
+
+Three attempts were derived from the sizes of design/sram10t.sizes.yaml, with every other device as given. A device already wider than the target keeps its W. The attempts are listed in the following table, and the sizes file of each is written beside this document as sizing_attempt_N.sizes.yaml.
+
+| Attempt | MP1 | MP2 | MPW | Change |
+|---|---|---|---|---|
+| given | pfet_01v8_lvt 0.42/0.45 | pfet_01v8_lvt 0.70/0.41 | pfet_01v8_lvt 0.45/0.46 | the sizes given |
+| 1 | pfet_01v8 0.42/0.45 | pfet_01v8 0.70/0.41 | pfet_01v8 0.45/0.46 | MP1, MP2 and MPW as pfet_01v8 at the given W and L |
+| 2 | pfet_01v8 1.20/0.45 | pfet_01v8 1.20/0.41 | pfet_01v8 1.20/0.46 | as attempt 1, with MP1, MP2 and MPW widened to 1.2 um |
+| 3 | pfet_01v8 1.70/0.45 | pfet_01v8 1.70/0.41 | pfet_01v8 1.70/0.46 | as attempt 1, with MP1, MP2 and MPW widened to 1.7 um |
+
+Every figure of the next two tables came from `alybitsizer study-leakage --sizes design/sram10t.sizes.yaml --hand-count 8000 --seed 1 --out doc/sizing.md --section 2`, which ran the benches of signoff/sram10t.toml in ngspice on the schematic netlist of each attempt (92 runs in 71 s on 8 cores). The cell area alone comes from the layout plan of the generator. The figures of each attempt are given in the following table, with the limit of each row. A row is missed where its figure lies past the limit, margins aside. The write bench checks each bit 5 ns after W falls, and the write rows also need both bits settled there. A write whose Q never reaches 90% of its swing has no time at that corner, and the write of a 0 starts from the 1 written before it, so it has no time either where that 1 was not written. Rows missed also names read_after_write, a row of the sign-off configuration judged on the same write bench.
+
+| Attempt | hold_leakage_hot at ff_hot (nA) | hold_leakage at tt (nA) | Write of a 1, worst (ns) | Write of a 0, worst (ns) | Bits unsettled | hold_snm, worst (mV) | cell_area (um2) | Rows missed |
+|---|---:|---:|---|---|---|---|---:|---|
+| limit | at most 1 | at most 1 | at most 1 | at most 1 | none | at least 250 | at most 30 | |
+| given | 136 | 0.68 | 0.437 at ss_cold | 0.189 at fs_hot | none | 390.0 at fs_hot | 20.08 | hold_leakage_hot |
+| 1 | 0.0541 | 0.0103 | 4.269 at sf_cold | 0.202 at fs_hot | 0 at ss_cold, sf_cold | 325.5 at sf_cold | 22.34 | write_time, read_after_write, read_no_flip |
+| 2 | 0.0543 | 0.0103 | 3.864 at sf_cold | 0.262 at fs_hot | 0 at ss_cold, sf_cold | 330.6 at sf_cold | 25.00 | write_time, read_after_write, read_no_flip |
+| 3 | 0.0546 | 0.0104 | 2.136 at ss_cold | 0.300 at fs_hot | 0 at ss_cold, sf_cold | 330.8 at sf_cold | 27.66 | write_time, read_after_write, read_no_flip |
+
+The flips of read_no_flip (at most 0 in 16 reads of each value into 50 fF) are given at every corner in the following table. Where the reads of a value leave Data_Out short of 90% of its swing, the bench prints no flips, and the table gives that value and the level of Q after its reads instead.
+
+| Attempt | tt | ss_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| given | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 | 0 | reads of a 0 short, Q 1.20 V | 0 | reads of a 1 short, Q 1.20 V; reads of a 0 short, Q 1.20 V | 0 | 0 | 0 |
+| 2 | 0 | reads of a 0 short, Q 1.20 V | 0 | reads of a 0 short, Q 1.20 V | 0 | 0 | 0 |
+| 3 | 0 | reads of a 0 short, Q 1.20 V | 0 | reads of a 0 short, Q 1.20 V | 0 | 0 | 0 |
