@@ -51,6 +51,7 @@ def test_attempts_sizes_files_read_back(given):
     for attempt in found[1:]:
         text = files[f"study_attempt_{attempt.name}.sizes.yaml"]
         assert "Written by alybitsizer.study with: alybitsizer study-leakage" in text
+        assert text.splitlines()[1].startswith(f"# study_attempt_{attempt.name}.sizes.yaml  ")
         assert sizes.parse(text).devices == attempt.devices
 
 

@@ -82,11 +82,12 @@ def config_rows(config):
 # Sizes file
 # ---------------------------------------------------------------------------
 
-def render_sizes(devices, header, cell=sizes.CELL):
+def render_sizes(devices, header, cell=sizes.CELL, name=None):
     """Text of a sizes file, with header lines given without their '#'."""
     table = sizes.cell_table(cell)
     rule = "# " + "-" * 75
-    lines = [rule, f"# {cell}.sizes.yaml  Device sizes of the {table.title}", rule]
+    name = name or f"{cell}.sizes.yaml"
+    lines = [rule, f"# {name}  Device sizes of the {table.title}", rule]
     lines += [f"# {line}".rstrip() for line in header]
     lines += [f"cell: {cell}", "devices:"]
     for name in table.device_names:

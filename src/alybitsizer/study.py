@@ -81,8 +81,8 @@ def sizes_files(found, stem, sizes_name, command):
                   f"Attempt {attempt.name} of the hot hold leakage study, derived from "
                   f"{sizes_name}:",
                   f"{attempt.about}."]
-        files[f"{stem}_attempt_{attempt.name}.sizes.yaml"] = sim.render_sizes(
-            attempt.devices, header)
+        name = f"{stem}_attempt_{attempt.name}.sizes.yaml"
+        files[name] = sim.render_sizes(attempt.devices, header, name=name)
     return files
 
 

@@ -10,7 +10,7 @@
 from dataclasses import dataclass, field
 
 from .. import sizes
-from .canvas import Canvas, snap
+from .canvas import GRID, Canvas, snap
 from .rules import rule
 
 
@@ -35,7 +35,7 @@ LI_LONG = HALF + rule("li.5")                          # half length of a pad's 
 NPC_HALF = HALF + rule("licon.15")
 OVER_GATE = rule("poly.8") + rule("poly.2") + PAD_HALF  # diff edge to a pad over another gate
 LVT_CLEAR = rule("lvtn.4b") + rule("lvtn.3c")
-STEP_CLEAR = rule("poly.7") + rule("poly.4") + 0.005
+STEP_CLEAR = rule("poly.7") + rule("poly.4") + GRID
 EDGE_PDIFF = rule("difftap.8")                         # nwell of a lone cell ends at its edge
 ISLAND_GAP = rule("difftap.3")
 TAP_ENCLOSURE = rule("licon.7")
@@ -266,7 +266,7 @@ class Plan:
                     and _clear_of(x, [self.mnr_source, self.mnr_drain], STRAP_CLEAR)
                     and _clear_of(x, tracks, M2_VIA2_X + M2_SPACE + TRACK_HALF)):
                 places.append(x)
-            x = snap(x + 0.005)
+            x = snap(x + GRID)
         return places
 
     # -----------------------------------------------------------------------
@@ -497,14 +497,14 @@ def _island(canvas, plan, names, indices, first_column, bottom):
             neighbour = devices[position - 1]
             x0 = plan.gates[first_column + position - 1] + neighbour.l / 2
             if device.w > neighbour.w:
-                x0 += rule("poly.4") + 0.005
+                x0 += rule("poly.4") + GRID
         if position == len(devices) - 1:
             x1 = contacts[indices[-1]] + END_EXT
         else:
             neighbour = devices[position + 1]
             x1 = plan.gates[first_column + position + 1] - neighbour.l / 2
             if device.w > neighbour.w:
-                x1 -= rule("poly.4") + 0.005
+                x1 -= rule("poly.4") + GRID
         canvas.box("diff", x0, bottom, x1, bottom + device.w)
 
     ends = {}
