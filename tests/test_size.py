@@ -131,7 +131,7 @@ def test_conflict_of_two_rows_names_the_best_of_each(order):
     assert lines[0].startswith("no candidate of the hand stage meets every row; unmet rows: "
                                "hold_leakage_hot, write_time (best candidate: hold_leakage_hot")
     assert lines[1:] == [
-        "conflicts among the 5 candidates scored by hand:",
+        "conflicts among the 5 candidates scored on the hand model:",
         "  hold_leakage_hot met by 2, which miss write_time (all, best 1.5 ns at sf_cold)",
         "  write_time met by 2, which miss hold_leakage_hot (all, best 9 nA at ff_hot)",
     ]

@@ -775,7 +775,7 @@ def conflict_lines(results):
 
     best = min(results, key=lambda result: result.cost)
     rows = list(dict.fromkeys(check.row for result in results for check in result.checks))
-    lines = [f"conflicts among the {len(results)} candidates scored by hand:"]
+    lines = [f"conflicts among the {len(results)} candidates scored on the hand model:"]
     for row in unmet_rows(best.checks):
         meeting = [result for result in results if _meets(result, row)]
         if not meeting:

@@ -516,7 +516,8 @@ def _island(canvas, plan, names, indices, first_column, bottom):
     return ends
 
 
-def _lvtn(canvas, plan):
+def _row_lvtn(canvas, plan):
+    """lvtn over the spans of both rows, joined across the gap where it may be."""
     rows = {"n": (plan.n_bottom, plan.n_top), "p": (plan.p_bottom, plan.p_top)}
     enclosure = rule("lvtn.4b")
     for row, (bottom, top) in rows.items():
@@ -529,6 +530,10 @@ def _lvtn(canvas, plan):
                 if x1 > x0:
                     canvas.box("lvtn", x0, plan.n_top, x1, plan.p_bottom)
 
+
+def _lvtn(canvas, plan):
+    _row_lvtn(canvas, plan)
+    enclosure = rule("lvtn.4b")
     mnr = plan.devices["MNR"]
     if _is_lvt(mnr):
         canvas.box("lvtn", plan.mnr_channel[0] - enclosure, plan.mnr_bottom - enclosure,

@@ -18,7 +18,7 @@ from .sram10t import (
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
     SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
     TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, lvtn_joins,
-    PlanError, _is_lvt, _island, _mcon, _merge_spans, _npc, _pad,
+    PlanError, _is_lvt, _island, _row_lvtn, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
 )
 
@@ -221,19 +221,6 @@ class Plan:
 # Drawing
 # ---------------------------------------------------------------------------
 
-def _lvtn(canvas, plan):
-    rows = {"n": (plan.n_bottom, plan.n_top), "p": (plan.p_bottom, plan.p_top)}
-    enclosure = rule("lvtn.4b")
-    for row, (bottom, top) in rows.items():
-        for x0, x1 in plan.lvtn[row]:
-            canvas.box("lvtn", x0, bottom - enclosure, x1, top + enclosure)
-    if plan.lvtn_shared:
-        for n_span in plan.lvtn["n"]:
-            for p_span in plan.lvtn["p"]:
-                x0, x1 = max(n_span[0], p_span[0]), min(n_span[1], p_span[1])
-                if x1 > x0:
-                    canvas.box("lvtn", x0, plan.n_top, x1, plan.p_bottom)
-
 
 def draw(plan, canvas):
     devices = plan.devices
@@ -255,7 +242,7 @@ def draw(plan, canvas):
     canvas.box("psdm", 0, plan.well_edge, width, n_box[1])
     canvas.box("psdm", 0, n_box[1], n_box[0], height)
     canvas.box("nsdm", n_box[0], n_box[1], width, height)
-    _lvtn(canvas, plan)
+    _row_lvtn(canvas, plan)
 
     # -----------------------------------------------------------------------
     # Rows

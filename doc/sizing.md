@@ -25,7 +25,7 @@ The hand stage of the sizer was run with hold_leakage_hot binding and every othe
 
 ```text
 no candidate of the hand stage meets every row; unmet rows: read_snm_any_load, read_snm_mc_mean, write_time (best candidate: read_snm_any_load       -213.5 mV   at sf_cold  (hand, limit at least 1, margin 100); read_snm_mc_mean        -67.02 mV   at ss_cold  (hand, limit at least 1, margin 100); write_time               2.173 ns   at sf_cold  (hand, limit at most 1, margin 0.35); write_time, hand-over margin   -0.7528 ns   at sf_cold  (hand, limit at least 0, margin 0.2))
-conflicts among the 6820 candidates scored by hand:
+conflicts among the 6820 candidates scored on the hand model:
   read_snm_any_load met by 30, which miss write_time (all, best 2.896 ns at sf_cold), hold_leakage_hot (all, best 31.16 nA at ff_hot), hold_leakage (21 of 30, best 0.1719 nA at tt)
   read_snm_mc_mean met by 77, which miss write_time (all, best 2.896 ns at sf_cold), hold_leakage_hot (all, best 8.058 nA at ff_hot), hold_leakage (50 of 77, best 0.04361 nA at tt), read_snm_any_load (47 of 77, best 220.4 mV at sf_cold)
   write_time met by 270, which miss read_snm_any_load (all, best -92.13 mV at sf_cold), read_snm_mc_mean (all, best 21.83 mV at ss_cold), hold_leakage_hot (all, best 41.74 nA at ff_hot), read_no_flip (269 of 270, best 217.9 mV at fs_hot, Q from the trip point in a read), hold_leakage (227 of 270, best 0.1629 nA at tt)
