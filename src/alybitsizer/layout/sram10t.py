@@ -129,6 +129,23 @@ def lvtn_joins(n_spans, p_spans):
     return True
 
 
+def place_pfet_row(plan, p_width):
+    """The gap pad, the pfet row, the N-well edge and the Q mcon rows above n_top."""
+    gap = GAP_SHARED_LVTN if plan.lvtn_shared else max(GAP_SHARED_LVTN, GAP_SPLIT_LVTN)
+    plan.pad_gap = snap(plan.n_top + PAD_TO_NDIFF)
+    plan.p_bottom = snap(plan.n_top + gap)
+    plan.p_top = plan.p_bottom + p_width
+
+    low = plan.n_top + rule("difftap.9")
+    high = plan.p_bottom - rule("difftap.8")
+    if low > high + 1e-9:
+        raise PlanError("no room for the N-well edge between the rows")
+    plan.well_edge = snap((low + high) / 2)
+
+    plan.q_n = plan.n_bottom + sizes.W_MIN_UM / 2
+    plan.q_p = plan.p_bottom + sizes.W_MIN_UM / 2
+
+
 def _clear_of(x, others, distance):
     return all(abs(x - other) >= distance - 1e-9 for other in others)
 
@@ -286,22 +303,10 @@ class Plan:
         self.n_top = self.n_bottom + n_width
 
         self._lvtn_spans()
-        gap = GAP_SHARED_LVTN if self.lvtn_shared else max(GAP_SHARED_LVTN, GAP_SPLIT_LVTN)
-        self.pad_gap = snap(self.n_top + PAD_TO_NDIFF)
-        self.p_bottom = snap(self.n_top + gap)
-        self.p_top = self.p_bottom + p_width
+        place_pfet_row(self, p_width)
         self.pad_high = snap(self.p_top + PAD_TO_PDIFF)
         self.height = snap(max(self.pad_high + SEAM_PAD,
                                self.p_top + GATE_TO_TAP + TAP_N_HEIGHT + TAP_N_EDGE), 0.01)
-
-        low = self.n_top + rule("difftap.9")
-        high = self.p_bottom - rule("difftap.8")
-        if low > high + 1e-9:
-            raise PlanError("no room for the N-well edge between the rows")
-        self.well_edge = snap((low + high) / 2)
-
-        self.q_n = self.n_bottom + sizes.W_MIN_UM / 2
-        self.q_p = self.p_bottom + sizes.W_MIN_UM / 2
         self.q_r = self.mnr_top - HALF
         for name, y in zip(LINE_ORDER, (self.stack_r, self.pad_low, self.pad_gap, self.pad_high)):
             self.lines[name] = y

@@ -9,15 +9,14 @@
 
 from dataclasses import dataclass, field
 
-from .. import sizes
 from .canvas import Canvas, snap
 from .rules import rule
 from .sram10t import (
-    END_EXT, GAP_SHARED_LVTN, GAP_SPLIT_LVTN, GATE_CLEAR, HALF, ISLAND_GAP,
+    END_EXT, GATE_CLEAR, HALF, ISLAND_GAP,
     LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
     SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
-    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, lvtn_joins,
+    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, lvtn_joins, place_pfet_row,
     PlanError, _is_lvt, _island, _row_lvtn, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
 )
@@ -127,22 +126,10 @@ class Plan:
         self.n_top = self.n_bottom + n_width
 
         self._lvtn_spans()
-        gap = GAP_SHARED_LVTN if self.lvtn_shared else max(GAP_SHARED_LVTN, GAP_SPLIT_LVTN)
-        self.pad_gap = snap(self.n_top + PAD_TO_NDIFF)
-        self.p_bottom = snap(self.n_top + gap)
-        self.p_top = self.p_bottom + p_width
+        place_pfet_row(self, p_width)
         self.pad_top = snap(self.p_top + PAD_OVER_PDIFF)
         self.height = snap(max(self.pad_top + SEAM_GATE,
                                self.p_top + ISLAND_GAP + TAP_N_HEIGHT + TAP_N_EDGE), 0.01)
-
-        low = self.n_top + rule("difftap.9")
-        high = self.p_bottom - rule("difftap.8")
-        if low > high + 1e-9:
-            raise PlanError("no room for the N-well edge between the rows")
-        self.well_edge = snap((low + high) / 2)
-
-        self.q_n = self.n_bottom + sizes.W_MIN_UM / 2
-        self.q_p = self.p_bottom + sizes.W_MIN_UM / 2
 
     def _lvtn_spans(self):
         """Low-threshold spans of each row, and whether they join across the gap."""
