@@ -82,12 +82,12 @@ def config_rows(config):
 # Sizes file
 # ---------------------------------------------------------------------------
 
-def render_sizes(devices, header, cell=sizes.CELL, name=None):
+def render_sizes(devices, header, cell=sizes.CELL, file_name=None):
     """Text of a sizes file, with header lines given without their '#'."""
     table = sizes.cell_table(cell)
     rule = "# " + "-" * 75
-    name = name or f"{cell}.sizes.yaml"
-    lines = [rule, f"# {name}  Device sizes of the {table.title}", rule]
+    file_name = file_name or f"{cell}.sizes.yaml"
+    lines = [rule, f"# {file_name}  Device sizes of the {table.title}", rule]
     lines += [f"# {line}".rstrip() for line in header]
     lines += [f"cell: {cell}", "devices:"]
     for name in table.device_names:

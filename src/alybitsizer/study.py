@@ -82,7 +82,7 @@ def sizes_files(found, stem, sizes_name, command):
                   f"{sizes_name}:",
                   f"{attempt.about}."]
         name = f"{stem}_attempt_{attempt.name}.sizes.yaml"
-        files[name] = sim.render_sizes(attempt.devices, header, name=name)
+        files[name] = sim.render_sizes(attempt.devices, header, file_name=name)
     return files
 
 

@@ -115,6 +115,27 @@ def _merge_spans(spans, bridge=0.0):
     return merged
 
 
+def island_lvtn(plan, names, indices, first_column):
+    """[x0, x1] over each low-threshold device of one island, reaching the
+    contact beside it where the neighbour is low-threshold too."""
+    gates, contacts = plan.gates, plan.contacts
+    last = len(names) - 1
+    spans = []
+    for position, name in enumerate(names):
+        device = plan.devices[name]
+        if not _is_lvt(device):
+            continue
+        gate = gates[first_column + position]
+        x0 = gate - device.l / 2 - rule("lvtn.4b")
+        x1 = gate + device.l / 2 + rule("lvtn.4b")
+        if position == 0 or _is_lvt(plan.devices[names[position - 1]]):
+            x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
+        if position == last or _is_lvt(plan.devices[names[position + 1]]):
+            x1 = contacts[indices[position + 1]] + (END_EXT if position == last else 0)
+        spans.append([x0, x1])
+    return spans
+
+
 def lvtn_joins(n_spans, p_spans):
     """Whether the low-threshold spans of two rows may join across the gap.
 
@@ -313,34 +334,22 @@ class Plan:
 
     def _lvtn_spans(self):
         """Low-threshold spans of each row, and whether they join across the gap."""
-        gates, contacts = self.gates, self.contacts
+        contacts = self.contacts
         rows = {
             "n": [(N_ROW, (0, 1, 2, 3, 4), 0)],
             "p": [(P_ROW, (0, 1, 2, 3, 4), 0), (("MPR",), (5, 6), 4)],
         }
         for row, islands in rows.items():
             spans = []
-            for names, indices, first_column in islands:
-                for position, name in enumerate(names):
-                    device = self.devices[name]
-                    if not _is_lvt(device):
-                        continue
-                    gate = gates[first_column + position]
-                    x0 = gate - device.l / 2 - rule("lvtn.4b")
-                    x1 = gate + device.l / 2 + rule("lvtn.4b")
-                    if position == 0 or _is_lvt(self.devices[names[position - 1]]):
-                        x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
-                    if position == len(names) - 1 or _is_lvt(self.devices[names[position + 1]]):
-                        x1 = contacts[indices[position + 1]] + (END_EXT if position == len(names) - 1 else 0)
-                    spans.append([x0, x1])
+            for island in islands:
+                spans += island_lvtn(self, *island)
             spans = _merge_spans(spans, bridge=rule("lvtn.1a"))
 
             # a span that reaches an end island reaches the side edge, so
             # that mirrored copies merge rather than fall inside lvtn.2
             if spans and abs(spans[0][0] - (contacts[0] - END_EXT)) < 1e-9:
                 spans[0][0] = 0.0
-            last = contacts[6] if row == "p" else contacts[4]
-            if row == "p" and spans and abs(spans[-1][1] - (last + END_EXT)) < 1e-9:
+            if row == "p" and spans and abs(spans[-1][1] - (contacts[6] + END_EXT)) < 1e-9:
                 spans[-1][1] = self.width
             self.lvtn[row] = spans
 

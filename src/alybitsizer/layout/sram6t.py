@@ -16,7 +16,7 @@ from .sram10t import (
     LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
     SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
-    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, lvtn_joins, place_pfet_row,
+    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, island_lvtn, lvtn_joins, place_pfet_row,
     PlanError, _is_lvt, _island, _row_lvtn, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
 )
@@ -133,24 +133,11 @@ class Plan:
 
     def _lvtn_spans(self):
         """Low-threshold spans of each row, and whether they join across the gap."""
-        gates, contacts = self.gates, self.contacts
+        contacts = self.contacts
         islands = {"n": (N_ROW, (0, 1, 2, 3, 4), 0), "p": (P_ROW[1:3], (1, 2, 3), 1)}
         for row, (names, indices, first_column) in islands.items():
-            spans = []
-            last = len(names) - 1
-            for position, name in enumerate(names):
-                device = self.devices[name]
-                if not _is_lvt(device):
-                    continue
-                gate = gates[first_column + position]
-                x0 = gate - device.l / 2 - rule("lvtn.4b")
-                x1 = gate + device.l / 2 + rule("lvtn.4b")
-                if position == 0 or _is_lvt(self.devices[names[position - 1]]):
-                    x0 = contacts[indices[position]] - (END_EXT if position == 0 else 0)
-                if position == last or _is_lvt(self.devices[names[position + 1]]):
-                    x1 = contacts[indices[position + 1]] + (END_EXT if position == last else 0)
-                spans.append([x0, x1])
-            spans = _merge_spans(spans, bridge=rule("lvtn.1a"))
+            spans = _merge_spans(island_lvtn(self, names, indices, first_column),
+                                 bridge=rule("lvtn.1a"))
 
             # a span that reaches a bit-line end reaches the side edge, so
             # that mirrored copies merge rather than fall inside lvtn.2
