@@ -42,21 +42,22 @@ schematic: $(STAMP)
 	$(TOOL) schematic --sizes $(SIZES) --out build/xschem
 	$(TOOL) schematic --sizes $(PEER) --out build/xschem
 
+# The 8x8 tile is written by the 10T schematic call, and xschem takes its
+# bitcell from the sram10t views beside it.
 netlist: schematic
 	$(TOOL) netlist --schematic build/xschem/sram10t.sch --out build/netlist
+	$(TOOL) netlist --schematic build/xschem/sram10t_8x8.sch --out build/netlist
 	$(TOOL) netlist --schematic build/xschem/sram6t.sch --out build/netlist
 
-# The spec file's Data_Out load and other bench values, for signoff's runs
+# The spec file's Data_Out load and other bench values, and the tile's
+# pattern bench, for signoff's runs
 params: $(STAMP)
 	$(TOOL) params --out build/benches
+	$(TOOL) pattern --out build/benches/pattern.sp
 
-# The arrays' netlists are written beside their layouts, and signoff reads
-# every schematic netlist from build/netlist.
 layout: $(STAMP)
-	$(TOOL) layout --sizes $(SIZES) --out build/gds
+	$(TOOL) layout --sizes $(SIZES) --out build/gds --lef build/lef
 	$(TOOL) layout --sizes $(PEER) --out build/gds
-	mkdir -p build/netlist
-	cp build/gds/sram10t_2x2.spice build/gds/sram10t_3x3.spice build/netlist/
 
 figures: $(STAMP)
 	$(TOOL) check-sizes $(SIZES)
@@ -80,9 +81,13 @@ size: $(STAMP)
 
 # Copies the views just built over the committed ones, after a change of
 # sizes or generator. signoff's rebuilt check holds the two equal.
-update-views: schematic
+update-views: schematic params layout
 	cp build/xschem/sram10t.sch build/xschem/sram10t.sym \
+	   build/xschem/sram10t_8x8.sch build/xschem/sram10t_8x8.sym \
 	   build/xschem/sram6t.sch build/xschem/sram6t.sym views/xschem/
+	mkdir -p views/lef
+	cp build/lef/sram10t_8x8.lef views/lef/
+	cp build/benches/pattern.sp benches/
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -31,7 +31,8 @@ def test_check_sizes_refuses_nanometres(capsys, write_yaml, valid_sizes):
 def test_schematic_writes_views(tmp_path):
     out = tmp_path / "views"
     assert cli.main(["schematic", "--sizes", str(COMMITTED_SIZES), "--out", str(out)]) == 0
-    assert sorted(path.name for path in out.iterdir()) == ["sram10t.sch", "sram10t.sym"]
+    assert sorted(path.name for path in out.iterdir()) == ["sram10t.sch", "sram10t.sym",
+                                                           "sram10t_8x8.sch", "sram10t_8x8.sym"]
 
 
 def test_schematic_without_out_writes_only_into_build(tmp_path, monkeypatch):
@@ -39,7 +40,8 @@ def test_schematic_without_out_writes_only_into_build(tmp_path, monkeypatch):
     assert cli.main(["schematic", "--sizes", str(COMMITTED_SIZES)]) == 0
     written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
     assert written == ["build", "build/xschem", "build/xschem/sram10t.sch",
-                       "build/xschem/sram10t.sym"]
+                       "build/xschem/sram10t.sym", "build/xschem/sram10t_8x8.sch",
+                       "build/xschem/sram10t_8x8.sym"]
 
 
 @pytest.mark.parametrize("change", ["short_length", "missing_file", "garbled"])

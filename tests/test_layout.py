@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from alybitsizer import cli, sizes
-from alybitsizer.layout import array, generate, sram10t
+from alybitsizer.layout import array, generate, lef, sram10t
 from alybitsizer.layout.layers import LAYERS
 from conftest import COMMITTED_SIZES, VALID_DEVICES
 
@@ -113,10 +113,9 @@ def test_layout_command_refuses_bad_sizes_and_writes_nothing(tmp_path, capsys, w
 
 def test_layout_command_writes_only_into_its_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["layout", "--sizes", str(COMMITTED_SIZES), "--out", "gds"]) == 0
+    assert cli.main(["layout", "--sizes", str(COMMITTED_SIZES), "--out", "gds", "--lef", "lef"]) == 0
     written = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
-    assert written == ["gds", "gds/sram10t.gds", "gds/sram10t_2x2.gds", "gds/sram10t_2x2.spice",
-                       "gds/sram10t_3x3.gds", "gds/sram10t_3x3.spice"]
+    assert written == ["gds", "gds/sram10t.gds", "gds/sram10t_8x8.gds", "lef", "lef/sram10t_8x8.lef"]
 
 
 # ---------------------------------------------------------------------------
@@ -124,25 +123,90 @@ def test_layout_command_writes_only_into_its_folder(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 
 def test_array_netlist_shares_lines_by_row_and_column():
-    text = array.netlist(2, 2)
-    assert ".subckt sram10t_2x2 DIN0 DOUT0 DIN1 DOUT1 W0 WB0 R0 RB0 W1 WB1 R1 RB1 VDD VSS" in text
+    text = array.netlist(8, 8)
+    ports = " ".join(array.array_ports(8, 8))
+    assert ports.startswith("DIN0 DOUT0 DIN1 DOUT1") and ports.endswith("W7 WB7 R7 RB7 VDD VSS")
+    assert f".subckt sram10t_8x8 {ports}" in text
     assert "xcell_1_0 DIN0 DOUT0 W1 WB1 R1 RB1 VDD VSS sram10t" in text
-    assert "xcell_0_1 DIN1 DOUT1 W0 WB0 R0 RB0 VDD VSS sram10t" in text
-    assert sum(line.startswith("xcell_") for line in text.splitlines()) == 4
+    assert "xcell_0_5 DIN5 DOUT5 W0 WB0 R0 RB0 VDD VSS sram10t" in text
+    assert sum(line.startswith("xcell_") for line in text.splitlines()) == 64
     assert " m=" not in text
 
 
-def test_array_gds_places_mirrored_copies_and_labels_ports(tmp_path):
+def test_port_table_refuses_an_unknown_cell():
+    with pytest.raises(array.ArrayError, match="nokit_cell"):
+        array.array_ports(2, 2, "nokit_cell")
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tile")
     design = sizes.load(COMMITTED_SIZES)
-    plan = generate.write_gds(design.devices, tmp_path)
-    layout = _read(tmp_path / "sram10t_2x2.gds")
-    top = layout.cell("sram10t_2x2")
-    transforms = sorted((inst.trans.angle, inst.trans.is_mirror()) for inst in top.each_inst())
-    assert transforms == [(0, False), (0, True), (2, False), (2, True)]
+    plan = generate.write_gds(design.devices, out / "gds", out / "lef")
+    return plan, out
+
+
+def test_tile_places_mirrored_copies_and_labels_every_port(tile):
+    plan, out = tile
+    layout = _read(out / "gds" / "sram10t_8x8.gds")
+    top = layout.cell("sram10t_8x8")
+    transforms = [(inst.trans.angle, inst.trans.is_mirror()) for inst in top.each_inst()]
+    assert len(transforms) == 64
+    assert all(transforms.count(kind) == 16 for kind in set(transforms)) and len(set(transforms)) == 4
     box = top.dbbox()
-    assert box.width() == pytest.approx(2 * plan.width, abs=1e-6)
-    assert box.height() == pytest.approx(2 * plan.height, abs=1e-6)
-    assert set(_labels(layout, top)) == set(array.array_ports(2, 2))
+    assert box.width() == pytest.approx(8 * plan.width, abs=1e-6)
+    assert box.height() == pytest.approx(8 * plan.height, abs=1e-6)
+    assert set(_labels(layout, top)) == set(array.array_ports(8, 8))
+
+
+def test_every_edge_of_the_tile_is_a_vss_edge(tile):
+    plan, _ = tile
+    pins = array.pins(plan, 8, 8)
+    right, top = 8 * plan.width, 8 * plan.height
+    rails = {(round(pin.box[1], 3), round(pin.box[3], 3)): pin.net
+             for pin in pins if pin.layer == "met1"}
+    strips = {(round(pin.box[0], 3), round(pin.box[2], 3)): pin.net
+              for pin in pins if pin.net in ("VDD", "VSS") and pin.layer == "met2"}
+    assert rails[(0, round(plan.rail, 3))] == "VSS"
+    assert rails[(round(top - plan.rail, 3), round(top, 3))] == "VSS"
+    assert strips[(0, round(plan.strip, 3))] == "VSS"
+    assert strips[(round(right - plan.strip, 3), round(right, 3))] == "VSS"
+    assert sorted(rails.values()) == ["VDD"] * 4 + ["VSS"] * 5
+    assert sorted(strips.values()) == ["VDD"] * 4 + ["VSS"] * 5
+
+
+def test_line_ends_are_pins_at_the_edges(tile):
+    plan, _ = tile
+    pins = [pin for pin in array.pins(plan, 8, 8) if pin.net in ("DIN3", "W5")]
+    assert len(pins) == 4
+    top, right = 8 * plan.height, 8 * plan.width
+    din = sorted(pin.box[1] for pin in pins if pin.net == "DIN3")
+    w = sorted(pin.box[0] for pin in pins if pin.net == "W5")
+    assert din == [0, pytest.approx(top - array.PIN_LENGTH)]
+    assert w == [0, pytest.approx(right - array.PIN_LENGTH)]
+
+
+def test_lef_covers_the_tile_and_pins_every_port(tile):
+    plan, out = tile
+    text = (out / "lef" / "sram10t_8x8.lef").read_text()
+    assert f"SIZE {8 * plan.width:.3f} BY {8 * plan.height:.3f} ;" in text
+    assert {line.split()[1] for line in text.splitlines()
+            if line.startswith("  PIN ")} == set(array.array_ports(8, 8))
+    assert "USE GROUND ;" in text and "USE POWER ;" in text
+    assert "DIRECTION OUTPUT ;" in text
+    assert text.rstrip().endswith("END LIBRARY")
+
+
+def test_lef_refuses_a_pin_off_its_metal():
+    design = sizes.load(COMMITTED_SIZES)
+    layout, plan = sram10t.build(design.devices)
+    top = array.build_array(layout, layout.cell("sram10t"), plan, 2, 2)
+    pins = array.pins(plan, 2, 2)
+    moved = [array.Pin(pin.net, pin.layer, (pin.box[0] + 0.2, pin.box[1], pin.box[2] + 0.2, pin.box[3]))
+             if pin.net == "DIN1" else pin for pin in pins]
+    with pytest.raises(lef.LefError, match="DIN1"):
+        lef.text(layout, top, moved, array.PORTS["sram10t"])
+    assert "PIN DIN1" in lef.text(layout, top, pins, array.PORTS["sram10t"])
 
 
 # ---------------------------------------------------------------------------

@@ -6,7 +6,8 @@ import shutil
 
 import pytest
 
-from alybitsizer import netlist, schematic, sizes
+from alybitsizer import cli, netlist, schematic, sizes
+from alybitsizer.layout import array
 from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES
 
 
@@ -68,6 +69,76 @@ def test_peer_netlist_ports_and_devices(tmp_path, monkeypatch):
 def test_unknown_cell_is_refused():
     with pytest.raises(netlist.NetlistError, match="sram8t"):
         netlist.check(".subckt sram8t A B\n.ends\n", "sram8t")
+
+
+# ---------------------------------------------------------------------------
+# 8x8 tile
+# ---------------------------------------------------------------------------
+
+TILE = "sram10t_8x8"
+
+
+def copies(text):
+    return {fields[0]: fields[1:] for fields in netlist.subckt_instances(text, TILE)}
+
+
+@pytest.fixture
+def views(tmp_path, monkeypatch):
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    folder = tmp_path / "views"
+    schematic.write(sizes.load(COMMITTED_SIZES), folder, "alybitsizer schematic")
+    return folder
+
+
+def test_tile_netlist_matches_array_netlist(views, tmp_path):
+    path = netlist.build(views / f"{TILE}.sch", tmp_path / "netlist", "alybitsizer netlist")
+    assert path.name == f"{TILE}.spice"
+    text = path.read_text()
+
+    assert netlist.subckt_ports(text, TILE) == array.array_ports(8, 8)
+    assert netlist.subckt_ports(text, "sram10t") == list(sizes.PORTS)
+    assert len(copies(text)) == 64
+    assert copies(text) == copies(array.netlist(8, 8))
+    assert "sym_path" not in text and "sch_path" not in text
+
+
+def test_tile_netlist_needs_the_bitcell_symbol_beside_it(views, tmp_path):
+    lone = tmp_path / "lone"
+    lone.mkdir()
+    (lone / f"{TILE}.sch").write_text((views / f"{TILE}.sch").read_text())
+    with pytest.raises(netlist.NetlistError, match="sram10t.sym"):
+        netlist.build(lone / f"{TILE}.sch", tmp_path / "netlist", "alybitsizer netlist")
+    assert not (tmp_path / "netlist").exists()
+
+
+def test_garbled_tile_schematic_is_refused(views, tmp_path):
+    (views / f"{TILE}.sch").write_text("v {xschem version=3.4.7}\nC {sram10t.sym 1 2 {name=\n")
+    with pytest.raises(netlist.NetlistError, match=TILE):
+        netlist.build(views / f"{TILE}.sch", tmp_path / "netlist", "alybitsizer netlist")
+
+
+def test_missing_tile_schematic_is_refused(tmp_path, capsys):
+    absent = tmp_path / f"{TILE}.sch"
+    assert cli.main(["netlist", "--schematic", str(absent), "--out", str(tmp_path / "out")]) == 2
+    assert str(absent) in capsys.readouterr().err
+
+
+def test_tile_check_names_a_missing_copy(schematic_netlist):
+    cell = schematic_netlist.read_text()
+    tile = array.netlist(8, 8)
+    netlist.check(tile + cell, TILE)
+
+    without = "\n".join(line for line in tile.splitlines() if not line.startswith("xcell_3_5 "))
+    with pytest.raises(netlist.NetlistError, match="xcell_3_5"):
+        netlist.check(without + "\n" + cell, TILE)
+
+    swapped = tile.replace("DIN0 DOUT0 DIN1", "DIN1 DOUT0 DIN0", 1)
+    with pytest.raises(netlist.NetlistError, match="ports"):
+        netlist.check(swapped + cell, TILE)
+
+    with pytest.raises(netlist.NetlistError, match="no .subckt sram10t"):
+        netlist.check(tile, TILE)
 
 
 # ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import re
 
 from alybitsizer import cli, schematic, sizes
+from alybitsizer.layout import array
 from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES, ROOT
 
 INSTANCE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} [-\d.]+ [-\d.]+ \d \d \{(.*?)\}",
@@ -18,7 +19,8 @@ def attributes(block):
 
 def written_views(tmp_path, design):
     paths = schematic.write(design, tmp_path, "alybitsizer schematic")
-    assert sorted(path.name for path in paths) == ["sram10t.sch", "sram10t.sym"]
+    assert sorted(path.name for path in paths) == ["sram10t.sch", "sram10t.sym",
+                                                   "sram10t_8x8.sch", "sram10t_8x8.sym"]
     return ((tmp_path / "sram10t.sch").read_text(),
             (tmp_path / "sram10t.sym").read_text())
 
@@ -104,4 +106,79 @@ def test_committed_peer_views_are_current():
     command = cli.command_line("schematic", "--sizes", "design/sram6t.sizes.yaml")
     views = schematic.render(sizes.load(COMMITTED_PEER_SIZES), command)
     for name, text in views.items():
+        assert (ROOT / "views" / "xschem" / name).read_text() == text, name
+
+
+# ---------------------------------------------------------------------------
+# 8x8 tile
+# ---------------------------------------------------------------------------
+
+COPY = re.compile(r"^C \{sram10t\.sym\} ([-\d]+) ([-\d]+) 0 0 \{name=(\w+)\}$", re.MULTILINE)
+LABEL = re.compile(r"^C \{lab_pin\.sym\} ([-\d]+) ([-\d]+) \d \d \{name=\w+ lab=(\w+)\}$",
+                   re.MULTILINE)
+TILE_COMMAND = cli.command_line("schematic", "--sizes", "design/sram10t.sizes.yaml")
+
+
+def tile_views():
+    views = schematic.render_tile("sram10t", TILE_COMMAND)
+    assert sorted(views) == ["sram10t_8x8.sch", "sram10t_8x8.sym"]
+    return views["sram10t_8x8.sch"], views["sram10t_8x8.sym"]
+
+
+def copy_nets(text):
+    """Net on each pin of each copy, found by where its label sits."""
+    labels = {(int(x), int(y)): net for x, y, net in LABEL.findall(text)}
+    nets = {}
+    for x, y, name in COPY.findall(text):
+        nets[name] = {pin: labels.get((int(x) + dx, int(y) + dy))
+                      for pin, (dx, dy) in schematic.SYMBOL_PINS.items()}
+    return nets
+
+
+def test_tile_has_64_copies_and_50_ports_in_order():
+    text, _ = tile_views()
+    names = [name for _, _, name in COPY.findall(text)]
+    assert len(names) == 64
+    assert sorted(names) == sorted(f"xcell_{row}_{column}"
+                                   for row in range(8) for column in range(8))
+
+    ports = re.findall(r"^C \{(ipin|opin|iopin)\.sym\} .*lab=(\w+)\}", text, re.MULTILINE)
+    assert [name for _, name in ports] == array.array_ports(8, 8)
+    assert len(ports) == 50
+    kinds = {name: kind for kind, name in ports}
+    assert {kinds[name] for name in ("DIN0", "W3", "WB7", "R0", "RB5")} == {"ipin"}
+    assert {kinds[f"DOUT{column}"] for column in range(8)} == {"opin"}
+    assert (kinds["VDD"], kinds["VSS"]) == ("iopin", "iopin")
+
+
+def test_tile_labels_sit_on_the_pins_of_each_copy():
+    nets = copy_nets(tile_views()[0])
+    assert nets["xcell_0_2"]["DIN"] == "DIN2"
+    assert nets["xcell_5_2"]["W"] == "W5"
+    assert nets["xcell_3_5"] == {"DIN": "DIN5", "DOUT": "DOUT5", "W": "W3", "WB": "WB3",
+                                 "R": "R3", "RB": "RB3", "VDD": "VDD", "VSS": "VSS"}
+    for name, pins in nets.items():
+        row, column = map(int, name.split("_")[1:])
+        assert pins == array.cell_nets("sram10t", row, column), name
+
+
+def test_tile_symbol_pins():
+    _, symbol = tile_views()
+    pins = SYMBOL_PIN.findall(symbol)
+    assert [name for name, _ in pins] == array.array_ports(8, 8)
+    directions = dict(pins)
+    assert directions["DIN4"] == directions["RB7"] == "in"
+    assert directions["DOUT4"] == "out"
+    assert directions["VDD"] == directions["VSS"] == "inout"
+    assert "type=subcircuit" in symbol
+
+
+def test_peer_has_no_tile(tmp_path):
+    assert not schematic.has_tile("sram6t")
+    schematic.write(sizes.load(COMMITTED_PEER_SIZES), tmp_path, "alybitsizer schematic")
+    assert not list(tmp_path.glob("sram6t_*"))
+
+
+def test_committed_tile_views_are_current():
+    for name, text in zip(("sram10t_8x8.sch", "sram10t_8x8.sym"), tile_views()):
         assert (ROOT / "views" / "xschem" / name).read_text() == text, name

@@ -10,11 +10,13 @@ import time
 from pathlib import Path
 
 from alybitsizer import netlist, schematic, sizes, spec
+from alybitsizer.atomic import write_files
 
 DEFAULT_SIZES = "design/sram10t.sizes.yaml"
 DEFAULT_VIEWS_DIR = "build/xschem"
 DEFAULT_SCHEMATIC = "views/xschem/sram10t.sch"
 DEFAULT_NETLIST_DIR = "build/netlist"
+DEFAULT_LEF_DIR = "build/lef"
 DEFAULT_GDS_DIR = "build/gds"
 
 EXIT_FAILED = 1
@@ -72,22 +74,24 @@ def run_params(arguments):
         print(f"wrote {path}")
 
 
+def run_pattern(arguments):
+    from alybitsizer import pattern
+
+    patterns = pattern.plan()
+    out = Path(arguments.out)
+    write_files({out.name: pattern.deck(patterns)}, out.parent)
+    print(f"wrote {out}: {len(patterns)} patterns, {pattern.bits_planned(patterns)} bits read")
+
+
 # ---------------------------------------------------------------------------
 # Layout subcommand
 # ---------------------------------------------------------------------------
 
 def run_layout(arguments):
-    # Imported here so that the other subcommands work without klayout.
-    try:
-        from alybitsizer.layout import generate
-    except ModuleNotFoundError as error:
-        if error.name not in ("alybitsizer.layout", "alybitsizer.layout.generate"):
-            raise
-        print("alybitsizer: layout: the generator alybitsizer.layout.generate "
-              "is not available yet", file=sys.stderr)
-        return EXIT_FAILED
+    # klayout is imported here, so that the other subcommands work without it
+    from alybitsizer.layout import generate
 
-    result = generate.main(arguments.sizes, arguments.out)
+    result = generate.main(arguments.sizes, arguments.out, arguments.lef)
     return 0 if result is None else result
 
 
@@ -431,12 +435,12 @@ def parser():
     check.add_argument("file")
     check.set_defaults(run=run_check_sizes)
 
-    views = commands.add_parser("schematic", help="write the xschem schematic and symbol")
+    views = commands.add_parser("schematic", help="write the xschem schematics and symbols of the cell and its tile")
     views.add_argument("--sizes", default=DEFAULT_SIZES)
     views.add_argument("--out", default=DEFAULT_VIEWS_DIR)
     views.set_defaults(run=run_schematic)
 
-    spice = commands.add_parser("netlist", help="netlist the schematic with xschem")
+    spice = commands.add_parser("netlist", help="netlist a cell or tile schematic with xschem")
     spice.add_argument("--schematic", default=DEFAULT_SCHEMATIC)
     spice.add_argument("--out", default=DEFAULT_NETLIST_DIR)
     spice.set_defaults(run=run_netlist)
@@ -444,6 +448,7 @@ def parser():
     layout = commands.add_parser("layout", help="draw the cell layout as GDS")
     layout.add_argument("--sizes", default=DEFAULT_SIZES)
     layout.add_argument("--out", default=DEFAULT_GDS_DIR)
+    layout.add_argument("--lef", default=DEFAULT_LEF_DIR, help="folder of the arrays' LEF abstracts")
     layout.set_defaults(run=run_layout)
 
     conditions = commands.add_parser("spec", help="check the spec file and print its corners and rows")
@@ -454,6 +459,10 @@ def parser():
     bench_values.add_argument("--spec", help="spec file, the embedded default if not given")
     bench_values.add_argument("--out", required=True, help="folder of params.spice")
     bench_values.set_defaults(run=run_params)
+
+    patterns = commands.add_parser("pattern", help="write the 8x8 tile's pattern bench")
+    patterns.add_argument("--out", required=True, help="deck to write")
+    patterns.set_defaults(run=run_pattern)
 
     sweep = commands.add_parser("characterise", help="DC sweeps of every flavour at every corner")
     sweep.add_argument("--flavour", action="append", help="one flavour, repeatable")

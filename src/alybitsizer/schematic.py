@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# schematic.py  xschem schematic and symbol of the bitcell
+# schematic.py  xschem schematics and symbols of the bitcell and tile
 # ---------------------------------------------------------------------------
 
 import jinja2
@@ -56,9 +56,31 @@ DRAWINGS = {
     PEER_CELL: (PEER_COLUMNS, PEER_SYMBOL_PINS),
 }
 
-# Every cell is drawn from the same pair of templates
+# Every cell is drawn from the same pair of templates, and the tile shares
+# the symbol template.
 SCHEMATIC_TEMPLATE = "bitcell.sch.j2"
 SYMBOL_TEMPLATE = "bitcell.sym.j2"
+TILE_TEMPLATE = "tile.sch.j2"
+
+# ---------------------------------------------------------------------------
+# Tile drawing grid
+# ---------------------------------------------------------------------------
+
+# Row 0 is drawn at the bottom, as in the layout
+TILE_X0      = 200
+TILE_Y0      = -400
+TILE_PITCH_X = 400
+TILE_PITCH_Y = 320
+
+# lab_pin orientation (rotation, flip) by the side of the bitcell pin
+LABEL_ORIENTATION = {"left": (0, 0), "right": (0, 1), "top": (1, 0), "bottom": (3, 0)}
+
+# Inputs down the left edge, outputs down the right, supplies top and bottom
+TILE_SYMBOL_BOX = {"left": -160, "right": 160, "top": -440, "bottom": 420}
+TILE_PIN_X      = 180
+TILE_PIN_Y0     = -420
+TILE_PIN_PITCH  = 20
+TILE_SUPPLY_Y   = {"top": -460, "bottom": 440}
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.PackageLoader("alybitsizer", "templates"),
@@ -114,29 +136,38 @@ def _placed_devices(sizes, columns):
     return placed
 
 
-def _placed_ports(table):
-    return [{"name": name, "symbol": PORT_SYMBOLS[table.port_directions[name]],
+def _placed_ports(ports, directions):
+    return [{"name": name, "symbol": PORT_SYMBOLS[directions[name]],
              "x": PORT_X, "y": PORT_Y0 + index * PORT_PITCH}
-            for index, name in enumerate(table.ports)]
+            for index, name in enumerate(ports)]
 
 
-def _symbol_pins(table, positions):
+def _side(x, y):
+    if x < 0:
+        return "left"
+    if x > 0:
+        return "right"
+    return "top" if y < 0 else "bottom"
+
+
+def _symbol_pins(ports, directions, positions, box=SYMBOL_BOX):
     pins = []
-    for name in table.ports:
+    for name in ports:
         x, y = positions[name]
-        if x < 0:
-            stub = (SYMBOL_BOX["left"], y)
-            text = (SYMBOL_BOX["left"] + 5, y - 6, 0)
-        elif x > 0:
-            stub = (SYMBOL_BOX["right"], y)
-            text = (SYMBOL_BOX["right"] - 5, y - 6, 1)
-        elif y < 0:
-            stub = (x, SYMBOL_BOX["top"])
-            text = (x + 5, SYMBOL_BOX["top"] + 2, 0)
+        side = _side(x, y)
+        if side == "left":
+            stub = (box["left"], y)
+            text = (box["left"] + 5, y - 6, 0)
+        elif side == "right":
+            stub = (box["right"], y)
+            text = (box["right"] - 5, y - 6, 1)
+        elif side == "top":
+            stub = (x, box["top"])
+            text = (x + 5, box["top"] + 2, 0)
         else:
-            stub = (x, SYMBOL_BOX["bottom"])
-            text = (x + 5, SYMBOL_BOX["bottom"] - 16, 0)
-        pins.append({"name": name, "direction": table.port_directions[name],
+            stub = (x, box["bottom"])
+            text = (x + 5, box["bottom"] - 16, 0)
+        pins.append({"name": name, "direction": directions[name],
                      "x": x, "y": y, "stub_x": stub[0], "stub_y": stub[1],
                      "text_x": text[0], "text_y": text[1],
                      "text_flip": text[2]})
@@ -153,11 +184,96 @@ def render(sizes, command):
     note = generator_note(command)
     schematic = TEMPLATES.get_template(SCHEMATIC_TEMPLATE).render(
         note=note, note_x=PORT_X, note_y=PORT_Y0 - 80,
-        ports=_placed_ports(table), devices=_placed_devices(sizes, columns))
+        ports=_placed_ports(table.ports, table.port_directions),
+        devices=_placed_devices(sizes, columns))
     symbol = TEMPLATES.get_template(SYMBOL_TEMPLATE).render(
-        note=note, box=SYMBOL_BOX, pins=_symbol_pins(table, pin_positions))
+        note=note, box=SYMBOL_BOX,
+        pins=_symbol_pins(table.ports, table.port_directions, pin_positions))
     return {f"{sizes.cell}.sch": schematic, f"{sizes.cell}.sym": symbol}
 
 
+def views(sizes, command):
+    """The cell's views, and its tile's where the cell has one."""
+    found = render(sizes, command)
+    if has_tile(sizes.cell):
+        found.update(render_tile(sizes.cell, command))
+    return found
+
+
 def write(sizes, out_dir, command):
-    return write_files(render(sizes, command), out_dir)
+    return write_files(views(sizes, command), out_dir)
+
+
+# ---------------------------------------------------------------------------
+# Tile
+# ---------------------------------------------------------------------------
+# array.py is imported inside the functions because it loads klayout, and
+# the bitcell's own views must not need it.
+
+def has_tile(cell):
+    from alybitsizer.layout import array
+
+    return cell in array.PORTS
+
+
+def _tile_port_directions(cell, copies):
+    directions = CELLS[cell].port_directions
+    return {net: directions[port]
+            for copy in copies for port, net in copy["nets"].items()}
+
+
+def _placed_copies(cell, copies, rows):
+    _, pin_positions = DRAWINGS[cell]
+    placed = []
+    for copy in copies:
+        x = TILE_X0 + copy["column"] * TILE_PITCH_X
+        y = TILE_Y0 + (rows - 1 - copy["row"]) * TILE_PITCH_Y
+        labels = []
+        for port, net in copy["nets"].items():
+            dx, dy = pin_positions[port]
+            rotation, flip = LABEL_ORIENTATION[_side(dx, dy)]
+            labels.append({"name": f"l_{copy['row']}_{copy['column']}_{port.lower()}",
+                           "net": net, "x": x + dx, "y": y + dy,
+                           "rotation": rotation, "flip": flip})
+        placed.append({"name": copy["name"], "symbol": f"{cell}.sym",
+                       "x": x, "y": y, "labels": labels})
+    return placed
+
+
+def _tile_pin_positions(ports, directions):
+    positions = {}
+    left = right = 0
+    supplies = iter(("top", "bottom"))
+    for name in ports:
+        if directions[name] == "in":
+            positions[name] = (-TILE_PIN_X, TILE_PIN_Y0 + left * TILE_PIN_PITCH)
+            left += 1
+        elif directions[name] == "out":
+            positions[name] = (TILE_PIN_X, TILE_PIN_Y0 + right * TILE_PIN_PITCH)
+            right += 1
+        else:
+            positions[name] = (0, TILE_SUPPLY_Y[next(supplies)])
+    return positions
+
+
+def render_tile(cell, command):
+    from alybitsizer.layout import array
+
+    rows = columns = array.TILE
+    name = array.array_name(rows, columns, cell)
+    ports = array.array_ports(rows, columns, cell)
+    copies = [{"row": row, "column": column, "name": array.instance_name(row, column),
+               "nets": array.cell_nets(cell, row, column)}
+              for row in range(rows) for column in range(columns)]
+    directions = _tile_port_directions(cell, copies)
+
+    note = generator_note(command)
+    schematic = TEMPLATES.get_template(TILE_TEMPLATE).render(
+        note=note, note_x=PORT_X, note_y=PORT_Y0 - 80,
+        ports=_placed_ports(ports, directions),
+        copies=_placed_copies(cell, copies, rows))
+    symbol = TEMPLATES.get_template(SYMBOL_TEMPLATE).render(
+        note=note, box=TILE_SYMBOL_BOX,
+        pins=_symbol_pins(ports, directions, _tile_pin_positions(ports, directions),
+                          TILE_SYMBOL_BOX))
+    return {f"{name}.sch": schematic, f"{name}.sym": symbol}

@@ -1,35 +1,120 @@
 # ---------------------------------------------------------------------------
-# array.py  Mirrored arrays of the bitcell and their netlists
+# array.py  Mirrored arrays of a bitcell, their pins and netlists
 # ---------------------------------------------------------------------------
-# Odd columns are mirrored about the vertical edge and odd rows about the
-# horizontal edge, so neighbours share rails, supply met2 and data lines.
+# Even columns are mirrored about the vertical edge and odd rows about the
+# horizontal edge, so neighbours share rails, supply met2 and data lines,
+# and with an even count every edge of the array is a VSS edge of a cell.
+
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from ..sizes import PORTS
 from .canvas import _nm
 from .layers import LAYERS, LABEL_OF
 
-ROW_PORTS = ("W", "WB", "R", "RB")
-COLUMN_PORTS = ("DIN", "DOUT")
+TILE = 8
+
+# Length of a line end that serves as a pin
+PIN_LENGTH = 0.3
 
 
-def array_name(rows, columns):
-    return f"sram10t_{rows}x{columns}"
+@dataclass(frozen=True)
+class Port:
+    name: str
+    role: str        # column, row or supply
+    layer: str
+    track: str = ""  # plan.tracks key (column) or plan.lines key (row) at the VSS edge
+    direction: str = "input"
 
 
-def array_ports(rows, columns):
+# ---------------------------------------------------------------------------
+# Port roles of each bitcell
+# ---------------------------------------------------------------------------
+# DOUT steps left below the VSS via1 of the cell, so its line end at a VSS
+# edge is the DOUT_LOW track. Supplies are the met1 rails on the top (VDD)
+# and bottom (VSS) edges and the met2 strips on the left (VDD) and right
+# (VSS) edges.
+
+PORTS = {
+    "sram10t": (
+        Port("DIN", "column", "met2", "DIN"),
+        Port("DOUT", "column", "met2", "DOUT_LOW", "output"),
+        Port("W", "row", "met3", "W"),
+        Port("WB", "row", "met3", "WB"),
+        Port("R", "row", "met3", "R"),
+        Port("RB", "row", "met3", "RB"),
+        Port("VDD", "supply", "met1", direction="inout"),
+        Port("VSS", "supply", "met1", direction="inout"),
+    ),
+}
+
+SUPPLY_EDGES = {"VDD": ("top", "left"), "VSS": ("bottom", "right")}
+
+
+class ArrayError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    layer: str
+    box: tuple       # x0, y0, x1, y1 in um
+
+
+def roles(cell, role):
+    try:
+        table = PORTS[cell]
+    except KeyError:
+        raise ArrayError(f"no port table for cell {cell!r}; known: {', '.join(PORTS)}") from None
+    return [port for port in table if port.role == role]
+
+
+def array_name(rows, columns, cell="sram10t"):
+    return f"{cell}_{rows}x{columns}"
+
+
+def array_ports(rows, columns, cell="sram10t"):
     ports = []
     for column in range(columns):
-        ports += [f"{port}{column}" for port in COLUMN_PORTS]
+        ports += [f"{port.name}{column}" for port in roles(cell, "column")]
     for row in range(rows):
-        ports += [f"{port}{row}" for port in ROW_PORTS]
-    return ports + ["VDD", "VSS"]
+        ports += [f"{port.name}{row}" for port in roles(cell, "row")]
+    return ports + [port.name for port in roles(cell, "supply")]
+
+
+def instance_name(row, column):
+    return f"xcell_{row}_{column}"
+
+
+def cell_nets(cell, row, column):
+    """Net of the array on each port of the copy at row, column."""
+    nets = {port.name: f"{port.name}{column}" for port in roles(cell, "column")}
+    nets.update({port.name: f"{port.name}{row}" for port in roles(cell, "row")})
+    nets.update({port.name: port.name for port in roles(cell, "supply")})
+    return nets
+
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+
+def mirrored(row, column):
+    return column % 2 == 0, row % 2 == 1
+
+
+def _x(column, width, x):
+    mirror_x, _ = mirrored(0, column)
+    return (column + 1) * width - x if mirror_x else column * width + x
+
+
+def _y(row, height, y):
+    _, mirror_y = mirrored(row, 0)
+    return (row + 1) * height - y if mirror_y else row * height + y
 
 
 def _placement(row, column, width, height):
-    mirror_x = column % 2 == 1
-    mirror_y = row % 2 == 1
+    mirror_x, mirror_y = mirrored(row, column)
     dx = (column + 1) * width if mirror_x else column * width
     dy = (row + 1) * height if mirror_y else row * height
     if mirror_x and mirror_y:
@@ -41,52 +126,84 @@ def _placement(row, column, width, height):
     return kdb.Trans(0, False, _nm(dx), _nm(dy))
 
 
-def _label(layout, cell, layer, text, x, y):
-    index = layout.layer(*LAYERS[LABEL_OF[layer]])
-    cell.shapes(index).insert(kdb.Text(text, kdb.Trans(_nm(x), _nm(y))))
+# ---------------------------------------------------------------------------
+# Pins
+# ---------------------------------------------------------------------------
+
+def pins(plan, rows, columns, cell="sram10t"):
+    """Line ends of column and row lines, and every rail and strip."""
+    width, height = plan.width, plan.height
+    top, right = rows * height, columns * width
+    found = []
+
+    # column lines end in met2 at the bottom and top edges, row lines in
+    # met3 at the left and right, each on the net of the copy at its end
+    half = plan.track_half
+    for column in range(columns):
+        for port in roles(cell, "column"):
+            x = _x(column, width, plan.tracks[port.track])
+            for row, y0, y1 in ((0, 0, PIN_LENGTH), (rows - 1, top - PIN_LENGTH, top)):
+                net = cell_nets(cell, row, column)[port.name]
+                found.append(Pin(net, port.layer, (x - half, y0, x + half, y1)))
+
+    half = plan.line_half
+    for row in range(rows):
+        for port in roles(cell, "row"):
+            y = _y(row, height, plan.lines[port.track])
+            for column, x0, x1 in ((0, 0, PIN_LENGTH), (columns - 1, right - PIN_LENGTH, right)):
+                net = cell_nets(cell, row, column)[port.name]
+                found.append(Pin(net, port.layer, (x0, y - half, x1, y + half)))
+
+    # rails along every row edge, strips along every column edge
+    for port in roles(cell, "supply"):
+        rail_edge, strip_edge = SUPPLY_EDGES[port.name]
+        rail_y = height if rail_edge == "top" else 0
+        strip_x = width if strip_edge == "right" else 0
+        for y in sorted({_y(row, height, rail_y) for row in range(rows)}):
+            box = (0, max(y - plan.rail, 0), right, min(y + plan.rail, top))
+            found.append(Pin(port.name, "met1", box))
+        for x in sorted({_x(column, width, strip_x) for column in range(columns)}):
+            box = (max(x - plan.strip, 0), 0, min(x + plan.strip, right), top)
+            found.append(Pin(port.name, "met2", box))
+    return found
+
+
+def _label(layout, cell, pin):
+    index = layout.layer(*LAYERS[LABEL_OF[pin.layer]])
+    x0, y0, x1, y1 = pin.box
+    cell.shapes(index).insert(kdb.Text(pin.net, kdb.Trans(_nm((x0 + x1) / 2), _nm((y0 + y1) / 2))))
 
 
 def build_array(layout, bitcell, plan, rows, columns):
     """Place rows x columns mirrored copies of bitcell under a new top cell."""
-    top = layout.create_cell(array_name(rows, columns))
-    width, height = plan.width, plan.height
+    cell = bitcell.name
+    top = layout.create_cell(array_name(rows, columns, cell))
     for row in range(rows):
         for column in range(columns):
-            transform = _placement(row, column, width, height)
+            transform = _placement(row, column, plan.width, plan.height)
             top.insert(kdb.CellInstArray(bitcell.cell_index(), transform))
-
-    # column and row labels on the first copy that carries each line
-    for column in range(columns):
-        for port in COLUMN_PORTS:
-            x = plan.tracks[port]
-            x = (column + 1) * width - x if column % 2 else column * width + x
-            _label(layout, top, "met2", f"{port}{column}", x, height / 2)
-    for row in range(rows):
-        for port in ROW_PORTS:
-            y = plan.lines[port]
-            y = (row + 1) * height - y if row % 2 else row * height + y
-            _label(layout, top, "met3", f"{port}{row}", width / 2, y)
-    _label(layout, top, "met1", "VSS", width / 2, 0.13)
-    _label(layout, top, "met1", "VDD", width / 2, height - 0.13)
+    for pin in pins(plan, rows, columns, cell):
+        _label(layout, top, pin)
     return top
 
 
-def netlist(rows, columns):
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def netlist(rows, columns, cell="sram10t", cell_ports=None):
     """SPICE of the array as instances of the bitcell subcircuit."""
-    name = array_name(rows, columns)
+    order = cell_ports or [port.name for port in PORTS[cell]]
+    name = array_name(rows, columns, cell)
     lines = [
-        f"* {name}.spice  Mirrored {rows}x{columns} array of sram10t",
-        f"* Written by alybitsizer.layout.array (alybitsizer layout).",
-        f".subckt {name} " + " ".join(array_ports(rows, columns)),
+        f"* {name}.spice  Mirrored {rows}x{columns} array of {cell}",
+        "* Written by alybitsizer.layout.array (alybitsizer layout).",
+        f".subckt {name} " + " ".join(array_ports(rows, columns, cell)),
     ]
     for row in range(rows):
         for column in range(columns):
-            nets = {
-                "DIN": f"DIN{column}", "DOUT": f"DOUT{column}",
-                "W": f"W{row}", "WB": f"WB{row}", "R": f"R{row}", "RB": f"RB{row}",
-                "VDD": "VDD", "VSS": "VSS",
-            }
-            pins = " ".join(nets[port] for port in PORTS)
-            lines.append(f"xcell_{row}_{column} {pins} sram10t")
+            nets = cell_nets(cell, row, column)
+            pins_text = " ".join(nets[port] for port in order)
+            lines.append(f"{instance_name(row, column)} {pins_text} {cell}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -10,9 +10,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import sizes as sizes_module
-from . import array, sram6t, sram10t
+from . import array, lef, sram6t, sram10t
 
-ARRAYS = ((2, 2), (3, 3))
+ARRAYS = ((array.TILE, array.TILE),)
 
 
 def _write_atomic(path, writer):
@@ -28,8 +28,8 @@ def _write_atomic(path, writer):
             os.unlink(temporary)
 
 
-def write_gds(devices, out_dir):
-    """Write the bitcell, each mirrored array and its netlist; returns the cell's plan."""
+def write_gds(devices, out_dir, lef_dir=None):
+    """Write the bitcell, each mirrored array and its LEF; returns the cell's plan."""
     layout, plan = sram10t.build(devices)
     bitcell = layout.cell("sram10t")
     _write_atomic(Path(out_dir) / "sram10t.gds", lambda path: _write_cell(layout, bitcell, path))
@@ -38,8 +38,10 @@ def write_gds(devices, out_dir):
         top = array.build_array(layout, bitcell, plan, rows, columns)
         name = array.array_name(rows, columns)
         _write_atomic(Path(out_dir) / f"{name}.gds", lambda path: _write_cell(layout, top, path))
-        text = array.netlist(rows, columns)
-        _write_atomic(Path(out_dir) / f"{name}.spice", lambda path: Path(path).write_text(text))
+        if lef_dir is not None:
+            pins = array.pins(plan, rows, columns)
+            abstract = lef.text(layout, top, pins, array.PORTS[bitcell.name])
+            _write_atomic(Path(lef_dir) / f"{name}.lef", lambda path: Path(path).write_text(abstract))
     return plan
 
 
@@ -58,12 +60,12 @@ def _write_cell(layout, cell, path):
     layout.write(path, options)
 
 
-def main(sizes_path, out_dir):
+def main(sizes_path, out_dir, lef_dir=None):
     sizes = sizes_module.load(sizes_path)
     if sizes.cell == sizes_module.PEER_CELL:
         plan = write_peer_gds(sizes.devices, out_dir)
     else:
-        plan = write_gds(sizes.devices, out_dir)
+        plan = write_gds(sizes.devices, out_dir, lef_dir)
     print(f"{sizes.cell}  {plan.width:.2f} x {plan.height:.2f} um  = {plan.area:.2f} um2")
     if hasattr(plan, "heights"):
         for label, parts in (("height", plan.heights()), ("width", plan.widths())):

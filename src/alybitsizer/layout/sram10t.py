@@ -188,6 +188,12 @@ class Plan:
     width: float = 0.0
     height: float = 0.0
 
+    # half widths of the lines and supplies that an array pins
+    track_half = TRACK_HALF
+    line_half = MET3_HALF
+    rail = RAIL
+    strip = STRIP
+
     def column_devices(self, column):
         if column < 4:
             return self.devices[N_ROW[column]], self.devices[P_ROW[column]]

@@ -1,0 +1,194 @@
+# ---------------------------------------------------------------------------
+# test_pattern.py  Pattern plan, schedule and bench of the 8x8 tile
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from alybitsizer import cli, pattern
+from alybitsizer.layout import array
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ---------------------------------------------------------------------------
+# Plan
+# ---------------------------------------------------------------------------
+
+def test_plan_of_the_tile():
+    patterns = pattern.plan()
+    names = [p.name for p in patterns]
+    assert names[:2] == ["checkerboard", "inverse"]
+    assert names[2:] == ["diagonal_ones_0", "diagonal_zeros_4", "diagonal_ones_1", "diagonal_zeros_5",
+                         "diagonal_ones_2", "diagonal_zeros_6", "diagonal_ones_3", "diagonal_zeros_7"]
+    assert pattern.bits_planned(patterns) == 640
+    assert pattern.uncovered_pairs(patterns) == []
+    assert pattern.rows_without_gap_read(patterns) == []
+
+
+def test_fixed_diagonals_leave_pairs_equal():
+    fixed = pattern.plan(passes=0) + [
+        pattern.Pattern("ones", pattern.diagonal(8, 8, 0, 1), tuple(range(8)), tuple(range(8))),
+        pattern.Pattern("zeros", pattern.diagonal(8, 8, 0, 0), tuple(range(8)), tuple(range(8)))]
+    missing = pattern.uncovered_pairs(fixed)
+    assert len(missing) == 72
+    assert (0, 2, 4) in missing
+
+
+def test_one_pass_short_leaves_rows_or_pairs_uncovered():
+    short = pattern.plan(passes=3)
+    assert pattern.uncovered_pairs(short) == []
+    assert pattern.rows_without_gap_read(short) == [6, 7]
+    assert pattern.uncovered_pairs(pattern.plan(passes=2))
+
+
+def test_diagonals_hold_one_odd_bit_a_row():
+    ones = pattern.diagonal(8, 8, 3, 1)
+    zeros = pattern.diagonal(8, 8, 3, 0)
+    assert all(sum(row) == 1 for row in ones) and all(sum(row) == 7 for row in zeros)
+    assert ones[6][1] == 1 and zeros[6][1] == 0
+
+
+def test_plan_refuses_a_tile_too_small():
+    with pytest.raises(pattern.PatternError, match="1x8"):
+        pattern.plan(1, 8)
+
+
+# ---------------------------------------------------------------------------
+# Schedule
+# ---------------------------------------------------------------------------
+
+def _pulses(schedule, lines):
+    return sorted((start, stop, row) for row, edges in lines.items() for start, stop in edges)
+
+
+def test_write_pulses_last_exactly_one_nanosecond():
+    schedule = pattern.Schedule(pattern.plan())
+    widths = {round(fall - rise, 9) for edges in schedule.w.values() for rise, fall in edges}
+    assert widths == {pattern.PULSE} == {1.0}
+    assert sum(len(edges) for edges in schedule.w.values()) == 80
+
+
+def test_reads_follow_writes_by_the_gap_and_never_overlap():
+    schedule = pattern.Schedule(pattern.plan())
+    writes = _pulses(schedule, schedule.w)
+    reads = _pulses(schedule, schedule.r)
+    falls = [fall for _, fall, _ in writes]
+    gaps = [min(start - fall for fall in falls if fall < start) for start, _, _ in reads]
+    assert min(gaps) == pytest.approx(pattern.GAP)
+    for (_, stop, _), (start, _, _) in zip(reads, reads[1:]):
+        assert start - stop >= pattern.READ_GAP - 1e-9
+    for (_, stop, _), (start, _, _) in zip(writes, writes[1:]):
+        assert start > stop
+
+
+def test_each_row_is_read_at_the_gap_after_its_own_write():
+    schedule = pattern.Schedule(pattern.plan())
+    at_gap = set()
+    for read in schedule.reads:
+        falls = [fall for _, fall in schedule.w[read.row] if fall < read.start]
+        if falls and read.start - max(falls) == pytest.approx(pattern.GAP):
+            at_gap.add(read.row)
+    assert at_gap == set(range(8))
+
+
+def test_samples_fall_inside_their_read():
+    schedule = pattern.Schedule(pattern.plan())
+    for read in schedule.reads:
+        assert read.sample - read.start == pytest.approx(pattern.READ)
+        edges = [edge for edge in schedule.r[read.row] if edge[0] == read.start]
+        assert len(edges) == 1 and edges[0][1] > read.sample
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def test_deck_samples_every_planned_bit():
+    text = pattern.deck(pattern.plan())
+    assert text.startswith("* pattern.sp ")
+    assert len(re.findall(r"^meas tran d\d+_\d ", text, re.MULTILINE)) == 640
+    assert text.count("let bits_read = bits_read + 1") == 640
+    assert "print errors bits_read settle_ns" in text
+    assert " m=" not in text
+    ports = " ".join(port.lower() for port in array.array_ports(8, 8)).replace(" vss", " 0")
+    assert re.search(r"^xdut " + re.escape(ports) + r"\n\+ sram10t_8x8$", text, re.MULTILINE)
+
+
+def test_committed_bench_is_the_generated_one():
+    committed = (ROOT / "benches" / "pattern.sp").read_text()
+    assert committed == pattern.deck(pattern.plan())
+
+
+def test_pattern_command_writes_the_deck(tmp_path, capsys):
+    out = tmp_path / "benches" / "pattern.sp"
+    assert cli.main(["pattern", "--out", str(out)]) == 0
+    assert out.read_text() == pattern.deck(pattern.plan())
+    assert "640 bits read" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Comparison in ngspice, on a stand-in for the tile
+# ---------------------------------------------------------------------------
+# The stand-in holds each Data_Out line at a fixed level, or drives it
+# through an RC to each read's expected bit, so that the deck's counts can
+# be checked by hand.
+
+SUPPLY = 1.2
+
+
+def _run(tmp_path, patterns, stand_in):
+    deck = pattern.deck(patterns)
+    title, rest = deck.split("\n", 1)
+    text = "\n".join([title, f".param vdd={SUPPLY}", ".param dout_load=50f", stand_in, rest])
+    path = tmp_path / "pattern.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    return {name: float(figures[name]) for name in ("errors", "bits_read", "settle_ns")}
+
+
+def _stand_in(rows, columns, body):
+    ports = " ".join(array.array_ports(rows, columns))
+    return "\n".join([f".subckt {array.array_name(rows, columns)} {ports}", *body, ".ends"])
+
+
+@pytest.mark.parametrize("level, wrong_when", [
+    (0.9 * SUPPLY + 0.01, 0), (0.9 * SUPPLY - 0.01, None),
+    (0.1 * SUPPLY - 0.01, 1), (0.1 * SUPPLY + 0.01, None)])
+def test_levels_just_past_each_threshold(tmp_path, level, wrong_when):
+    assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    body = [f"vd{column} DOUT{column} VSS {level:.4f}" for column in range(2)]
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
+    bits = [bit for p in patterns for row in p.read_order for bit in p.data[row]]
+    expected = len(bits) if wrong_when is None else bits.count(wrong_when)
+    assert figures["bits_read"] == len(bits) == pattern.bits_planned(patterns)
+    assert figures["errors"] == expected
+
+
+def test_settle_time_of_an_rc_line_against_hand(tmp_path):
+    assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    schedule = pattern.Schedule(patterns)
+    body = []
+    for column in range(2):
+        points = ["0 0"]
+        for read in schedule.reads:
+            level = SUPPLY if read.expected[column] else 0
+            points.append(f"{read.start:.2f}n {points[-1].split()[-1]} {read.start + 0.01:.2f}n {level}")
+        body.append(f"vs{column} drive{column} VSS pwl({' '.join(points)})")
+        body.append(f"rs{column} drive{column} DOUT{column} 200k")
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
+
+    # 200 kohm into 50 fF is 10 ns, so a line reaches 90% in 10 ln 10 ns
+    hand = 10 * math.log(10)
+    assert figures["errors"] == 0
+    assert figures["settle_ns"] == pytest.approx(hand, abs=pattern.MAX_STEP + 0.2)
