@@ -46,8 +46,9 @@ signoff/pending.
        fails.
      - The cell carries VDD and VSS in met2 on its side edges beside the
        DIN and DOUT met2 lines, and a mirrored 2x2 array is built.
-     - signoff's drc and lvs of sram10t_2x2 (40 devices, 14 ports) in every
-       run of make test. The 8x8 tile is open (alybitsizer:sram10t_8x8).
+     - signoff's drc and lvs of the 8x8 tile sram10t_8x8 (640 devices, 50
+       ports) in every run of make test. The tile replaced the 2x2 and 3x3
+       arrays, because it holds every mirrored edge that they held.
    * - O3
      - medium
      - The write of a 1 at ss and -40 C takes 0.42 ns, and 1.04 ns once the
@@ -274,8 +275,8 @@ finding is listed in the following table with the part that covers it.
        the width in a strip of its own along the VSS edge, and the cell
        measures 4.78 by 4.20 um. In signoff run signoff/sram10t.toml on the
        sized cell, cell_area is 20.08 um2 against at most 30 um2, and the
-       lone cell and its 2x2 and 3x3 arrays are clean in the kit's KLayout
-       deck, in Magic's full rules and in LVS.
+       lone cell and the 8x8 tile are clean in the kit's KLayout deck, in
+       Magic's full rules and in LVS.
 
 
 4. Review of the denser floorplan
@@ -310,11 +311,12 @@ the cell as drawn.
        of the bands carry their li along x, and the li of every row contact
        ends flush with the row, so a band pad's li keeps 0.19 um from it.
      - Met. In signoff run signoff/sram10t.toml on the sized cell, the lone
-       cell and its mirrored 2x2 and 3x3 arrays are clean in the kit's
-       KLayout deck and in Magic's full rules, and match in LVS. A seeded
-       sweep of 80 random sizes, each device of a random flavour, through
-       signoff's drc and lvs of the same three layouts, run once from a
-       script outside the project, was clean.
+       cell and the mirrored 8x8 tile are clean in the kit's KLayout deck
+       and in Magic's full rules, and match in LVS. A seeded sweep of 80
+       random sizes, each device of a random flavour, through signoff's drc
+       and lvs of the lone cell and its mirrored 2x2 and 3x3 arrays, run
+       once from a script outside the project before the tile was built,
+       was clean.
        tests/test_layout.py plans and draws 150 random candidates of the
        sizer's search space.
    * - F2

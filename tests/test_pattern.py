@@ -102,7 +102,9 @@ def test_samples_fall_inside_their_read():
     for read in schedule.reads:
         assert read.sample - read.start == pytest.approx(pattern.READ)
         edges = [edge for edge in schedule.r[read.row] if edge[0] == read.start]
-        assert len(edges) == 1 and edges[0][1] > read.sample
+        assert len(edges) == 1
+        assert edges[0][1] - pattern.EDGE == pytest.approx(read.sample)
+        assert read.sample in schedule.marks
 
 
 # ---------------------------------------------------------------------------
@@ -112,8 +114,10 @@ def test_samples_fall_inside_their_read():
 def test_deck_samples_every_planned_bit():
     text = pattern.deck(pattern.plan())
     assert text.startswith("* pattern.sp ")
-    assert len(re.findall(r"^meas tran d\d+_\d ", text, re.MULTILINE)) == 640
-    assert text.count("let bits_read = bits_read + 1") == 640
+    assert len(re.findall(r"^let errors = errors \+ \(v\(dout\d\)\[at\] [lg]t (high|low)\)$",
+                          text, re.MULTILINE)) == 640
+    assert text.count("let bits_read = bits_read + found") == 640
+    assert "meas " not in text
     assert "print errors bits_read settle_ns" in text
     assert " m=" not in text
     ports = " ".join(port.lower() for port in array.array_ports(8, 8)).replace(" vss", " 0")
@@ -142,8 +146,10 @@ def test_pattern_command_writes_the_deck(tmp_path, capsys):
 SUPPLY = 1.2
 
 
-def _run(tmp_path, patterns, stand_in):
-    deck = pattern.deck(patterns)
+def _run(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP):
+    deck = pattern.deck(patterns, max_step=max_step)
+    if stop is not None:
+        deck = re.sub(r"^tran (\S+) \S+ ", rf"tran \1 {stop}n ", deck, flags=re.MULTILINE)
     title, rest = deck.split("\n", 1)
     text = "\n".join([title, f".param vdd={SUPPLY}", ".param dout_load=50f", stand_in, rest])
     path = tmp_path / "pattern.sp"
@@ -174,8 +180,37 @@ def test_levels_just_past_each_threshold(tmp_path, level, wrong_when):
     assert figures["errors"] == expected
 
 
-def test_settle_time_of_an_rc_line_against_hand(tmp_path):
+def test_a_run_cut_short_reads_fewer_bits(tmp_path):
+    patterns = pattern.plan(2, 2)
+    schedule = pattern.Schedule(patterns)
+    stop = schedule.reads[5].sample + 1
+    body = [f"vd{column} DOUT{column} VSS 0.6" for column in range(2)]
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body), stop=stop)
+    assert figures["bits_read"] == 6 * 2 < pattern.bits_planned(patterns)
+
+
+@pytest.mark.parametrize("resistances", [(200, 400), (400, 200)])
+def test_settle_time_of_the_slower_rc_line_against_hand(tmp_path, resistances):
     assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    schedule = pattern.Schedule(patterns)
+    body = []
+    for column, kilohms in enumerate(resistances):
+        points = ["0 0"]
+        for read in schedule.reads:
+            level = SUPPLY if read.expected[column] else 0
+            points.append(f"{read.start:.2f}n {points[-1].split()[-1]} {read.start + 0.01:.2f}n {level}")
+        body.append(f"vs{column} drive{column} VSS pwl({' '.join(points)})")
+        body.append(f"rs{column} drive{column} DOUT{column} {kilohms}k")
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body), max_step=0.5)
+
+    # 400 kohm into 50 fF is 20 ns, so the slower line reaches 90% in 20 ln 10 ns
+    hand = 20 * math.log(10)
+    assert figures["errors"] == 0
+    assert figures["settle_ns"] == pytest.approx(hand, abs=0.2)
+
+
+def test_settle_time_on_the_coarse_step_of_the_bench(tmp_path):
     patterns = pattern.plan(2, 2)
     schedule = pattern.Schedule(patterns)
     body = []
@@ -185,10 +220,14 @@ def test_settle_time_of_an_rc_line_against_hand(tmp_path):
             level = SUPPLY if read.expected[column] else 0
             points.append(f"{read.start:.2f}n {points[-1].split()[-1]} {read.start + 0.01:.2f}n {level}")
         body.append(f"vs{column} drive{column} VSS pwl({' '.join(points)})")
-        body.append(f"rs{column} drive{column} DOUT{column} 200k")
+        body.append(f"rs{column} drive{column} DOUT{column} 400k")
     figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
+    assert figures["settle_ns"] == pytest.approx(20 * math.log(10), abs=1.0)
 
-    # 200 kohm into 50 fF is 10 ns, so a line reaches 90% in 10 ln 10 ns
-    hand = 10 * math.log(10)
-    assert figures["errors"] == 0
-    assert figures["settle_ns"] == pytest.approx(hand, abs=pattern.MAX_STEP + 0.2)
+
+def test_a_line_that_never_settles_counts_the_whole_read(tmp_path):
+    patterns = pattern.plan(2, 2)
+    body = [f"vd{column} DOUT{column} VSS 0.6" for column in range(2)]
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
+    assert figures["settle_ns"] == pytest.approx(pattern.READ)
+    assert figures["errors"] == figures["bits_read"]

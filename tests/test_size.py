@@ -4,6 +4,9 @@
 
 import dataclasses
 import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -194,7 +197,29 @@ def test_short_sizing(tmp_path, capsys):
     assert "hold_snm" in text and "cell_area" in text
     for device in result:
         assert device.w >= sizes.W_MIN_UM and device.l >= sizes.L_MIN_UM
-    assert "candidate 5/5" in printed.out
+    indices = sorted(int(index) for index in re.findall(r"hand_first: candidate (\d+)/5", printed.out))
+    assert indices == list(range(1, len(indices) + 1)) and 1 <= len(indices) <= 5
+
+
+def test_refiner_runs_a_repeated_candidate_once(monkeypatch, tmp_path):
+    started = []
+
+    def slow_bench(problem, devices, folder, report):
+        started.append(folder)
+        time.sleep(0.3)
+        return [sizing.Check("cell_area", "ngspice", 20.0, "-", 30.0, "max", 0.0)], 5
+
+    monkeypatch.setattr(sizing, "bench_checks", slow_bench)
+    monkeypatch.setattr(sizing, "hand_checks_or_failure", lambda problem, devices, benched: [])
+    design = sizes.load(COMMITTED_SIZES)
+    problem = type("Problem", (), {
+        "space": type("Space", (), {"decode": staticmethod(lambda vector: design.devices)})(),
+        "folder": tmp_path, "bench_list": []})()
+    refiner = sizing.Refiner(problem, "twice", 4, report=lambda text: None)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        costs = list(pool.map(refiner, [np.zeros(3)] * 4))
+    assert len(started) == 1 and refiner.runs == 5
+    assert len(set(costs)) == 1 and len(refiner.evaluations()) == 1
 
 
 # ---------------------------------------------------------------------------

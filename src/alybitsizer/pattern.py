@@ -18,12 +18,12 @@ EDGE       = 0.1
 SETUP      = 0.5
 PULSE      = 1.0
 GAP        = 0.5
-READ       = 80.0
+READ       = 100.0
 READ_GAP   = 0.5
 
 # Maximum time step, coarse because every edge is a breakpoint of its
 # source and the long reads move slowly.
-MAX_STEP   = 1.0
+MAX_STEP   = 20.0
 PRINT_STEP = 0.1
 
 
@@ -142,10 +142,12 @@ class Schedule:
         self.r = {row: [] for row in range(rows)}
         self.din = {column: [] for column in range(columns)}
         self.reads = []
+        self.marks = []
 
         time = 1.0
         for pattern in patterns:
             for row in pattern.write_order:
+                self.marks.append(time)
                 for column in range(columns):
                     self.din[column].append((time, pattern.data[row][column]))
                 rise = time + SETUP
@@ -153,6 +155,7 @@ class Schedule:
                 time = rise + PULSE + GAP
             for row in pattern.read_order:
                 sample = time + read
+                self.marks.append(sample)
                 self.r[row].append((time, sample + EDGE))
                 self.reads.append(Read(pattern.name, row, time, sample,
                                        tuple(pattern.data[row])))
@@ -161,39 +164,59 @@ class Schedule:
         self.stop = time
 
 
-def pwl(edges, vdd_high):
-    """PWL of pulses given as (rise, fall) at 50%, EDGE long, in ns."""
-    low, high = ("0", "{vdd}") if vdd_high else ("{vdd}", "0")
-    points = [f"0 {low}"]
+# Edges are tanh steps with EDGE between 10% and 90%, so that no edge is a
+# breakpoint. A PWL marker places one breakpoint at the start of each write
+# cycle and one at each sample, where R starts to fall, and in between the
+# time step follows the circuit. With PWL edges, whose every corner is a
+# breakpoint, the run at tt took 940 s against 638 s.
+TAU = EDGE / 2.197
+
+
+def steps(edges, high):
+    """(time, sign) of the 50% crossings of pulses given as (rise, fall)."""
+    sign = 1 if high else -1
+    found = []
     for rise, fall in edges:
-        points.append(f"{rise - EDGE / 2:.2f}n {low} {rise + EDGE / 2:.2f}n {high}")
-        points.append(f"{fall - EDGE / 2:.2f}n {high} {fall + EDGE / 2:.2f}n {low}")
-    return points
+        found += [(rise, sign), (fall, -sign)]
+    return found
 
 
-def levels(changes):
-    """PWL of a data line that takes each (time, bit) from time on."""
-    points = [f"0 {'{vdd}' if changes[0][1] else '0'}"]
-    value = changes[0][1]
-    for time, bit in changes[1:]:
-        if bit == value:
-            continue
-        old, new = ("{vdd}", "0") if value else ("0", "{vdd}")
-        points.append(f"{time:.2f}n {old} {time + EDGE:.2f}n {new}")
-        value = bit
-    return points
+def changes(levels):
+    """(time, sign) of a data line that takes each (time, bit) from time on."""
+    found = []
+    value = levels[0][1]
+    for time, bit in levels[1:]:
+        if bit != value:
+            found.append((time + EDGE / 2, 1 if bit else -1))
+            value = bit
+    return found
 
 
-def _source(name, node, points):
+def _smooth(name, node, start, crossings):
+    terms = [f"{'+' if sign > 0 else '-'}(1+tanh((time-{time:.3f}n)/{TAU * 1000:.1f}p))/2"
+             for time, sign in crossings]
     lines = []
-    text = f"{name:<6} {node:<5} 0 pwl({points[0]}"
-    for point in points[1:]:
-        if len(text) + len(point) > 76:
+    text = f"{name:<6} {node:<5} 0 v={{vdd}}*({start}"
+    for term in terms:
+        if len(text) + len(term) > 76:
             lines.append(text)
             text = "+"
-        text += f" {point}"
+        text += term
     lines.append(text + ")")
     return lines
+
+
+def _marker(times):
+    points = ["0 0"] + [f"{time:.2f}n {index % 2}" for index, time in enumerate(sorted(times), 1)]
+    lines = []
+    text = "vmark  mark  0 pwl("
+    for point in points:
+        if len(text) + len(point) > 76:
+            lines.append(text.rstrip())
+            text = "+ "
+        text += f"{point} "
+    lines.append(text.rstrip() + ")")
+    return lines + ["rmark  mark  0 1meg"]
 
 
 # ---------------------------------------------------------------------------
@@ -224,6 +247,24 @@ HEADER = """\
 """
 
 
+def _settle(node, bit, start, sample):
+    """Lines that take the time from start to the line's last entry into its band.
+
+    The crossing is interpolated between the last time point outside the
+    band and the next one. A line still outside at the sample counts the
+    whole read.
+    """
+    threshold, outside, floor = ("high", "lt", "max") if bit else ("low", "gt", "min")
+    tiny = "1e-9" if bit else "-1e-9"
+    return [
+        f"let last = vecmax((time ge {start}) * (time le {sample}) * ({node} {outside} {threshold})"
+        " * point)",
+        f"let swing = {floor}({node}[last + 1] - {node}[last], {tiny})",
+        f"let cross = time[last] + ({threshold} - {node}[last]) * (time[last + 1] - time[last])"
+        " / swing",
+        f"let settle = max(settle, min(cross, {sample}) - {start})"]
+
+
 def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
     schedule = Schedule(patterns, read)
     walking_count = sum(p.name.startswith("diagonal_ones") for p in patterns)
@@ -233,12 +274,14 @@ def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
 
     lines += ["", "vvdd   vdd   0 {vdd}"]
     for row in range(schedule.rows):
-        lines += _source(f"vw{row}", f"w{row}", pwl(schedule.w[row], True))
-        lines += _source(f"vwb{row}", f"wb{row}", pwl(schedule.w[row], False))
-        lines += _source(f"vr{row}", f"r{row}", pwl(schedule.r[row], True))
-        lines += _source(f"vrb{row}", f"rb{row}", pwl(schedule.r[row], False))
+        lines += _smooth(f"bw{row}", f"w{row}", 0, steps(schedule.w[row], True))
+        lines += _smooth(f"bwb{row}", f"wb{row}", 1, steps(schedule.w[row], False))
+        lines += _smooth(f"br{row}", f"r{row}", 0, steps(schedule.r[row], True))
+        lines += _smooth(f"brb{row}", f"rb{row}", 1, steps(schedule.r[row], False))
     for column in range(schedule.columns):
-        lines += _source(f"vdin{column}", f"din{column}", levels(schedule.din[column]))
+        first = schedule.din[column][0][1]
+        lines += _smooth(f"bdin{column}", f"din{column}", first, changes(schedule.din[column]))
+    lines += _marker(schedule.marks)
 
     ports = " ".join(port.lower() if port != "VSS" else "0"
                      for port in array_ports(schedule.rows, schedule.columns))
@@ -258,22 +301,23 @@ def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
               "let errors = 0",
               "let bits_read = 0",
               "let settle = 0"]
+    # Each sample is taken at the time point where R starts to fall, which
+    # is a breakpoint of its source, and a bit counts as read only if that
+    # point exists.
+    lines.append("let point = vector(length(time))")
     held = [None] * schedule.columns
-    for index, read in enumerate(schedule.reads):
-        lines.append(f"* {read.pattern}, row {read.row}")
+    for read in schedule.reads:
+        sample = f"{read.sample:.2f}n"
+        lines += [f"* {read.pattern}, row {read.row}",
+                  f"let at = vecmax((time le {sample} + 1p) * point)",
+                  f"let found = abs(time[at] - {sample}) lt 1p"]
         for column, bit in enumerate(read.expected):
-            name = f"d{index}_{column}"
             node = f"v(dout{column})"
-            lines.append(f"meas tran {name} find {node} at={read.sample:.2f}n")
-            test = f"{name} lt high" if bit else f"{name} gt low"
+            test = f"{node}[at] lt high" if bit else f"{node}[at] gt low"
             lines.append(f"let errors = errors + ({test})")
-            lines.append("let bits_read = bits_read + 1")
+            lines.append("let bits_read = bits_read + found")
             if held[column] is not None and held[column] != bit:
-                outside = f"{node} lt high" if bit else f"{node} gt low"
-                lines.append(
-                    f"let last = vecmax((time ge {read.start:.2f}n) * (time le {read.sample:.2f}n)"
-                    f" * ({outside}) * time)")
-                lines.append(f"let settle = max(settle, last - {read.start:.2f}n)")
+                lines += _settle(node, bit, f"{read.start:.2f}n", sample)
             held[column] = bit
     lines += ["let settle_ns = settle * 1e9",
               "print errors bits_read settle_ns",

@@ -4,6 +4,7 @@
 
 import functools
 import math
+import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -626,7 +627,11 @@ def _nan_safe(checks):
 
 
 class Refiner:
-    """Counts every ngspice run and keeps every evaluation in order."""
+    """Counts every ngspice run and keeps every evaluation in order.
+
+    A candidate that is already being run by another worker waits for that
+    run, so the count of candidates run does not depend on the workers.
+    """
 
     def __init__(self, problem, name, count, report=None):
         report = report or progress
@@ -635,9 +640,9 @@ class Refiner:
         self.count = count
         self.report = report
         self.cache = {}
+        self.running = {}
         self.history = []
         self.runs = 0
-        import threading
         self.lock = threading.Lock()
 
     def __call__(self, vector):
@@ -646,28 +651,40 @@ class Refiner:
         with self.lock:
             if found in self.cache:
                 return self.cache[found].cost
-            if len(self.history) >= self.count:
-                return INFEASIBLE_COST * 10
-            index = len(self.history) + 1
-            self.history.append(None)
+            underway = self.running.get(found)
+            if underway is None:
+                if len(self.history) >= self.count:
+                    return INFEASIBLE_COST * 10
+                index = len(self.history) + 1
+                self.history.append(None)
+                self.running[found] = threading.Event()
+        if underway is not None:
+            underway.wait()
+            if found not in self.cache:
+                raise SizeError(f"{self.name}: the run of a repeated candidate failed")
+            return self.cache[found].cost
 
-        folder = Path(self.problem.folder) / self.name / f"candidate_{index:03d}"
-        benched = {bench.name for bench in self.problem.bench_list}
-        checks, runs = bench_checks(self.problem, devices, folder, self.report)
-        checks = _nan_safe(checks + hand_checks_or_failure(self.problem, devices, benched))
-        result = Evaluation(index, devices, cost(devices, checks), checks, runs)
+        try:
+            folder = Path(self.problem.folder) / self.name / f"candidate_{index:03d}"
+            benched = {bench.name for bench in self.problem.bench_list}
+            checks, runs = bench_checks(self.problem, devices, folder, self.report)
+            checks = _nan_safe(checks + hand_checks_or_failure(self.problem, devices, benched))
+            result = Evaluation(index, devices, cost(devices, checks), checks, runs)
 
-        with self.lock:
-            self.runs += runs
-            result.runs = self.runs
-            self.history[index - 1] = result
-            self.cache[found] = result
-            worst = _worst(checks)
-            self.report(f"{self.name}: candidate {index}/{self.count}, {self.runs} ngspice runs, "
-                        f"area {cell_area(devices):.2f} um2, "
-                        f"{'meets every row' if result.feasible else 'misses ' + worst.row}"
-                        f" (worst {worst.row}{' ' + worst.label if worst.label else ''} "
-                        f"{worst.value:.4g} {worst.unit} at {worst.corner})")
+            with self.lock:
+                self.runs += runs
+                result.runs = self.runs
+                self.history[index - 1] = result
+                self.cache[found] = result
+                worst = _worst(checks)
+                self.report(f"{self.name}: candidate {index}/{self.count}, {self.runs} ngspice runs, "
+                            f"area {cell_area(devices):.2f} um2, "
+                            f"{'meets every row' if result.feasible else 'misses ' + worst.row}"
+                            f" (worst {worst.row}{' ' + worst.label if worst.label else ''} "
+                            f"{worst.value:.4g} {worst.unit} at {worst.corner})")
+        finally:
+            with self.lock:
+                self.running.pop(found).set()
         return result.cost
 
     def evaluations(self):

@@ -4,7 +4,7 @@ alybitsizer sizes transmission-gate SRAM bitcells on SKY130 at a supply of 1.2 V
 
 ## 1. Design
 
-The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and mirrored 2x2 and 3x3 arrays are all built from it. The sized cell measures 4.78 by 4.20 um (20.08 um2).
+The ten devices are sized in design/sram10t.sizes.yaml, the one design source that every generator reads. The xschem schematic and symbol, the KLayout layout and the 8x8 tile are all built from it. The sized cell measures 4.78 by 4.20 um (20.08 um2).
 
 The cell is read-stable into any load on Data_Out. With Data_Out held at either rail and R asserted, its read butterfly keeps two lobes at every corner and under mismatch, so a read cannot flip it however long the line takes to charge, and the load sets only the access time. The read nfet MNR is a long standard nfet (0.42/2.89 um), so the hold path of MP2 and TH wins against it, and the read of a 1 rests mainly on MPR, a standard pfet of 0.55/0.35 um. MNR is drawn along the VSS edge in a strip of its own, because n-diffusion must keep 0.34 um from the N-well of the upper half (difftap.9).
 
@@ -22,6 +22,15 @@ The layout places MNR alone along the VSS edge, the other nfets in one row above
 
 The cell misses the stretch row cell_area_dense (at most 20 um2) by 0.08 um2. Its width is set by the pfet row, two diffusion islands with the 0.27 um gap between them and 0.18 um of N-well at each side edge of a lone cell. Its height is the sum of the nfet row (0.43 um), the pfet row (0.70 um), MNR (0.42 um) and four bands that rules alone set: 0.545 um below MNR for its gate contact, 0.78 um between MNR and the nfet row, where the gate contacts of inverter 1, MNH and MNW must keep poly.2 from the long gate of MNR, 0.595 um between the rows and 0.73 um above the pfet row for the n-tap and the gate contacts of the top band.
 
+The 8x8 tile, sram10t_8x8, holds 64 copies of the cell placed by mirroring alone. Even columns are mirrored about the vertical edge and odd rows about the horizontal edge, so neighbours share rails, supply strips and data lines, and every edge of the tile is a VSS edge of a cell. It measures 38.24 by 33.60 um (1284.9 um2, 20.08 um2 a bit). The array builder (alybitsizer.layout.array) takes the cell's ports and their roles from one table, and the xschem schematic and symbol of the tile (views/xschem/sram10t_8x8.sch and .sym) are typed out by `alybitsizer schematic` from the same table and netlisted by xschem. The LEF abstract (views/lef/sram10t_8x8.lef) is written from the layout, with each pin on its own metal and the rest of li1, met1, met2 and met3 covered by obstructions. The tile ports are listed in the following table, in the order of the subcircuit.
+
+| Port | Direction | Function |
+|---|---|---|
+| DIN0 to DIN7, DOUT0 to DOUT7 | input, output | Data_In and Data_Out of each column, met2, pinned at their 0.3 um ends on the top and bottom edges |
+| W0 to W7, WB0 to WB7 | input | write select of each row and its complement, met3, pinned at their 0.3 um ends on the left and right edges |
+| R0 to R7, RB0 to RB7 | input | read select of each row and its complement, met3, pinned as W |
+| VDD, VSS | supply | every met1 rail along the row edges and every met2 strip along the column edges |
+
 The 6T peer has two cross-coupled inverters and two nfet access devices, sized in design/sram6t.sizes.yaml. Its schematic, symbol and layout are built from that file in the same way. It is drawn to the same rule table and seam margins as the 10T cell, with both inverters' gates running through the nfet and pfet rows, inverter 2 contacted above the pfet row and a met1 word line, in 3.18 by 2.84 um (9.03 um2), as described in "Floorplan of the 6T Peer Cell". Its ports are listed in the following table, in the order of the subcircuit.
 
 | Port | Direction | Function |
@@ -36,10 +45,10 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of the default design into build/ from the committed sizes files (schematics, netlists and layouts of sram10t and sram6t, layouts of the 10T cell's 2x2 and 3x3 arrays, and the bench parameters of the spec file), prints the sizes and the prediction table |
+| `make` | builds every view of the default design into build/ from the committed sizes files (schematics, netlists and layouts of sram10t, sram10t_8x8 and sram6t, the tile's LEF, the bench parameters of the spec file and the tile's pattern bench), prints the sizes and the prediction table |
 | `make test` | runs the unit tests, then `signoff run signoff/sram10t.toml` whole, then prints signoff/pending |
 
-`make update-views` copies the schematics and symbols just built over the committed ones in views/xschem after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer schematic` writes into build/xschem when none is given.
+`make update-views` copies the schematics and symbols just built over the committed ones in views/xschem, the tile's LEF over views/lef and the pattern bench over benches/pattern.sp, after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer schematic` writes into build/xschem when none is given.
 
 The spec file (specs/sram10t.yaml) drives what the tool simulates. Its Data_Out load (data_out_load_ff, 50 fF) reaches every bench that loads Data_Out (read_disturb and write) as the parameter dout_load, in `size`, in `predict` and in the signoff runs, which include build/benches/params.spice written from it by `alybitsizer params`. The locked row read_no_flip is specified at 50 fF, which the committed spec file keeps. Its monte_carlo count and seed set the tool's own mismatch runs, in which sample i takes seed (seed + i - 1), so a seed of 1 draws the same samples as signoff.
 
