@@ -146,8 +146,10 @@ def test_pattern_command_writes_the_deck(tmp_path, capsys):
 SUPPLY = 1.2
 
 
-def _run(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP):
+def _run(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP, stuck=None):
     deck = pattern.deck(patterns, max_step=max_step)
+    if stuck is not None:
+        deck = re.sub(rf"^br{stuck} .*\n(\+.*\n)*", f"vr{stuck} r{stuck} 0 {{vdd}}\n", deck, flags=re.MULTILINE)
     if stop is not None:
         deck = re.sub(r"^tran (\S+) \S+ ", rf"tran \1 {stop}n ", deck, flags=re.MULTILINE)
     title, rest = deck.split("\n", 1)
@@ -187,6 +189,14 @@ def test_a_run_cut_short_reads_fewer_bits(tmp_path):
     body = [f"vd{column} DOUT{column} VSS 0.6" for column in range(2)]
     figures = _run(tmp_path, patterns, _stand_in(2, 2, body), stop=stop)
     assert figures["bits_read"] == 6 * 2 < pattern.bits_planned(patterns)
+
+
+def test_a_read_with_another_row_asserted_is_not_counted(tmp_path):
+    patterns = pattern.plan(2, 2)
+    body = [f"vd{column} DOUT{column} VSS 0.6" for column in range(2)]
+    figures = _run(tmp_path, patterns, _stand_in(2, 2, body), stuck=1)
+    rows = [row for p in patterns for row in p.read_order]
+    assert figures["bits_read"] == 2 * rows.count(1) < pattern.bits_planned(patterns)
 
 
 @pytest.mark.parametrize("resistances", [(200, 400), (400, 200)])

@@ -18,7 +18,7 @@ EDGE       = 0.1
 SETUP      = 0.5
 PULSE      = 1.0
 GAP        = 0.5
-READ       = 100.0
+READ       = 150.0
 READ_GAP   = 0.5
 
 # Maximum time step, coarse because every edge is a breakpoint of its
@@ -152,10 +152,11 @@ class Schedule:
                     self.din[column].append((time, pattern.data[row][column]))
                 rise = time + SETUP
                 self.w[row].append((rise, rise + PULSE))
+                self.marks += [rise, rise + PULSE]
                 time = rise + PULSE + GAP
             for row in pattern.read_order:
                 sample = time + read
-                self.marks.append(sample)
+                self.marks += [time, sample]
                 self.r[row].append((time, sample + EDGE))
                 self.reads.append(Read(pattern.name, row, time, sample,
                                        tuple(pattern.data[row])))
@@ -164,11 +165,11 @@ class Schedule:
         self.stop = time
 
 
-# Edges are tanh steps with EDGE between 10% and 90%, so that no edge is a
-# breakpoint. A PWL marker places one breakpoint at the start of each write
-# cycle and one at each sample, where R starts to fall, and in between the
-# time step follows the circuit. With PWL edges, whose every corner is a
-# breakpoint, the run at tt took 940 s against 638 s.
+# Edges are tanh steps with EDGE between 10% and 90%, and a PWL marker
+# places one breakpoint at the start of each write cycle, at the 50% points
+# of W and of R rising, and at each sample, where R starts to fall. Between
+# them the time step follows the circuit. PWL edges, whose every corner is
+# a breakpoint, took 940 s at tt against 638 s on smooth edges.
 TAU = EDGE / 2.197
 
 
@@ -207,7 +208,7 @@ def _smooth(name, node, start, crossings):
 
 
 def _marker(times):
-    points = ["0 0"] + [f"{time:.2f}n {index % 2}" for index, time in enumerate(sorted(times), 1)]
+    points = ["0 0"] + [f"{time:.2f}n {index % 2}" for index, time in enumerate(sorted(set(times)), 1)]
     lines = []
     text = "vmark  mark  0 pwl("
     for point in points:
@@ -297,7 +298,8 @@ def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
     for column in range(schedule.columns):
         lines.append(f"cdout{column} dout{column} 0 {{dout_load}}")
 
-    saved = " ".join(f"v(dout{column})" for column in range(schedule.columns))
+    saved = " ".join([f"v(dout{column})" for column in range(schedule.columns)]
+                     + [f"v(r{row})" for row in range(schedule.rows)])
     # KLU factors the extracted tile about three times faster than the
     # default solver
     lines += ["", ".option klu", "", ".control",
@@ -309,16 +311,18 @@ def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
               "let errors = 0",
               "let bits_read = 0",
               "let settle = 0"]
-    # Each sample is taken at the time point where R starts to fall, which
-    # is a breakpoint of its source, and a bit counts as read only if that
-    # point exists.
+    # Each sample is taken at the marker where R starts to fall, and a bit
+    # counts as read only if that time point exists, its own R is still
+    # asserted there and no other R is.
     lines.append("let point = vector(length(time))")
     held = [None] * schedule.columns
     for read in schedule.reads:
         sample = f"{read.sample:.2f}n"
+        others = " + ".join(f"v(r{row})[at]" for row in range(schedule.rows) if row != read.row)
         lines += [f"* {read.pattern}, row {read.row}",
                   f"let at = vecmax((time le {sample} + 1p) * point)",
-                  f"let found = abs(time[at] - {sample}) lt 1p"]
+                  f"let found = (abs(time[at] - {sample}) lt 1p) * (v(r{read.row})[at] gt high)"
+                  f" * ({others} lt low)"]
         for column, bit in enumerate(read.expected):
             node = f"v(dout{column})"
             test = f"{node}[at] lt high" if bit else f"{node}[at] gt low"
