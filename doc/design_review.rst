@@ -377,3 +377,81 @@ the cell as drawn.
      - Both lines lie 0.41 um from their edge, and the rule table's seam
        distance includes m3.2 and m3.4.
      - Met, in the same runs.
+
+
+5. Review of the pattern bench of the tile
+==========================================
+
+The pattern bench of the 8x8 tile, its timing, its sources and the plan to
+run the two pattern faults with --release only were given to one
+reviewer, with the issue, the specification and the plan, after a first
+version had run on the extracted tile. The reviewer ran no tool. Each
+finding is listed in the following table with the part that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - T1
+     - high
+     - Smooth edges with breakpoints only at the start of each write cycle
+       and at each sample let one step after a sample cover R falling and
+       the next R rising, and a step in a write cover W falling, so the
+       hand-over as W falls or the read kick as R rises can be smoothed
+       over and a flip hidden.
+     - A breakpoint at the 50% point of every W edge and of every R rise,
+       and a second run of the bench with PWL edges, every corner a
+       breakpoint, and a finer maximum step.
+     - See section 5.1.
+   * - T2
+     - high
+     - With the pattern faults run only with --release, no CI run shows
+       that the pattern bench can fail.
+     - Keep both faults in CI, at one corner if signoff allows it, or
+       list the miss on signoff/pending.
+     - See section 5.1.
+   * - T3
+     - medium
+     - The budget is an estimate, and a missing KLU would triple the run
+       time without a word.
+     - Measure CI on two cores and state the run time of a tile run.
+     - See section 5.1.
+   * - T4
+     - medium
+     - A read window of 1.34 times the slowest read at sf_cold, a corner
+       that CI does not run, lets a slower read gate pass CI.
+     - A wider window, the slowest read printed at every corner, and a
+       row that holds it to a part of the window.
+     - Met. Reads last 150 ns, the bench prints settle_ns, and the
+       project's row pattern_read_settle holds it to at most 100 ns in
+       both configurations.
+   * - T5
+     - medium
+     - Each row is read at the least gap only if the write order rotates.
+     - Name the order and test it.
+     - Met. Walking pattern j writes row j last and reads it first
+       (tests/test_pattern.py: test_each_row_is_read_at_the_gap_after_its_own_write),
+       and every pair of columns of every row differs in some pattern
+       (test_plan_of_the_tile).
+   * - T6
+     - low
+     - The planted pair, columns 2 and 4 of row 0, already differs in the
+       first pass, because the diagonal of zeros starts four columns
+       ahead, so the fault does not show that the diagonals walk.
+     - Plant a pair that the first pass leaves equal.
+     - Met. column_swap swaps columns 2 and 6 of row 0, which differ only
+       in diagonal_ones_2 and diagonal_zeros_6, the third pass.
+   * - T7
+     - low
+     - A sample off its time could read the next row's bit.
+     - Match the sample's time point within 1 ps and count a bit only with
+       its own R asserted and every other R low.
+     - Met. A bit counts only where a time point lies within 1 ps of its
+       sample, its own R is above 90% of vdd and the sum of the other R
+       lines is below 10% of vdd (test_a_read_with_another_row_asserted_is_not_counted,
+       test_a_run_cut_short_reads_fewer_bits).

@@ -125,6 +125,7 @@ Each bench is a plain ngspice deck under benches/ that instantiates the cell by 
 | retention | the hold butterfly at every supply from vdd down to 20 mV in 10 mV steps | drv_mv, the lowest supply with two lobes, bracketed by the first with one; an error if the sweep never collapses or never shows two lobes |
 | access | a 1 read with Data_Out released from 0 V, then a 0 from vdd, load {cload} | t50_ns, R at 50% to Data_Out at 50%, worse edge, printed only if both reads cross inside their 400 ns window and the bit held |
 | peer_read | sram6t with WL asserted and both bit lines at vdd, forced as in hold | snm_mv |
+| pattern | sram10t_8x8: the checkerboard, its inverse and four passes of a walking diagonal of ones in zeros and of zeros in ones (ten patterns), each writing the eight rows and reading them back, in one transient of 12.2 us with no reset; W asserted for 1.0 ns at 50%, the first read of each walking pattern 0.5 ns after the write of its row, reads of 150 ns, Data_Out on dout_load and never reset | errors (bits outside 10% or 90% of vdd or of the wrong value at the end of their read), bits_read (bits sampled at their time with their own R alone asserted) and settle_ns (the slowest read, from R at 50% to Data_Out entering the band of its bit) |
 
 The minimum gap from W falling to R rising is 0.5 ns, both at 50%. The write bench checks it at every corner, and the row read_after_write of the project's own configuration holds it to no lost bit.
 
