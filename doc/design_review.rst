@@ -202,11 +202,10 @@ following table with its state.
      - A release needs SIGNOFF PASS from both make test and make full on the
        release commit, and a pending row stands until the full run has passed
        on the current layout.
-     - Still open, listed as alybitsizer:make_full. make full runs
-       signoff/sram10t_full.toml on the extracted cells, with every bench
-       at all seven corners and the read mismatch rows at sf_cold. It now
-       meets every row but pattern_errors, which waits for the 8x8 tile and
-       stands under sram10t_full on the pending list.
+     - Met on the current layout. make full runs signoff/sram10t_full.toml
+       on the extracted cells, with every bench at all seven corners and the
+       read mismatch rows at sf_cold and sf_hot, and it ended in SIGNOFF
+       PASS with the 8x8 tile's pattern test at all seven corners.
 
 3. Review of the read-stability plan
 ====================================
@@ -234,11 +233,12 @@ finding is listed in the following table with the part that covers it.
        a pattern test with 45 ns reads fails at sf and -40 C only.
      - The read window of the pattern test is set from the slowest of the
        seven corners, measured on the extracted tile, with margin.
-     - Open for the tile (alybitsizer:sram10t_8x8). The read_disturb bench
-       already sets its reads so: each read lasts 1.6 ns per fF of the
-       Data_Out load, at least 1.8 times the slowest read of the seven
-       corners, and prints no flips figure when a read falls short of 90%
-       of its swing.
+     - Met. In make full on the extracted tile the slowest read took
+       74.3 ns to 90% at sf_cold, 53.3 ns at ss_cold and 28.5 ns or less at
+       the other corners. The reads of the pattern bench last 150 ns, and
+       pattern_errors was 0 with 640 bits read at all seven corners (the
+       CI run gave the same at tt, ss_cold and ff_hot). The project's row
+       pattern_read_settle holds the slowest read to at most 100 ns.
    * - R2
      - high
      - One pattern transient of 1689 ns with a 200 ps maximum step takes
@@ -247,7 +247,15 @@ finding is listed in the following table with the part that covers it.
      - The pattern run takes a coarse maximum step during the long reads,
        with breakpoints at the edges, and the budget counts every fault and
        the arcs check's runs on the tile.
-     - Open (alybitsizer:sram10t_8x8, alybitsizer:views).
+     - Measured, and the faults are moved. A pattern run of the extracted
+       tile (12.2 us, about 3900 time points, smooth edges and a marker
+       breakpoint at every W edge, R rise and sample) took 746 to 818 s on
+       one thread in CI and make full. CI took 2038 s on two cores with the
+       three pattern runs. signoff reruns a fault's row corner after corner
+       on one thread, so the two pattern faults would add six more runs,
+       and they run with --release only (alybitsizer:ci:pattern_faults).
+       The arcs check's runs on the tile wait for the views
+       (alybitsizer:views).
    * - R3
      - medium-high
      - A checkerboard, its inverse and two fixed diagonals give equal data
@@ -455,3 +463,43 @@ finding is listed in the following table with the part that covers it.
        sample, its own R is above 90% of vdd and the sum of the other R
        lines is below 10% of vdd (test_a_read_with_another_row_asserted_is_not_counted,
        test_a_run_cut_short_reads_fewer_bits).
+
+5.1 Runs that cover the findings
+--------------------------------
+
+The runs named in the following table cover T1, T2 and T3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - Run
+     - Result
+   * - T1
+     - The committed bench at sf_cold (signoff sim), against a second run
+       of the same patterns and timing with PWL edges, every corner a
+       breakpoint, no marker and a 1 ns maximum step, run once from a
+       script outside the project on the same extracted tile. The 50 ps
+       step that the review asked for would need at least 244,000 time
+       points, many hours of one core, and was not run.
+     - Both runs read every bit right. At the 640 sample times Data_Out
+       differs by at most 1.1 mV (0.42 mV on average), and the two
+       waveforms of every Data_Out line differ by at most 53 mV anywhere
+       in the 12.2 us. The slowest read is 74.3 ns on smooth edges and
+       72.5 ns on PWL edges. The PWL run took 2201 s against 762 s.
+   * - T2
+     - signoff run signoff/sram10t.toml --only faults on a copy of the
+       project with a fault that fails read_after_write at every corner.
+     - signoff ran the write bench at ss_cold, tt and ff_hot one after
+       another, with one job, after the first corner had failed, so a
+       fault cannot stop early or pick one corner. The pattern faults stay
+       with --release, and the miss stands on signoff/pending as
+       alybitsizer:ci:pattern_faults.
+   * - T3
+     - .ci/run on a clean clone beside a copy of the shared folder, with an
+       empty HOME, pinned to two cores of the machine while its other
+       cores ran make full and a second pattern run.
+     - 2038 s in all, of which the unit tests took 397 s and signoff's
+       spec check 1597 s. The three pattern runs took 746 to 812 s each on
+       one thread. ngspice reports KLU as its solver in every pattern run.

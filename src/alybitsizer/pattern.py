@@ -248,10 +248,12 @@ HEADER = """\
 *
 * The read window follows the slowest corner. On the extracted tile, the
 * slowest read took 72.4 ns to 90% at sf_cold in a first run of three of
-* these patterns with 150 ns reads and a 1 ns maximum step, and 74.6 ns in
-* this bench, against 54.2 ns at ss_cold and 30 ns or less at the other
-* corners. In those seven runs (signoff sim, one corner each, side by side
-* on 8 cores) a run took 550 to 591 s on one thread.
+* these patterns with 150 ns reads and a 1 ns maximum step, and 74.3 ns in
+* this bench, against 53.3 ns at ss_cold and 30 ns or less at the other
+* corners. The reads last about twice the slowest. In make full and in CI a
+* run took 746 to 818 s on one thread, with every core of the machine
+* busy, and the whole of CI, with the runs at tt, ss_cold and ff_hot, took
+* 2038 s on two cores.
 {timing}* ---------------------------------------------------------------------------
 """
 

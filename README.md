@@ -31,6 +31,8 @@ The 8x8 tile, sram10t_8x8, holds 64 copies of the cell placed by mirroring alone
 | R0 to R7, RB0 to RB7 | input | read select of each row and its complement, met3, pinned as W |
 | VDD, VSS | supply | every met1 rail along the row edges and every met2 strip along the column edges |
 
+In the CI run of section 5 the tile is clean in the kit's KLayout deck, in Magic's full rules and in the kit's density deck, matches its schematic in LVS (640 devices and 50 ports), carries 592.7 fF and 5234 resistors of wiring after Magic's extraction with R and C, and its LEF passes signoff's lef check. `signoff extract signoff/sram10t.toml sram10t_8x8`, which runs the match and Magic's RC extraction of the tile, took 6.2 s on one core. The tile holds every mirrored edge of the cell, so it replaced the 2x2 and 3x3 arrays of earlier runs.
+
 The 6T peer has two cross-coupled inverters and two nfet access devices, sized in design/sram6t.sizes.yaml. Its schematic, symbol and layout are built from that file in the same way. It is drawn to the same rule table and seam margins as the 10T cell, with both inverters' gates running through the nfet and pfet rows, inverter 2 contacted above the pfet row and a met1 word line, in 3.18 by 2.84 um (9.03 um2), as described in "Floorplan of the 6T Peer Cell". Its ports are listed in the following table, in the order of the subcircuit.
 
 | Port | Direction | Function |
@@ -52,7 +54,7 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 
 The spec file (specs/sram10t.yaml) drives what the tool simulates. Its Data_Out load (data_out_load_ff, 50 fF) reaches every bench that loads Data_Out (read_disturb and write) as the parameter dout_load, in `size`, in `predict` and in the signoff runs, which include build/benches/params.spice written from it by `alybitsizer params`. The locked row read_no_flip is specified at 50 fF, which the committed spec file keeps. Its monte_carlo count and seed set the tool's own mismatch runs, in which sample i takes seed (seed + i - 1), so a seed of 1 draws the same samples as signoff.
 
-`make full` runs `signoff run signoff/sram10t_full.toml`, which adds the skewed corners sf and fs at -40 C and 85 C and the 500-sample mismatch rows, in about 2.5 minutes on 8 cores. A release needs SIGNOFF PASS from both `make test` and `make full` on the same commit, so the full run keeps a row on signoff/pending until it has passed on the current layout.
+`make full` runs `signoff run signoff/sram10t_full.toml`, which adds the skewed corners sf and fs at -40 C and 85 C and the 500-sample mismatch rows. Its pattern runs of the tile set its length, about 30 minutes on 4 cores. A release needs SIGNOFF PASS from both `make test` and `make full` on the same layout.
 
 No make goal runs the device stage. `alybitsizer characterise` sweeps ID of each of the four flavours at each of the seven corners into build/characterise/ (28 ngspice runs, one thread each, sharing the cores), and `alybitsizer fit` fits one alpha-power model per flavour and corner into design/fits.json and writes its errors into doc/fits.md. On 8 cores the sweeps took 17 s and the fits about 23 s in the run that made the committed fits. Their medians are at most 4.5%, but 18 of the 28 fits miss the stated worst error of 20% in places, which stand on signoff/pending. The grid ends at L = 1.4 um and the sizer searches L up to 3.0 um, because a read-stable cell wants a long read nfet. Sweeps at L = 2.0 and 3.0 um, run once to judge this, put the committed nfet_01v8 fits within 11% of the on-current there at every corner, and tests/test_characterise.py holds them within 15% at 2.5 and 3.0 um. A refit on a grid extended to 3.0 um made the short devices worse (24 of 28 fits missed), so the committed fits keep the grid.
 
@@ -129,6 +131,22 @@ Each bench is a plain ngspice deck under benches/ that instantiates the cell by 
 
 The minimum gap from W falling to R rising is 0.5 ns, both at 50%. The write bench checks it at every corner, and the row read_after_write of the project's own configuration holds it to no lost bit.
 
+The pattern bench is typed out by `alybitsizer pattern` (alybitsizer.pattern), which also plans the patterns and checks the plan. `make` writes it into build/benches, where signoff runs it, and the committed copy benches/pattern.sp is held to it by signoff's rebuilt check. A pattern writes all eight rows before it reads them, so only its first read follows a write at the least gap. Each walking pattern therefore writes last the row that it reads first, and eight walking patterns give every row such a read. The diagonal of ones visits shifts 0 to 3 and the diagonal of zeros shifts 4 to 7, so every pair of columns of the same parity differs in some row of some pattern, and the checkerboards cover the pairs of opposite parity. A checkerboard shifted by one column is its inverse, so the checkerboards run once. Each bit is sampled where R starts to fall and is counted as read only if a time point lies within 1 ps of its sample time, its own R is above 90% of vdd and the other R lines together are below 10% of vdd. The project's row pattern_bits_read holds the count to the plan's 640 bits.
+
+The drivers are behavioural sources whose edges are tanh steps of 0.1 ns from 10% to 90%, with a PWL marker that puts a breakpoint at the start of each write cycle, at the 50% points of every W edge and of every R rise, and at every sample. Between breakpoints the time step follows the circuit, up to 20 ns in the long reads. KLU is selected in the deck, because it factored the extracted tile about three times faster than ngspice's default solver. The reads last 150 ns, twice the slowest read of the seven corners (74.3 ns at sf_cold), and the project's row pattern_read_settle holds the slowest read to at most 100 ns. The pattern run of one corner took 746 to 818 s on one thread in the runs below, with every core of the machine busy.
+
+The figures of the pattern run at each corner, from `make full`, are given in the following table. The CI run of section 5 gave the same figures at tt, ss_cold and ff_hot.
+
+| Corner | errors | bits_read | settle_ns (ns) | Run time (s) |
+|---|---:|---:|---:|---:|
+| tt | 0 | 640 | 27.3 | 787 |
+| ss_cold | 0 | 640 | 53.3 | 801 |
+| ff_hot | 0 | 640 | 18.5 | 792 |
+| sf_cold | 0 | 640 | 74.3 | 791 |
+| sf_hot | 0 | 640 | 26.3 | 794 |
+| fs_cold | 0 | 640 | 28.5 | 818 |
+| fs_hot | 0 | 640 | 23.1 | 809 |
+
 The SNM is computed by alybitsizer.snm, the bench's post script, from the two curves that the deck writes. A butterfly with no lobe beside its metastable point is a measured SNM of zero, flagged monostable, and a curve that does not span the sweep or a file that does not parse is an error.
 
 The figures below came from `signoff run signoff/sram10t.toml` on the committed sizes, after extraction with R and C, at tt, ss_cold and ff_hot. The binding rows are given in the following table.
@@ -142,7 +160,7 @@ The figures below came from `signoff run signoff/sram10t.toml` on the committed 
 | write_time | 0.576 ns at ss_cold | 0.447 ns tt, 0.383 ns ff_hot | at most 1.0 ns |
 | hold_leakage | 0.680 nA at tt | | at most 1.0 nA |
 | cell_area | 20.08 um2 (4.78 by 4.20 um) | | at most 30 um2 |
-| pattern_errors | not measured, the 8x8 tile is not built yet | | at most 0 |
+| pattern_errors | 0 of 640 bits at every corner | | at most 0 |
 
 The project's own rows are given in the following table.
 
@@ -156,6 +174,8 @@ The project's own rows are given in the following table.
 | read_snm_any_load | 220.2 mV at ss_cold (272.7 mV tt, 236.0 mV ff_hot) | at least 1 mV |
 | read_snm_mc_mean | 218.3 mV, sigma 11.7 mV, 40 samples at ss_cold | at least 1 mV |
 | read_snm_mc_4sigma (goal) | 171.5 mV | at least 0 |
+| pattern_bits_read | 640 at every corner | exactly 640 |
+| pattern_read_settle | 53.3 ns at ss_cold (27.3 ns tt, 18.5 ns ff_hot) | at most 100 ns |
 
 The stretch rows gate nothing and are given in the following table.
 
@@ -178,7 +198,7 @@ The cell keeps its bit in a read into every load of the reference paper's sweep 
 | 750 | 119.9 | 243.3 | 77.7 | 286.9 |
 | 1000 | 159.7 | 323.8 | 103.6 | 381.8 |
 
-`make full` (`signoff run signoff/sram10t_full.toml`, 234 s of check time on 8 cores, shared with a leakage study) met every binding row and every project row but pattern_errors at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
+`make full` (`signoff run signoff/sram10t_full.toml`, run on 4 cores beside the CI run of section 5, its spec check 1710 s) ended in SIGNOFF PASS, with every binding row and every project row met at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold, no read error of the tile's pattern test and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
 
 | Corner | sram10t read SNM (mV) | sram6t read SNM (mV) |
 |---|---:|---:|
@@ -197,6 +217,10 @@ The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held
 The project needs the `signoff` command of the machine. It runs the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with R and C, netgen's LVS with device sizes, the benches on the extracted netlists and the planted faults of tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on signoff/pending with its reason, and such a commit is not signed off.
 
 The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_full.limits.toml, which are copies of the shared lock and are never edited here.
+
+CI (.ci/run) builds everything from a clean clone and runs `make test`. On two cores (taskset on the 8-core machine, whose other cores were busy with `make full` and a second pattern run) it took 2038 s, of which the unit tests took 397 s and signoff's spec check 1597 s, and ended in SIGNOFF OPEN with only the fault write_gate_long open, as signoff/pending lists. The three pattern runs of the tile take most of the spec check.
+
+The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults.
 
 ## 6. Requirements
 
