@@ -140,8 +140,8 @@ def test_pattern_command_writes_the_deck(tmp_path, capsys):
 # Comparison in ngspice, on a stand-in for the tile
 # ---------------------------------------------------------------------------
 # The stand-in holds each Data_Out line at a fixed level, or drives it
-# through an RC to each read's expected bit, so that the deck's counts can
-# be checked by hand.
+# through an RC to each read's expected bit, so that the deck's counts and
+# times can be compared with a hand calculation.
 
 SUPPLY = 1.2
 
@@ -199,19 +199,24 @@ def test_a_read_with_another_row_asserted_is_not_counted(tmp_path):
     assert figures["bits_read"] == 2 * rows.count(1) < pattern.bits_planned(patterns)
 
 
-@pytest.mark.parametrize("resistances", [(200, 400), (400, 200)])
-def test_settle_time_of_the_slower_rc_line_against_hand(tmp_path, resistances):
-    assert shutil.which("ngspice")
-    patterns = pattern.plan(2, 2)
-    schedule = pattern.Schedule(patterns)
+def _rc_lines(schedule, kilohms):
+    """Each Data_Out line driven through an RC to every read's expected bit."""
     body = []
-    for column, kilohms in enumerate(resistances):
+    for column, resistance in enumerate(kilohms):
         points = ["0 0"]
         for read in schedule.reads:
             level = SUPPLY if read.expected[column] else 0
             points.append(f"{read.start:.2f}n {points[-1].split()[-1]} {read.start + 0.01:.2f}n {level}")
         body.append(f"vs{column} drive{column} VSS pwl({' '.join(points)})")
-        body.append(f"rs{column} drive{column} DOUT{column} {kilohms}k")
+        body.append(f"rs{column} drive{column} DOUT{column} {resistance}k")
+    return body
+
+
+@pytest.mark.parametrize("resistances", [(200, 400), (400, 200)])
+def test_settle_time_of_the_slower_rc_line_against_hand(tmp_path, resistances):
+    assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    body = _rc_lines(pattern.Schedule(patterns), resistances)
     figures = _run(tmp_path, patterns, _stand_in(2, 2, body), max_step=0.5)
 
     # 400 kohm into 50 fF is 20 ns, so the slower line reaches 90% in 20 ln 10 ns
@@ -222,15 +227,7 @@ def test_settle_time_of_the_slower_rc_line_against_hand(tmp_path, resistances):
 
 def test_settle_time_on_the_coarse_step_of_the_bench(tmp_path):
     patterns = pattern.plan(2, 2)
-    schedule = pattern.Schedule(patterns)
-    body = []
-    for column in range(2):
-        points = ["0 0"]
-        for read in schedule.reads:
-            level = SUPPLY if read.expected[column] else 0
-            points.append(f"{read.start:.2f}n {points[-1].split()[-1]} {read.start + 0.01:.2f}n {level}")
-        body.append(f"vs{column} drive{column} VSS pwl({' '.join(points)})")
-        body.append(f"rs{column} drive{column} DOUT{column} 400k")
+    body = _rc_lines(pattern.Schedule(patterns), (400, 400))
     figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
     assert figures["settle_ns"] == pytest.approx(20 * math.log(10), abs=1.0)
 

@@ -130,6 +130,14 @@ def _placement(row, column, width, height):
 # Pins
 # ---------------------------------------------------------------------------
 
+def _line_ends(cell, port, box, first, last, shift):
+    """Pins at both ends of a line, the far one moved by shift."""
+    x0, y0, x1, y1 = box
+    dx, dy = shift
+    return [Pin(cell_nets(cell, *first)[port.name], port.layer, box),
+            Pin(cell_nets(cell, *last)[port.name], port.layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))]
+
+
 def pins(plan, rows, columns, cell="sram10t"):
     """Line ends of column and row lines, and every rail and strip."""
     width, height = plan.width, plan.height
@@ -138,21 +146,16 @@ def pins(plan, rows, columns, cell="sram10t"):
 
     # column lines end in met2 at the bottom and top edges, row lines in
     # met3 at the left and right, each on the net of the copy at its end
-    half = plan.track_half
     for column in range(columns):
         for port in roles(cell, "column"):
             x = _x(column, width, plan.tracks[port.track])
-            for row, y0, y1 in ((0, 0, PIN_LENGTH), (rows - 1, top - PIN_LENGTH, top)):
-                net = cell_nets(cell, row, column)[port.name]
-                found.append(Pin(net, port.layer, (x - half, y0, x + half, y1)))
-
-    half = plan.line_half
+            box = (x - plan.track_half, 0, x + plan.track_half, PIN_LENGTH)
+            found += _line_ends(cell, port, box, (0, column), (rows - 1, column), (0, top - PIN_LENGTH))
     for row in range(rows):
         for port in roles(cell, "row"):
             y = _y(row, height, plan.lines[port.track])
-            for column, x0, x1 in ((0, 0, PIN_LENGTH), (columns - 1, right - PIN_LENGTH, right)):
-                net = cell_nets(cell, row, column)[port.name]
-                found.append(Pin(net, port.layer, (x0, y - half, x1, y + half)))
+            box = (0, y - plan.line_half, PIN_LENGTH, y + plan.line_half)
+            found += _line_ends(cell, port, box, (row, 0), (row, columns - 1), (right - PIN_LENGTH, 0))
 
     # rails along every row edge, strips along every column edge
     for port in roles(cell, "supply"):
