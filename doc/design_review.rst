@@ -263,7 +263,14 @@ finding is listed in the following table with the part that covers it.
        them is invisible.
      - The diagonal walks one column on each pass, and the planted swap is
        a same-parity pair off the first diagonal.
-     - Open (sram10t:faults:column_swap, alybitsizer:sram10t_8x8).
+     - Met in the bench, and caught with --release. The diagonals walk
+       over four passes (ones at shifts 0 to 3, zeros at 4 to 7), and
+       tests/test_pattern.py finds no pair of columns equal in every
+       pattern (and 72 with fixed diagonals). column_swap swaps columns 2
+       and 6 of row 0, which differ only in the third pass. In signoff run
+       --release signoff/sram10t.toml it gave 4 errors of 640 bits at
+       every corner that it ran, so spec:pattern_errors failed. The fault
+       runs with --release only (alybitsizer:ci:pattern_faults).
    * - R4
      - medium
      - The arcs check requires the cell to fail at 70% of each published

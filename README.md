@@ -220,7 +220,7 @@ The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_f
 
 CI (.ci/run) builds everything from a clean clone and runs `make test`. On two cores (taskset on the 8-core machine, whose other cores were busy with `make full` and a second pattern run) it took 2038 s, of which the unit tests took 397 s and signoff's spec check 1597 s, and ended in SIGNOFF OPEN with only the fault write_gate_long open, as signoff/pending lists. The three pattern runs of the tile take most of the spec check.
 
-The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults.
+The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults. In `signoff run --release signoff/sram10t.toml` (3086 s on 7 cores) both were caught by pattern_errors at every CI corner, column_swap with 4 errors and pattern_expected with 64, and that run ended in SIGNOFF FAIL only because write_gate_long, which the design survives, may not stand at a release.
 
 ## 6. Requirements
 
