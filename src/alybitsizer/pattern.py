@@ -21,8 +21,8 @@ GAP        = 0.5
 READ       = 150.0
 READ_GAP   = 0.5
 
-# Maximum time step, coarse because every edge is a breakpoint of its
-# source and the long reads move slowly.
+# Maximum time step, coarse because the marker puts a breakpoint at every
+# edge and the long reads move slowly
 MAX_STEP   = 20.0
 PRINT_STEP = 0.1
 
@@ -137,7 +137,6 @@ class Schedule:
         rows = len(patterns[0].data)
         columns = len(patterns[0].data[0])
         self.rows, self.columns = rows, columns
-        self.read = read
         self.w = {row: [] for row in range(rows)}
         self.r = {row: [] for row in range(rows)}
         self.din = {column: [] for column in range(columns)}
@@ -254,7 +253,7 @@ HEADER = """\
 * run took 746 to 818 s on one thread, with every core of the machine
 * busy, and the whole of CI, with the runs at tt, ss_cold and ff_hot, took
 * 2038 s on two cores.
-{timing}* ---------------------------------------------------------------------------
+* ---------------------------------------------------------------------------
 """
 
 
@@ -276,12 +275,11 @@ def _settle(node, bit, start, sample):
         f"let settle = max(settle, min(cross, {sample}) - {start})"]
 
 
-def deck(patterns, read=READ, timing_note="", max_step=MAX_STEP):
+def deck(patterns, read=READ, max_step=MAX_STEP):
     schedule = Schedule(patterns, read)
     walking_count = sum(p.name.startswith("diagonal_ones") for p in patterns)
     lines = [HEADER.format(count=len(patterns), walking=walking_count, gap=GAP,
-                           pulse=PULSE, edge=EDGE, setup=SETUP, read=read,
-                           timing=timing_note).rstrip("\n")]
+                           pulse=PULSE, edge=EDGE, setup=SETUP, read=read).rstrip("\n")]
 
     lines += ["", "vvdd   vdd   0 {vdd}"]
     for row in range(schedule.rows):
