@@ -10,7 +10,6 @@ import time
 from pathlib import Path
 
 from alybitsizer import netlist, schematic, sizes, spec
-from alybitsizer.atomic import write_files
 
 DEFAULT_SIZES = "design/sram10t.sizes.yaml"
 DEFAULT_VIEWS_DIR = "build/xschem"
@@ -75,11 +74,11 @@ def run_params(arguments):
 
 
 def run_pattern(arguments):
-    from alybitsizer import pattern
+    from alybitsizer import atomic, pattern
 
     patterns = pattern.plan()
     out = Path(arguments.out)
-    write_files({out.name: pattern.deck(patterns)}, out.parent)
+    atomic.write_files({out.name: pattern.deck(patterns)}, out.parent)
     print(f"wrote {out}: {len(patterns)} patterns, {pattern.bits_planned(patterns)} bits read")
 
 
