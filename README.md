@@ -50,7 +50,7 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 | `make` | builds every view of the default design into build/ from the committed sizes files (schematics, netlists and layouts of sram10t, sram10t_8x8 and sram6t, the tile's LEF, the bench parameters of the spec file and the tile's pattern bench), prints the sizes and the prediction table |
 | `make test` | runs the unit tests, then `signoff run signoff/sram10t.toml` whole, then prints signoff/pending |
 
-`make update-views` copies the schematics and symbols just built over the committed ones in views/xschem, the tile's LEF over views/lef and the pattern bench over benches/pattern.sp, after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer schematic` writes into build/xschem when none is given.
+`make update-views` copies the schematics and symbols just built over the committed ones in views/xschem, the tile's LEF over views/lef and the pattern bench over benches/pattern.sp, after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer layout` also into the folder of its `--lef` (build/lef when none is given), and `alybitsizer schematic` writes into build/xschem when none is given.
 
 The spec file (specs/sram10t.yaml) drives what the tool simulates. Its Data_Out load (data_out_load_ff, 50 fF) reaches every bench that loads Data_Out (read_disturb and write) as the parameter dout_load, in `size`, in `predict` and in the signoff runs, which include build/benches/params.spice written from it by `alybitsizer params`. The locked row read_no_flip is specified at 50 fF, which the committed spec file keeps. Its monte_carlo count and seed set the tool's own mismatch runs, in which sample i takes seed (seed + i - 1), so a seed of 1 draws the same samples as signoff.
 
