@@ -14,8 +14,12 @@ SIZES     := design/sram10t.sizes.yaml
 PEER      := design/sram6t.sizes.yaml
 CONFIG    := signoff/sram10t.toml
 FULL      := signoff/sram10t_full.toml
+MODELS    := signoff/sram10t_8x8.toml
+TIMING    := design/sram10t_8x8.timing.yaml
+TILE_SPICE := build/extracted/sram10t_8x8.spice
 
-.PHONY: all venv views schematic netlist params layout figures predict size update-views test full clean
+.PHONY: all venv views schematic netlist params layout figures predict size update-views \
+        extracted liberty verilog tile-views characterise-tile liberty-check datasheet test full clean
 
 all: views layout figures predict
 
@@ -62,6 +66,61 @@ layout: $(STAMP)
 figures: $(STAMP)
 	$(TOOL) check-sizes $(SIZES)
 
+# ---------------------------------------------------------------------------
+# Views of the 8x8 tile
+# ---------------------------------------------------------------------------
+
+# The netlist that the models configuration simulates and the Liberty is
+# characterised on
+extracted: layout
+	signoff extract $(CONFIG) sram10t_8x8 --out build/signoff/extract --to build/extracted
+
+# Liberty and Verilog are written from the committed characterisation, so
+# a fault in a writer shows in the views that signoff judges.
+liberty: $(STAMP)
+	$(TOOL) liberty --data $(TIMING) --out build/liberty
+
+verilog: $(STAMP)
+	$(TOOL) verilog --data $(TIMING) --out build/verilog/sram10t_8x8.v
+
+tile-views: liberty verilog
+
+# About 21 minutes on six cores, outside CI. It rewrites the committed
+# characterisation, which the views are then written from.
+characterise-tile: extracted
+	$(TOOL) characterise-tile --netlist $(TILE_SPICE) --jobs 6 --out $(TIMING)
+	$(MAKE) tile-views
+	cp build/liberty/*.lib views/liberty/
+	cp build/verilog/sram10t_8x8.v views/verilog/
+
+liberty-check: liberty extracted
+	$(TOOL) liberty-check --libs build/liberty --netlist $(TILE_SPICE)
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+# Written from the last runs of make test and make full, which must both
+# have ended, and from a waveform run of its own on the extracted cell
+RUN_LABEL ?= of $(shell date +%F)
+
+datasheet: $(STAMP)
+	signoff extract $(CONFIG) sram10t --out build/signoff/extract-cell --to build/extracted
+	$(TOOL) datasheet \
+	  --sizes $(SIZES) "alybitsizer size, seed 1" \
+	  --sizes $(PEER) "alybitsizer size --cell sram6t, seed 1" \
+	  --limits signoff/sram10t.limits.toml "shared lock" \
+	  --limits signoff/sram10t_full.limits.toml "shared lock" \
+	  --config $(CONFIG) "project configuration" \
+	  --config $(FULL) "project configuration" \
+	  --run build/signoff/sram10t_full "make full run $(RUN_LABEL)" \
+	  --run build/signoff/sram10t "make test run $(RUN_LABEL)" \
+	  --liberty views/liberty/sram10t_8x8_tt.lib "alybitsizer liberty" \
+	  --liberty views/liberty/sram10t_8x8_ss_cold.lib "alybitsizer liberty" \
+	  --liberty views/liberty/sram10t_8x8_ff_hot.lib "alybitsizer liberty" \
+	  --netlist build/extracted/sram10t.spice "signoff extract signoff/sram10t.toml sram10t" \
+	  --out doc/datasheet.md
+
 # Hand figures beside the schematic in ngspice, and beside the extracted
 # figures of the last signoff run where one has been made.
 predict: $(STAMP)
@@ -95,9 +154,14 @@ update-views: schematic params layout
 
 # The pending list is printed even when signoff fails, and make then
 # returns signoff's status. SIGNOFF OPEN exits 0.
-test: views layout
+# The Verilog model is compared with the pattern runs that signoff has just
+# made, and the Liberty with fresh runs of one arc of each kind.
+test: views layout extracted tile-views
 	$(BIN)/pytest -q tests
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(TOOL) verilog-check build/signoff/sram10t/spec/pattern/*/run.log || status=1; \
+	$(TOOL) liberty-check --libs build/liberty --netlist $(TILE_SPICE) || status=1; \
+	signoff run $(MODELS) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # The seven corners of both locked files and the 500-sample rows, about

@@ -146,7 +146,7 @@ def test_pattern_command_writes_the_deck(tmp_path, capsys):
 SUPPLY = 1.2
 
 
-def _run(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP, stuck=None):
+def _ngspice(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP, stuck=None):
     deck = pattern.deck(patterns, max_step=max_step)
     if stuck is not None:
         deck = re.sub(rf"^br{stuck} .*\n(\+.*\n)*", f"vr{stuck} r{stuck} 0 {{vdd}}\n", deck, flags=re.MULTILINE)
@@ -159,8 +159,17 @@ def _run(tmp_path, patterns, stand_in, stop=None, max_step=pattern.MAX_STEP, stu
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=tmp_path, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    return result.stdout
+
+
+def _run(tmp_path, patterns, stand_in, **options):
+    output = _ngspice(tmp_path, patterns, stand_in, **options)
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", output, re.MULTILINE))
     return {name: float(figures[name]) for name in ("errors", "bits_read", "settle_ns")}
+
+
+def _samples(output):
+    return [line.split()[1:] for line in output.splitlines() if line.startswith("sample ")]
 
 
 def _stand_in(rows, columns, body):
@@ -238,3 +247,41 @@ def test_a_line_that_never_settles_counts_the_whole_read(tmp_path):
     figures = _run(tmp_path, patterns, _stand_in(2, 2, body))
     assert figures["settle_ns"] == pytest.approx(pattern.READ)
     assert figures["errors"] == figures["bits_read"]
+
+
+# ---------------------------------------------------------------------------
+# Sample lines
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, shown", [
+    (0.9 * SUPPLY + 0.01, "1"), (0.9 * SUPPLY - 0.01, "2"),
+    (0.1 * SUPPLY - 0.01, "0"), (0.1 * SUPPLY + 0.01, "2")])
+def test_sample_lines_give_each_level(tmp_path, level, shown):
+    assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    body = [f"vd{column} DOUT{column} VSS {level:.4f}" for column in range(2)]
+    samples = _samples(_ngspice(tmp_path, patterns, _stand_in(2, 2, body)))
+    reads = pattern.Schedule(patterns).reads
+    assert samples == [[read.pattern, str(read.row), shown, shown] for read in reads]
+
+
+def test_sample_lines_agree_with_the_error_count(tmp_path):
+    assert shutil.which("ngspice")
+    patterns = pattern.plan(2, 2)
+    body = _rc_lines(pattern.Schedule(patterns), (200, 5000))
+    output = _ngspice(tmp_path, patterns, _stand_in(2, 2, body))
+    samples = _samples(output)
+    reads = pattern.Schedule(patterns).reads
+    wrong = sum(level != str(bit) for read, sample in zip(reads, samples)
+                for level, bit in zip(sample[2:], read.expected))
+    errors = float(re.search(r"^errors\s*=\s*(\S+)", output, re.MULTILINE).group(1))
+    assert len(samples) == len(reads)
+    assert all(sample[2] == str(read.expected[0]) for read, sample in zip(reads, samples))
+    assert 0 < wrong == errors
+
+
+def test_sample_lines_carry_no_figures():
+    text = pattern.deck(pattern.plan())
+    echoes = re.findall(r"^echo .*$", text, re.MULTILINE)
+    assert len(echoes) == 80
+    assert all(line.startswith("echo sample ") and "=" not in line for line in echoes)

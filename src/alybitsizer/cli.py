@@ -83,6 +83,100 @@ def run_pattern(arguments):
 
 
 # ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+def run_datasheet(arguments):
+    from alybitsizer import atomic, datasheet, params
+
+    conditions = spec.load(arguments.spec)
+    words = ["datasheet"] + (["--spec", arguments.spec] if arguments.spec else [])
+    for option, dest in (("sizes", "sizes"), ("limits", "limits"), ("config", "config"),
+                         ("run", "runs"), ("liberty", "liberty")):
+        for path, label in getattr(arguments, dest) or ():
+            words += [f"--{option}", path, label]
+    words += ["--netlist", *arguments.netlist, "--out", arguments.out]
+    out = Path(arguments.out)
+
+    started = time.monotonic()
+    try:
+        inputs = datasheet.read_inputs(
+            command_line(*words), arguments.sizes or [], arguments.limits or [],
+            arguments.config or [], arguments.runs or [], arguments.liberty or [],
+            tuple(arguments.netlist), conditions, plots=out.stem)
+        results = datasheet.build(inputs, params.bench_params(conditions), arguments.work)
+    except datasheet.DatasheetError as error:
+        raise InputError(f"{error}; {arguments.out} not written") from None
+    except datasheet.WaveformError as error:
+        print(f"alybitsizer: waveform run: {error}; {arguments.out} not written",
+              file=sys.stderr)
+        return EXIT_FAILED
+
+    files = {out.name: datasheet.document(inputs, results)}
+    files.update({f"{out.stem}/{name}": data
+                  for name, data in datasheet.plots(inputs, results).items()})
+    for path in atomic.write_files(files, out.parent):
+        print(f"wrote {path}")
+    print(f"datasheet in {time.monotonic() - started:.1f} s")
+
+
+# ---------------------------------------------------------------------------
+# Verilog model and its check
+# ---------------------------------------------------------------------------
+
+DEFAULT_MODEL = "views/verilog/sram10t_8x8.v"
+
+
+def run_verilog(arguments):
+    from alybitsizer import atomic, verilog
+
+    numbers = (arguments.read_rise, arguments.read_fall, arguments.setup, arguments.hold,
+               arguments.width)
+    try:
+        if arguments.data:
+            if any(number is not None for number in numbers):
+                raise InputError("give either --data or the five timing figures, not both")
+            timing = verilog.timing_from_data(arguments.data)
+            words = ["--data", arguments.data]
+        else:
+            if any(number is None for number in numbers):
+                raise InputError("give --data, or every one of --read-rise, --read-fall, "
+                                 "--setup, --hold and --width")
+            timing = verilog.Timing(*numbers)
+            words = timing.words()
+        # The folder is left out, as for the schematic, so that a model built
+        # into build/ equals the committed one.
+        command = command_line("verilog", *words)
+        text = verilog.model(timing, command)
+    except verilog.VerilogError as error:
+        raise InputError(str(error)) from None
+    out = Path(arguments.out)
+    atomic.write_files({out.name: text}, out.parent)
+    print(f"wrote {out}")
+
+
+def run_verilog_check(arguments):
+    from alybitsizer import verilog
+
+    try:
+        results = verilog.check(arguments.model, arguments.logs, arguments.work)
+    except FileNotFoundError as error:
+        raise InputError(str(error)) from None
+    except verilog.VerilogError as error:
+        print(f"alybitsizer: {error}", file=sys.stderr)
+        return EXIT_FAILED
+
+    failed = False
+    for log, comparison in results:
+        for problem in comparison.problems:
+            print(problem, file=sys.stderr)
+        print(f"{log}: {comparison.compared} bits compared, {comparison.differing} differ"
+              + ("; FAILED" if comparison.problems else ""))
+        failed = failed or bool(comparison.problems)
+    return EXIT_FAILED if failed else 0
+
+
+# ---------------------------------------------------------------------------
 # Layout subcommand
 # ---------------------------------------------------------------------------
 
@@ -103,6 +197,8 @@ DEFAULT_FITS = "design/fits.json"
 DEFAULT_FITS_DOC = "doc/fits.md"
 DEFAULT_CONFIG = "signoff/sram10t.toml"
 DEFAULT_VALUES = "build/signoff/sram10t/spec/values.csv"
+DEFAULT_TIMING = "design/sram10t_8x8.timing.yaml"
+DEFAULT_MODELS = "signoff/sram10t_8x8.toml"
 
 
 def _pick(names, wanted, kind):
@@ -390,6 +486,89 @@ def run_study_leakage(arguments):
           f"{leakage.seconds:.0f} s, {time.monotonic() - started:.0f} s wall time")
 
 
+def run_characterise_tile(arguments):
+    from alybitsizer import atomic, libchar
+
+    corners = _tile_corners(arguments.config, arguments.corner)
+    words = ["characterise-tile", "--netlist", arguments.netlist]
+    for corner in arguments.corner or ():
+        words += ["--corner", corner]
+    words += ["--out", arguments.out]
+    started = time.monotonic()
+    try:
+        results = libchar.characterise_all(corners, arguments.netlist, arguments.work,
+                                           _cores(arguments.jobs))
+    except libchar.CharError as error:
+        print(f"alybitsizer: {error}; {arguments.out} not written", file=sys.stderr)
+        return EXIT_FAILED
+    seconds = time.monotonic() - started
+    out = Path(arguments.out)
+    text = libchar.render(results, arguments.netlist, command_line(*words), seconds)
+    for path in atomic.write_files({out.name: text}, out.parent):
+        print(f"wrote {path}")
+    for name, result in results.items():
+        print(f"{name}: {result['runs']} runs, {result['cpu_seconds']:.0f} s of one core")
+
+
+def run_liberty(arguments):
+    from alybitsizer import atomic, liberty
+
+    try:
+        files = liberty.write_all(arguments.data, arguments.lef)
+    except (liberty.LibertyError, OSError) as error:
+        raise InputError(str(error)) from None
+    for path in atomic.write_files(files, arguments.out):
+        print(f"wrote {path}")
+
+
+def _tile_corners(config, names):
+    """Corners of the models configuration, which the Liberty views serve."""
+    import tomllib
+
+    from alybitsizer import batch
+
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("corner", [])
+        corners = [batch.Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"])
+                   for entry in entries]
+    except FileNotFoundError:
+        raise InputError(f"{config}: configuration not found") from None
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise InputError(f"{config}: no corner list with name, process, temp and vdd "
+                         f"({error})") from None
+    if not corners:
+        raise InputError(f"{config}: no corners")
+    if not names:
+        return corners
+    known = {corner.name: corner for corner in corners}
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise InputError(f"no corner {', '.join(missing)} in {config}; known: {', '.join(known)}")
+    return [known[name] for name in names]
+
+
+def run_liberty_check(arguments):
+    from alybitsizer import libchar, libcheck, liberty
+
+    corners = _tile_corners(arguments.config, arguments.corner)
+    libs = {corner.name: str(Path(arguments.libs) / f"{liberty.CELL}_{corner.name}.lib")
+            for corner in corners}
+    try:
+        items = libcheck.run(corners, libs, arguments.netlist, arguments.work,
+                             min(_cores(arguments.jobs), len(corners)))
+    except (libcheck.CheckError, libchar.CharError, liberty.LibertyError) as error:
+        print(f"alybitsizer: liberty check could not run: {error}", file=sys.stderr)
+        return EXIT_FAILED
+    for item in items:
+        print(item.line())
+    failed = [item for item in items if not item.passed]
+    print(f"liberty check: {len(items) - len(failed)} of {len(items)} items agree")
+    if failed:
+        print(f"liberty check: {len(failed)} items off by more than their bound")
+        return EXIT_FAILED
+    return 0
+
+
 def run_peer_size(arguments):
     from alybitsizer import atomic, fit, model, peer, sim
     from alybitsizer import spec as spec_file
@@ -463,12 +642,70 @@ def parser():
     patterns.add_argument("--out", required=True, help="deck to write")
     patterns.set_defaults(run=run_pattern)
 
+    model = commands.add_parser("verilog", help="write the 8x8 tile's behavioural Verilog model")
+    model.add_argument("--out", required=True, help="model to write")
+    model.add_argument("--data", help="characterised timing of the tile, in place of the five figures")
+    model.add_argument("--read-rise", type=float, metavar="NS", help="R to DOUT delay, rising")
+    model.add_argument("--read-fall", type=float, metavar="NS", help="R to DOUT delay, falling")
+    model.add_argument("--setup", type=float, metavar="NS", help="DIN setup to W falling")
+    model.add_argument("--hold", type=float, metavar="NS", help="DIN hold after W falling, may be negative")
+    model.add_argument("--width", type=float, metavar="NS", help="least width of W asserted")
+    model.set_defaults(run=run_verilog)
+
+    agree = commands.add_parser("verilog-check", help="compare the Verilog model with pattern bench logs, bit by bit")
+    agree.add_argument("--model", default=DEFAULT_MODEL)
+    agree.add_argument("--work", default="build", help="folder of the temporary iverilog runs")
+    agree.add_argument("logs", nargs="+", metavar="LOG", help="ngspice log of the pattern bench")
+    agree.set_defaults(run=run_verilog_check)
+
+    sheet = commands.add_parser("datasheet", help="write the datasheet of the cell and its tile, with its plots")
+    labelled = {"nargs": 2, "action": "append", "metavar": ("PATH", "LABEL")}
+    sheet.add_argument("--sizes", **labelled, help="sizes file of sram10t or sram6t and the run that wrote it")
+    sheet.add_argument("--limits", **labelled, help="locked limits file, repeatable")
+    sheet.add_argument("--config", **labelled, help="signoff configuration with the project's rows, repeatable")
+    sheet.add_argument("--run", **labelled, dest="runs", help="signoff run folder, repeatable, the first taken first")
+    sheet.add_argument("--liberty", **labelled, help="the tile's Liberty view sram10t_8x8_CORNER.lib, repeatable")
+    sheet.add_argument("--netlist", nargs=2, required=True, metavar=("PATH", "LABEL"),
+                       help="extracted netlist of sram10t for the waveform run")
+    sheet.add_argument("--spec", help="spec file, the embedded default if not given")
+    sheet.add_argument("--work", default="build/datasheet", help="folder of the waveform run")
+    sheet.add_argument("--out", default="doc/datasheet.md", help="document; its plots go beside it in a folder of its stem")
+    sheet.set_defaults(run=run_datasheet)
+
     sweep = commands.add_parser("characterise", help="DC sweeps of every flavour at every corner")
     sweep.add_argument("--flavour", action="append", help="one flavour, repeatable")
     sweep.add_argument("--corner", action="append", help="one corner by name, repeatable")
     sweep.add_argument("--jobs", type=int, default=None, help="parallel runs, the core count if not given")
     sweep.add_argument("--out", default=DEFAULT_CHARACTERISE_DIR)
     sweep.set_defaults(run=run_characterise)
+
+    timing = commands.add_parser("characterise-tile",
+                                 help="timing of the extracted 8x8 tile at the CI corners, in ngspice")
+    timing.add_argument("--netlist", default="build/extracted/sram10t_8x8.spice",
+                        help="the tile's netlist from signoff extract")
+    timing.add_argument("--config", default=DEFAULT_MODELS, help="models configuration, for its corners")
+    timing.add_argument("--corner", action="append", help="one corner by name, repeatable")
+    timing.add_argument("--jobs", type=int, default=None, help="corners run side by side")
+    timing.add_argument("--work", default="build/libchar")
+    timing.add_argument("--out", default=DEFAULT_TIMING)
+    timing.set_defaults(run=run_characterise_tile)
+
+    views = commands.add_parser("liberty", help="write the 8x8 tile's Liberty views")
+    views.add_argument("--data", default=DEFAULT_TIMING, help="characterised timing of the tile")
+    views.add_argument("--lef", default="views/lef/sram10t_8x8.lef", help="the tile's LEF, for its area")
+    views.add_argument("--out", required=True, help="folder of the .lib files")
+    views.set_defaults(run=run_liberty)
+
+    again = commands.add_parser("liberty-check",
+                                help="simulate one arc of each kind of the tile's Liberty again")
+    again.add_argument("--libs", default="build/liberty", help="folder of sram10t_8x8_CORNER.lib")
+    again.add_argument("--netlist", default="build/extracted/sram10t_8x8.spice",
+                       help="the tile's netlist from signoff extract")
+    again.add_argument("--config", default=DEFAULT_MODELS, help="models configuration, for its corners")
+    again.add_argument("--corner", action="append", help="one corner by name, repeatable")
+    again.add_argument("--jobs", type=int, default=None, help="corners run side by side")
+    again.add_argument("--work", default="build/libcheck")
+    again.set_defaults(run=run_liberty_check)
 
     fits = commands.add_parser("fit", help="fit the sweeps and write the fits file")
     fits.add_argument("--in", dest="input", default=DEFAULT_CHARACTERISE_DIR)

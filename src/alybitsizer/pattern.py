@@ -245,6 +245,11 @@ HEADER = """\
 * tile's own wiring, and no source resets it, so every read starts from
 * what the line last held.
 *
+* Each read echoes one line, "sample PATTERN ROW" and the level of each
+* Data_Out line at the sample: 1 at or above 90% of vdd, 0 at or below
+* 10%, and 2 between. The lines carry no equals sign, so signoff does not
+* take them for figures.
+*
 * The read window follows the slowest corner. On the extracted tile, the
 * slowest read took 72.4 ns to 90% at sf_cold in a first run of three of
 * these patterns with 150 ns reads and a 1 ns maximum step, and 74.3 ns in
@@ -273,6 +278,12 @@ def _settle(node, bit, start, sample):
         f"let cross = time[last] + ({threshold} - {node}[last]) * (time[last + 1] - time[last])"
         " / swing",
         f"let settle = max(settle, min(cross, {sample}) - {start})"]
+
+
+def _level(column, node):
+    """Level of a Data_Out line at the sample: 1 or 0 where errors takes that bit as read, else 2."""
+    return (f"let level{column} = ({node}[at] ge high)"
+            f" + 2 * ({node}[at] gt low) * ({node}[at] lt high)")
 
 
 def deck(patterns, read=READ, max_step=MAX_STEP):
@@ -328,9 +339,12 @@ def deck(patterns, read=READ, max_step=MAX_STEP):
             test = f"{node}[at] lt high" if bit else f"{node}[at] gt low"
             lines.append(f"let errors = errors + ({test})")
             lines.append("let bits_read = bits_read + found")
+            lines.append(_level(column, node))
             if held[column] is not None and held[column] != bit:
                 lines += _settle(node, bit, f"{read.start:.2f}n", sample)
             held[column] = bit
+        levels = " ".join(f"$&level{column}" for column in range(schedule.columns))
+        lines.append(f"echo sample {read.pattern} {read.row} {levels}")
     lines += ["let settle_ns = settle * 1e9",
               "print errors bits_read settle_ns",
               ".endc", ".end"]

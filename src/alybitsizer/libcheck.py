@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# libcheck.py  One arc of each kind simulated again
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from alybitsizer import batch, libchar, liberty
+from alybitsizer.layout.array import TILE
+
+# ---------------------------------------------------------------------------
+# Points and bounds
+# ---------------------------------------------------------------------------
+# The read arc is taken from row 5, which the characterisation never
+# read, at a grid point and at a point between two, into columns that hold
+# a 1 and a 0. Pin charge is taken on column 3 and row 4. Delays and
+# transitions must agree within 5% or 2 ps, charge and leakage within a
+# factor of 1.35, as signoff's arcs check asks of them.
+
+READ_ROW      = 5
+GRID_PF       = 0.05
+BETWEEN_PF    = 0.075
+TOLERANCE     = 0.05
+FLOOR_NS      = 0.002
+FACTOR        = 1.35
+SHORT         = 0.3
+PIN_COLUMN    = 3
+PIN_ROW       = 4
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    corner: str
+    name: str
+    published: float
+    simulated: float
+    passed: bool
+    unit: str
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return (f"{verdict}  {self.corner:<8} {self.name:<34} Liberty {self.published:>10.4g}"
+                f"  ngspice {self.simulated:>10.4g} {self.unit}")
+
+
+def within(published, simulated):
+    return abs(published - simulated) <= max(TOLERANCE * abs(simulated), FLOOR_NS)
+
+
+def within_factor(published, simulated):
+    if published <= 0 or simulated <= 0:
+        return False
+    return max(published, simulated) / min(published, simulated) <= FACTOR
+
+
+def short_of(value):
+    """The point 30% short of a published minimum: less time to spare."""
+    return value - SHORT * abs(value)
+
+
+# ---------------------------------------------------------------------------
+# Decks of the check
+# ---------------------------------------------------------------------------
+
+def read_points(figures):
+    """Columns read, each with its bit and load in pF."""
+    grid = figures["loads_pf"]
+    if not grid[0] <= BETWEEN_PF <= grid[-1] or GRID_PF not in grid:
+        raise CheckError(f"the Liberty's loads {grid} do not hold {GRID_PF} pF and span "
+                         f"{BETWEEN_PF} pF")
+    return {3: (1, GRID_PF), 4: (0, GRID_PF), 6: (1, BETWEEN_PF), 7: (0, BETWEEN_PF)}
+
+
+def constraint_deck(figures, vdd):
+    """Row 0 writes under setup and hold, each at its published value and
+    30% short of it, and rows 1 and 2 write under W pulses of the
+    published width and 30% short of it.
+
+    Even columns write a 1 over a 0 and odd columns a 0 over a 1. Columns
+    0 to 3 test setup, 4 to 7 hold. The width rows start each column at the
+    complement of the level that its DIN ends on, so they write it.
+    """
+    fall = 5.0
+    plan = {}
+    dins = {}
+    for column in range(TILE):
+        new = 1 - column % 2
+        edge = "rise" if new else "fall"
+        kind = "setup" if column < 4 else "hold"
+        published = figures[kind][edge]
+        offset = published if column % 4 < 2 else short_of(published)
+        plan[(0, column)] = (kind, edge, offset, offset == published, new)
+        if kind == "setup":
+            dins[column] = (1 - new, [(fall - offset, new)])
+            final = new
+        else:
+            dins[column] = (1 - new, [(1.0, new), (fall + offset, 1 - new)])
+            final = 1 - new
+        for row, width in ((1, figures["width"]), (2, short_of(figures["width"]))):
+            plan[(row, column)] = ("width", "rise" if final else "fall", width,
+                                   row == 1, final)
+    later = fall + 8.0
+    pulses = {0: (fall - libchar.PULSE, fall),
+              1: (later - figures["width"], later),
+              2: (later - short_of(figures["width"]), later)}
+    stored = [[0] * TILE for _ in range(TILE)]
+    for (row, column), (_, _, _, _, new) in plan.items():
+        stored[row][column] = 1 - new
+    text = libchar.write_run(pulses, dins, stored, list(plan), vdd, later + 8.0,
+                             "setup, hold and width of the 8x8 tile, each at its published "
+                             "value and 30% short of it")
+    return text, plan
+
+
+# ---------------------------------------------------------------------------
+# The check
+# ---------------------------------------------------------------------------
+
+def check_corner(corner, lib_path, netlist, folder):
+    figures = liberty.read(lib_path)
+    job = libchar.Corner(corner, netlist, folder)
+    items = []
+
+    # Read arc
+    points = read_points(figures)
+    loads = {column: load * 1000 for column, (_, load) in points.items()}
+    deck = libchar.read_deck({column: bit for column, (bit, _) in points.items()}, loads,
+                             corner.vdd, row=READ_ROW)
+    found = job._run("read", deck)
+    for column, (bit, load) in points.items():
+        edge = "rise" if bit else "fall"
+        for key, measure in (("delay_ns", "delay"), ("transition_ns", "slew")):
+            name = f"{measure}{column}"
+            if name not in found:
+                raise CheckError(f"{corner.name}: the read run printed no {name}")
+            simulated = found[name] * 1e9
+            published = liberty.interpolate(figures["loads_pf"],
+                                            figures["read"][edge][key], load)
+            label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
+            items.append(Item(corner.name, label, published, simulated,
+                              within(published, simulated), "ns"))
+
+    # Setup, hold and width: work at the published value, fail 30% short
+    text, plan = constraint_deck(figures, corner.vdd)
+    found = libchar.levels(job._run("constraints", text), plan)
+    widths = {True: [], False: []}
+    for (row, column), (kind, edge, offset, at_published, new) in sorted(plan.items()):
+        written = found[(row, column)] == new
+        if kind == "width":
+            widths[at_published].append((offset, written))
+            continue
+        label = f"{kind} {edge} {'at' if at_published else '30% short of'} its value"
+        passed = written if at_published else not written
+        items.append(Item(corner.name, label, offset, float(written), passed,
+                          "ns (1 = written)"))
+
+    # The width is the larger of the two edges', so 30% short of it some
+    # column must fail, and at it every column must write
+    for at_published, results in widths.items():
+        count = sum(written for _, written in results)
+        label = f"width {'at' if at_published else '30% short of'} its value, columns written"
+        passed = count == len(results) if at_published else count < len(results)
+        items.append(Item(corner.name, label, results[0][0], float(count), passed,
+                          f"ns, {count} of {len(results)}"))
+
+    # Pin charge and leakage
+    capacitance, leakage = job.static(PIN_COLUMN, PIN_ROW, "static")
+    for pin, simulated in capacitance.items():
+        published = figures["capacitance_pf"][pin]
+        items.append(Item(corner.name, f"capacitance of {pin}", published, simulated,
+                          within_factor(published, simulated), "pF"))
+    items.append(Item(corner.name, "leakage", figures["leakage_nw"], leakage,
+                      within_factor(figures["leakage_nw"], leakage), "nW"))
+    return items
+
+
+def run(corners, libs, netlist, folder, jobs=1):
+    """Items of every corner; libs maps a corner name to its Liberty."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: extracted netlist not found")
+    for corner in corners:
+        if corner.name not in libs:
+            raise CheckError(f"no Liberty for corner {corner.name}")
+        if not Path(libs[corner.name]).is_file():
+            raise CheckError(f"{libs[corner.name]}: Liberty not found")
+    work = [(corner, libs[corner.name], netlist, Path(folder) / corner.name)
+            for corner in corners]
+    if jobs <= 1:
+        results = [check_corner(*arguments) for arguments in work]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(check_corner, *zip(*work)))
+    return [item for items in results for item in items]

@@ -1,0 +1,210 @@
+# ---------------------------------------------------------------------------
+# test_libchar.py  Tile characterisation decks and their figures
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+
+import pytest
+
+from alybitsizer import batch, libchar
+from alybitsizer.layout.array import TILE
+
+SUPPLY = 1.2
+TT = batch.Corner("tt", "tt", 27, SUPPLY)
+
+
+# ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+
+def _edges(line):
+    """(time, level) of each completed ramp of a PWL line, at its midpoint."""
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    points = [(float(body[i].rstrip("n")), 0 if body[i + 1] == "0" else 1)
+              for i in range(0, len(body), 2)]
+    return [((points[i][0] + points[i + 1][0]) / 2, points[i + 1][1])
+            for i in range(1, len(points) - 1, 2)]
+
+
+def test_pwl_puts_each_edge_midpoint_at_its_time():
+    line = libchar.pwl("vx", "x", 0, [(3.0, 1), (5.5, 0)])
+    assert _edges(line) == [(3.0, 1), (5.5, 0)]
+
+
+def test_pwl_refuses_edges_that_overlap():
+    with pytest.raises(libchar.CharError, match="overlaps"):
+        libchar.pwl("vx", "x", 0, [(3.0, 1), (3.05, 0)])
+
+
+def test_pwl_skips_an_edge_to_the_level_it_holds():
+    assert _edges(libchar.pwl("vx", "x", 1, [(3.0, 1), (4.0, 0)])) == [(4.0, 0)]
+
+
+# ---------------------------------------------------------------------------
+# Write grids
+# ---------------------------------------------------------------------------
+
+def _sources(text):
+    return {line.split()[0]: _edges(line) for line in text.splitlines() if "pwl(" in line}
+
+
+@pytest.mark.parametrize("search", libchar.SEARCHES, ids=lambda search: search.kind)
+def test_every_cell_sees_its_own_offset(search):
+    """The offset of each cell, taken back from the deck's edges."""
+    text, offsets = libchar.write_deck(search, SUPPLY)
+    sources = _sources(text)
+    for (row, column), offset in offsets.items():
+        (rise, _), (fall, _) = sources[f"vw{row}"]
+        din = sources[f"vdin{column}"]
+        if search.kind == "setup":
+            seen = fall - din[0][0]
+        elif search.kind == "hold":
+            seen = din[1][0] - fall
+        else:
+            seen = fall - rise
+        assert seen == pytest.approx(offset, abs=1e-3), (row, column)
+
+
+@pytest.mark.parametrize("search", libchar.SEARCHES[:2], ids=lambda search: search.kind)
+def test_each_edge_tests_32_different_offsets(search):
+    offsets = libchar.write_grid(search)
+    for parity in (0, 1):
+        values = {round(offset, 6) for (row, column), offset in offsets.items()
+                  if column % 2 == parity}
+        assert len(values) == TILE * TILE // 2
+        assert min(values) == pytest.approx(search.low)
+        assert max(values) == pytest.approx(search.high)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "width"])
+def test_every_cell_of_a_verify_run_sees_its_edge_value(kind):
+    values = {"rise": 0.31, "fall": 0.23} if kind != "hold" else {"rise": -0.2, "fall": -0.26}
+    if kind == "width":
+        values = {"rise": 0.31, "fall": 0.31}
+    text, cells = libchar.verify_deck(kind, values, SUPPLY)
+    sources = _sources(text)
+    assert len(cells) == TILE * TILE
+    for (row, column), edge in cells.items():
+        assert edge == ("rise" if column % 2 == 0 else "fall")
+        (rise, _), (fall, _) = sources[f"vw{row}"]
+        din = sources[f"vdin{column}"]
+        seen = {"setup": lambda: fall - din[0][0], "hold": lambda: din[1][0] - fall,
+                "width": lambda: fall - rise}[kind]()
+        assert seen == pytest.approx(values[edge], abs=1e-3)
+
+
+def test_complements_move_against_their_lines():
+    text, _ = libchar.write_deck(libchar.SEARCHES[0], SUPPLY)
+    sources = _sources(text)
+    for row in range(TILE):
+        assert [level for _, level in sources[f"vw{row}"]] == [1, 0]
+        assert [level for _, level in sources[f"vwb{row}"]] == [0, 1]
+        assert [at for at, _ in sources[f"vw{row}"]] == [at for at, _ in sources[f"vwb{row}"]]
+
+
+def test_write_deck_refuses_an_unknown_kind():
+    with pytest.raises(libchar.CharError, match="no such constraint"):
+        libchar.write_deck(libchar.Search("recovery", 0.0, 1.0), SUPPLY)
+
+
+# ---------------------------------------------------------------------------
+# Judging
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("results, least", [
+    ([(0.1, False), (0.2, True), (0.3, True)], 0.2),
+    ([(0.3, True), (0.2, True), (0.1, False)], 0.2),
+    ([(0.1, True), (0.2, False), (0.3, True)], 0.3),
+    ([(0.3, True), (0.2, False), (0.1, True)], 0.3),
+    ([(0.1, True), (0.2, True)], 0.1),
+    ([(0.1, True), (0.2, False)], None),
+])
+def test_boundary_is_the_least_offset_with_every_larger_passing(results, least):
+    assert libchar.boundary(results) == least
+
+
+def test_boundary_of_nothing_fails():
+    with pytest.raises(libchar.CharError):
+        libchar.boundary([])
+
+
+def test_rise_is_judged_from_even_columns():
+    offsets = {(0, 0): 0.1, (0, 1): 0.2}
+    results = libchar.judge_write(None, offsets, {(0, 0): 1, (0, 1): 1})
+    assert results == {"rise": [(0.1, True)], "fall": [(0.2, False)]}
+
+
+def test_levels_refuse_a_missing_or_garbled_level():
+    with pytest.raises(libchar.CharError, match="no level"):
+        libchar.levels({"q_0_0": 1.0}, [(0, 0), (0, 1)])
+    with pytest.raises(libchar.CharError, match="not a level"):
+        libchar.levels({"q_0_0": 0.5}, [(0, 0)])
+
+
+def test_measure_lines_are_read_with_their_trailing_times():
+    log = ("delay3              =  1.061066e-08 targ=  1.166066e-08 trig=  1.050000e-09\n"
+           "q_0_0 = 1.000000e+00\n"
+           "Warning: delay4 = failed\n")
+    assert libchar.figures_of(log) == {"delay3": 1.061066e-08, "q_0_0": 1.0}
+
+
+def test_a_gap_run_holds_at_most_one_test_a_row():
+    with pytest.raises(libchar.CharError, match="at most"):
+        libchar.gap_deck(SUPPLY, gaps=tuple(range(TILE + 1)))
+
+
+# ---------------------------------------------------------------------------
+# Measures against hand figures, on a stand-in for the tile
+# ---------------------------------------------------------------------------
+# Each DOUT is joined to its row 0 cell's Q by a switch of RON when R0 is
+# past half of vdd, each Q holds its level on a large capacitor, each pin
+# carries a known capacitor and the supply a known resistor.
+
+RON = 100e3
+PIN_FF = {"din": 10, "w": 20, "wb": 30, "r": 40, "rb": 50}
+SUPPLY_OHMS = 1.2e6
+
+
+def _stand_in(path):
+    from alybitsizer.layout.array import array_ports
+    ports = array_ports(TILE, TILE)
+    lines = [f".subckt sram10t_8x8 {' '.join(ports)}", ".model closer sw vt=0.6 vh=0 "
+             f"ron={RON:g} roff=1e15"]
+    for row in range(TILE):
+        for column in range(TILE):
+            lines += [f"cq{row}_{column} xcell_{row}_{column}_q 0 1u",
+                      f"cqb{row}_{column} xcell_{row}_{column}_qb 0 1u"]
+    for column in range(TILE):
+        lines += [f"cdin{column} DIN{column} 0 {PIN_FF['din']}f",
+                  f"sread{column} xcell_0_{column}_q DOUT{column} R0 0 closer"]
+    for row in range(TILE):
+        for pin in ("w", "wb", "r", "rb"):
+            lines.append(f"c{pin}{row} {pin.upper()}{row} 0 {PIN_FF[pin]}f")
+    lines += [f"rsupply VDD VSS {SUPPLY_OHMS:g}", ".ends"]
+    path.write_text("* stand-in for the 8x8 tile\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_read_delay_and_transition_against_hand(tmp_path):
+    assert shutil.which("ngspice")
+    netlist = _stand_in(tmp_path / "stand_in.spice")
+    job = libchar.Corner(TT, netlist, tmp_path / "runs")
+    loads = {0: 20, 1: 50}
+    figures = job._run("read", libchar.read_deck({0: 1, 1: 0}, loads, SUPPLY, row=0))
+    for column, load in loads.items():
+        tau = RON * load * 1e-15
+        # The switch closes as R0 crosses half of vdd, where the delay starts
+        assert figures[f"delay{column}"] == pytest.approx(tau * math.log(2), rel=0.02)
+        assert figures[f"slew{column}"] == pytest.approx(tau * math.log(9), rel=0.02)
+
+
+def test_pin_capacitance_and_leakage_against_hand(tmp_path):
+    assert shutil.which("ngspice")
+    netlist = _stand_in(tmp_path / "stand_in.spice")
+    job = libchar.Corner(TT, netlist, tmp_path / "runs")
+    capacitance, leakage = job.static(column=3, row=4)
+    for pin, farads in PIN_FF.items():
+        assert capacitance[pin.upper()] == pytest.approx(farads / 1000, rel=0.02)
+    assert leakage == pytest.approx(SUPPLY ** 2 / SUPPLY_OHMS * 1e9, rel=0.01)

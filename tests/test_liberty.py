@@ -1,0 +1,187 @@
+# ---------------------------------------------------------------------------
+# test_liberty.py  Liberty writer and reader of the 8x8 tile
+# ---------------------------------------------------------------------------
+
+import copy
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+import yaml
+
+from alybitsizer import cli, libcheck, liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+LEF = ROOT / "views" / "lef" / "sram10t_8x8.lef"
+
+CORNER = {
+    "process": "tt", "temp": 27, "vdd": 1.2,
+    "loads_pf": [0.005, 0.05, 0.1],
+    "read": {"rise": {"delay_ns": [3.0, 10.0, 18.0], "transition_ns": [7.0, 22.0, 38.0]},
+             "fall": {"delay_ns": [2.0, 8.0, 15.0], "transition_ns": [5.0, 18.0, 33.0]}},
+    "setup": {"rise": 0.2811, "fall": 0.2402},
+    "hold": {"rise": -0.2133, "fall": -0.2508},
+    "width": {"rise": 0.3112, "fall": 0.2601},
+    "gap": {"tested_ns": [0.5, 0.0], "kept": [True, True]},
+    "capacitance_pf": {"DIN": 0.0138, "W": 0.0326, "WB": 0.0357, "R": 0.0571, "RB": 0.0155},
+    "leakage_nw": 41.6,
+}
+
+
+def _data(**changes):
+    corner = copy.deepcopy(CORNER)
+    corner.update(changes)
+    return {"cell": "sram10t_8x8", "corners": {"tt": corner}}
+
+
+def _write(tmp_path, data):
+    path = tmp_path / "timing.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_written_liberty_reads_back(tmp_path):
+    files = liberty.write_all(_write(tmp_path, _data()), LEF)
+    lib = tmp_path / "sram10t_8x8_tt.lib"
+    lib.write_text(files["sram10t_8x8_tt.lib"])
+    figures = liberty.read(lib)
+    assert figures["loads_pf"] == CORNER["loads_pf"]
+    assert figures["read"]["rise"]["delay_ns"] == CORNER["read"]["rise"]["delay_ns"]
+    assert figures["read"]["fall"]["transition_ns"] == CORNER["read"]["fall"]["transition_ns"]
+    assert figures["capacitance_pf"] == CORNER["capacitance_pf"]
+    assert figures["leakage_nw"] == CORNER["leakage_nw"]
+
+
+def test_constraints_are_rounded_up_to_the_picosecond(tmp_path):
+    lib = tmp_path / "tile.lib"
+    lib.write_text(liberty.write(_data(), "tt", 1284.864, "timing.yaml"))
+    figures = liberty.read(lib)
+    assert figures["setup"] == {"rise": 0.282, "fall": 0.241}
+    assert figures["hold"] == {"rise": -0.213, "fall": -0.250}
+    # The width is the larger edge's
+    assert figures["width"] == 0.312
+
+
+def test_width_takes_the_larger_edge_in_either_order(tmp_path):
+    lib = tmp_path / "tile.lib"
+    lib.write_text(liberty.write(_data(width={"rise": 0.25, "fall": 0.4}), "tt", 1.0, "x"))
+    assert liberty.read(lib)["width"] == 0.4
+    lib.write_text(liberty.write(_data(width={"rise": 0.4, "fall": 0.25}), "tt", 1.0, "x"))
+    assert liberty.read(lib)["width"] == 0.4
+
+
+def test_every_port_has_a_pin_and_each_read_arc_names_every_row(tmp_path):
+    text = liberty.write(_data(), "tt", 1284.864, "timing.yaml")
+    for index in range(8):
+        for pin in ("DIN", "DOUT", "W", "WB", "R", "RB"):
+            assert f"pin ({pin}{index})" in text
+    assert text.count('related_pin : "R0 R1 R2 R3 R4 R5 R6 R7"') == 8
+    assert text.count("timing_type : setup_falling") == 8
+    assert "area : 1284.864;" in text
+
+
+def test_area_comes_from_the_lef():
+    assert liberty.lef_area(LEF) == pytest.approx(38.24 * 33.60)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"loads_pf": [0.05, 0.005, 0.1]}, "must rise"),
+    ({"loads_pf": [0.0, 0.05, 0.1]}, "must rise"),
+    ({"leakage_nw": 0}, "zero or less"),
+    ({"leakage_nw": "many"}, "not a number"),
+    ({"setup": {"rise": 0.2}}, "no fall"),
+])
+def test_bad_data_fails_clearly(tmp_path, change, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.load_data(_write(tmp_path, _data(**change)))
+
+
+def test_a_table_of_the_wrong_length_fails(tmp_path):
+    read = copy.deepcopy(CORNER["read"])
+    read["rise"]["delay_ns"] = [3.0, 10.0]
+    with pytest.raises(liberty.LibertyError, match="2 values against 3 loads"):
+        liberty.load_data(_write(tmp_path, _data(read=read)))
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.load_data(tmp_path / "none.yaml")
+    broken = tmp_path / "broken.yaml"
+    broken.write_text("corners: [\n")
+    with pytest.raises(liberty.LibertyError, match="does not parse"):
+        liberty.load_data(broken)
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.read(tmp_path / "none.lib")
+    cut = tmp_path / "cut.lib"
+    cut.write_text(liberty.write(_data(), "tt", 1.0, "x").split("pin (DOUT0)")[0])
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(cut)
+
+
+def test_interpolation_is_linear_between_points():
+    assert liberty.interpolate([0.01, 0.05], [4.0, 12.0], 0.03) == pytest.approx(8.0)
+    with pytest.raises(liberty.LibertyError, match="outside"):
+        liberty.interpolate([0.01, 0.05], [4.0, 12.0], 0.06)
+
+
+def test_committed_views_read_back():
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        figures = liberty.read(ROOT / "views" / "liberty" / f"sram10t_8x8_{corner}.lib")
+        assert figures["read"]["rise"]["delay_ns"][0] > 0
+
+
+def test_committed_views_are_written_from_the_committed_data(tmp_path):
+    files = liberty.write_all(ROOT / "design" / "sram10t_8x8.timing.yaml", LEF)
+    for name, text in files.items():
+        assert (ROOT / "views" / "liberty" / name).read_text() == text
+
+
+def test_liberty_command_refuses_missing_data(tmp_path, capsys):
+    status = cli.main(["liberty", "--data", str(tmp_path / "none.yaml"),
+                       "--out", str(tmp_path / "out")])
+    assert status == cli.EXIT_BAD_INPUT
+    assert "not found" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_opensta_reads_the_committed_views_without_warning():
+    assert shutil.which("sta")
+    script = "".join(f"read_liberty {ROOT / 'views' / 'liberty' / name}\n"
+                     for name in ("sram10t_8x8_tt.lib", "sram10t_8x8_ss_cold.lib",
+                                  "sram10t_8x8_ff_hot.lib")) + "exit\n"
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert "Warning" not in output and "Error" not in output, output
+
+
+# ---------------------------------------------------------------------------
+# Bounds of the project's own arc check
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("published, simulated, passed", [
+    (10.0, 10.49, True), (10.49, 10.0, True), (10.0, 10.53, False), (10.53, 10.0, False),
+    (0.010, 0.0119, True), (0.0119, 0.010, True), (0.010, 0.0125, False),
+])
+def test_delays_agree_within_five_percent_or_two_ps(published, simulated, passed):
+    assert libcheck.within(published, simulated) is passed
+
+
+@pytest.mark.parametrize("published, simulated, passed", [
+    (1.0, 1.34, True), (1.34, 1.0, True), (1.0, 1.36, False), (1.36, 1.0, False),
+    (0.0, 1.0, False), (1.0, -1.0, False),
+])
+def test_charge_and_leakage_agree_within_a_factor(published, simulated, passed):
+    assert libcheck.within_factor(published, simulated) is passed
+
+
+@pytest.mark.parametrize("value, short", [(0.3, 0.21), (-0.2, -0.26), (0.0, 0.0)])
+def test_thirty_percent_short_leaves_less_time_either_side_of_zero(value, short):
+    assert libcheck.short_of(value) == pytest.approx(short)
+
+
+def test_check_points_need_a_grid_point_and_a_span():
+    with pytest.raises(libcheck.CheckError):
+        libcheck.read_points({"loads_pf": [0.005, 0.02]})
+    assert libcheck.read_points({"loads_pf": [0.005, 0.05, 0.1]})

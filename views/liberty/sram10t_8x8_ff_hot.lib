@@ -1,0 +1,410 @@
+/* sram10t_8x8_ff_hot.lib, written by alybitsizer liberty from sram10t_8x8.timing.yaml.
+   Constraints, widths, capacitances and leakage are from ngspice runs on
+   the extracted tile at ff, 85 C and 1.2 V. The 1.0 ns write
+   pulse and the 0.5 ns gap from W falling to R rising are the operating
+   contract of the datasheet and the Verilog model, not constraints here. */
+library (sram10t_8x8_ff_hot) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_fall : 90;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 85;
+  operating_conditions (ff_hot) {
+    process : 1;
+    voltage : 1.2;
+    temperature : 85;
+  }
+  default_operating_conditions : ff_hot;
+  lu_table_template (sram10t_8x8_load) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25");
+  }
+  cell (sram10t_8x8) {
+    area : 1284.864;
+    interface_timing : true;
+    cell_leakage_power : 7576;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (DIN0) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN1) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN2) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN3) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN4) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN5) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN6) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DIN7) {
+      direction : input;
+      capacitance : 0.01364;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.226"); }
+        fall_constraint (scalar) { values ("0.196"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.190"); }
+        fall_constraint (scalar) { values ("-0.221"); }
+      }
+    }
+    pin (DOUT0) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT1) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT2) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT3) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT4) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT5) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT6) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (DOUT7) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
+        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
+        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
+        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+      }
+    }
+    pin (W0) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB0) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R0) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB0) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W1) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB1) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R1) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB1) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W2) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB2) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R2) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB2) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W3) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB3) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R3) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB3) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W4) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB4) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R4) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB4) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W5) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB5) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R5) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB5) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W6) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB6) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R6) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB6) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+    pin (W7) {
+      direction : input;
+      capacitance : 0.03276;
+      min_pulse_width_high : 0.265;
+    }
+    pin (WB7) {
+      direction : input;
+      capacitance : 0.03594;
+    }
+    pin (R7) {
+      direction : input;
+      capacitance : 0.06651;
+    }
+    pin (RB7) {
+      direction : input;
+      capacitance : 0.01544;
+    }
+  }
+}

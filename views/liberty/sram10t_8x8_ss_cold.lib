@@ -1,0 +1,410 @@
+/* sram10t_8x8_ss_cold.lib, written by alybitsizer liberty from sram10t_8x8.timing.yaml.
+   Constraints, widths, capacitances and leakage are from ngspice runs on
+   the extracted tile at ss, -40 C and 1.2 V. The 1.0 ns write
+   pulse and the 0.5 ns gap from W falling to R rising are the operating
+   contract of the datasheet and the Verilog model, not constraints here. */
+library (sram10t_8x8_ss_cold) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  slew_lower_threshold_pct_rise : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_fall : 90;
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : -40;
+  operating_conditions (ss_cold) {
+    process : 1;
+    voltage : 1.2;
+    temperature : -40;
+  }
+  default_operating_conditions : ss_cold;
+  lu_table_template (sram10t_8x8_load) {
+    variable_1 : total_output_net_capacitance;
+    index_1 ("0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25");
+  }
+  cell (sram10t_8x8) {
+    area : 1284.864;
+    interface_timing : true;
+    cell_leakage_power : 0.7182;
+    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }
+    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }
+    pin (DIN0) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN1) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN2) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN3) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN4) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN5) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN6) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DIN7) {
+      direction : input;
+      capacitance : 0.01406;
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : setup_falling;
+        rise_constraint (scalar) { values ("0.357"); }
+        fall_constraint (scalar) { values ("0.296"); }
+      }
+      timing () {
+        related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
+        timing_type : hold_falling;
+        rise_constraint (scalar) { values ("-0.280"); }
+        fall_constraint (scalar) { values ("-0.324"); }
+      }
+    }
+    pin (DOUT0) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT1) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT2) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT3) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT4) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT5) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT6) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (DOUT7) {
+      direction : output;
+      three_state : "!R0 & !R1 & !R2 & !R3 & !R4 & !R5 & !R6 & !R7";
+      timing () {
+        related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
+        timing_type : three_state_enable;
+        timing_sense : non_unate;
+        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
+        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
+        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
+        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+      }
+    }
+    pin (W0) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB0) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R0) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB0) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W1) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB1) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R1) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB1) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W2) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB2) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R2) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB2) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W3) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB3) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R3) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB3) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W4) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB4) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R4) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB4) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W5) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB5) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R5) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB5) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W6) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB6) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R6) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB6) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+    pin (W7) {
+      direction : input;
+      capacitance : 0.03241;
+      min_pulse_width_high : 0.408;
+    }
+    pin (WB7) {
+      direction : input;
+      capacitance : 0.03556;
+    }
+    pin (R7) {
+      direction : input;
+      capacitance : 0.05424;
+    }
+    pin (RB7) {
+      direction : input;
+      capacitance : 0.01577;
+    }
+  }
+}

@@ -48,9 +48,9 @@ Two commands cover the daily work. Both create the virtual environment in .venv 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of the default design into build/ from the committed sizes files (schematics, netlists and layouts of sram10t, sram10t_8x8 and sram6t, the tile's LEF, the bench parameters of the spec file and the tile's pattern bench), prints the sizes and the prediction table |
-| `make test` | runs the unit tests, then `signoff run signoff/sram10t.toml` whole, then prints signoff/pending |
+| `make test` | runs the unit tests, then `signoff run signoff/sram10t.toml` whole, `alybitsizer verilog-check` on its three pattern runs, `alybitsizer liberty-check` and `signoff run signoff/sram10t_8x8.toml`, then prints signoff/pending |
 
-`make update-views` copies the schematics and symbols just built over the committed ones in views/xschem, the tile's LEF over views/lef and the pattern bench over benches/pattern.sp, after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer layout` also into the folder of its `--lef` (build/lef when none is given), and `alybitsizer schematic` writes into build/xschem when none is given.
+`make tile-views` writes the tile's Liberty and Verilog views into build/ from the committed characterisation, and `make characterise-tile` characterises the extracted tile again and copies the new views over the committed ones (section 5). `make update-views` copies the schematics and symbols just built over the committed ones in views/xschem, the tile's LEF over views/lef and the pattern bench over benches/pattern.sp, after a change of sizes or generator. Only `make size` runs a sizing, and neither CI nor a fault's build calls it. Every command writes only into the folder that its `--out` names, and `alybitsizer layout` also into the folder of its `--lef` (build/lef when none is given), and `alybitsizer schematic` writes into build/xschem when none is given.
 
 The spec file (specs/sram10t.yaml) drives what the tool simulates. Its Data_Out load (data_out_load_ff, 50 fF) reaches every bench that loads Data_Out (read_disturb and write) as the parameter dout_load, in `size`, in `predict` and in the signoff runs, which include build/benches/params.spice written from it by `alybitsizer params`. The locked row read_no_flip is specified at 50 fF, which the committed spec file keeps. Its monte_carlo count and seed set the tool's own mismatch runs, in which sample i takes seed (seed + i - 1), so a seed of 1 draws the same samples as signoff.
 
@@ -212,7 +212,41 @@ The cell keeps its bit in a read into every load of the reference paper's sweep 
 
 The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held at each rail, while the 6T figure is the usual read butterfly with both bit lines at vdd. The 10T cell is weakest at sf_cold, where the kit's slow pfets weaken the hold path of MP2 and TH against the read nfet.
 
-## 5. Sign-off
+## 5. Views of the Tile
+
+The tile has a behavioural Verilog model and Liberty views at the three CI corners, both written by the tool from design/sram10t_8x8.timing.yaml. That file holds the figures of ngspice runs on the extracted tile, the very netlist that the models configuration simulates (build/extracted/sram10t_8x8.spice, which `make extracted` writes with `signoff extract signoff/sram10t.toml sram10t_8x8`). `make characterise-tile` rewrites it and the committed views, and runs outside CI. Its last run made 51 ngspice runs over the three corners, 6277 s of one core in all and 1259 s of wall time on 6 cores, with the netlist's digest in the file's header. `make tile-views` writes both views into build/ from the committed file, and the models configuration holds the committed copies in views/liberty and views/verilog equal to them.
+
+The tile is operated as given in the following table. A row line and its complement must switch together.
+
+| State | W, WB | R, RB | DIN | DOUT |
+|---|---|---|---|---|
+| hold | 0, 1 | 0, 1 | any | floats at the level it last held |
+| write | 1, 0 for exactly 1.0 ns at 50% | 0, 1 | the word, set up before W falls | floats |
+| read | 0, 1 | 1, 0 from no sooner than 0.5 ns after W of the same row falls | any | the row's word, after the read delay at its load |
+
+The 1.0 ns write pulse and the 0.5 ns gap are the operating contract of the tile, and the pattern test of section 4 runs the tile at exactly these values. They are not Liberty constraints, because signoff's arcs check requires the tile to fail 30% short of a published constraint and the tile meets both with room to spare. The characterised minima at each corner are given in the following table. Setup and hold are of DIN against W falling, and a negative hold lets DIN change before W falls. A width or constraint is the least value at which every one of the 64 cells writes both values. The gap is the time from W falling to R rising on the same row, with Data_Out at the old value and 50 fF on it.
+
+| Corner | Setup rise / fall (ns) | Hold rise / fall (ns) | W pulse (ns) | Gap that loses a bit |
+|---|---:|---:|---:|---|
+| tt | 0.267 / 0.239 | -0.230 / -0.258 | 0.308 | none from 0.5 ns down to -1.0 ns |
+| ss_cold | 0.357 / 0.296 | -0.280 / -0.324 | 0.408 | none from 0.5 ns down to -1.0 ns |
+| ff_hot | 0.226 / 0.196 | -0.190 / -0.221 | 0.265 | none from 0.5 ns down to -1.0 ns |
+
+A read never disturbs the cell (section 4), so no R pulse width is published, and a read must last the read delay at its load. The read delay from R at 50% to Data_Out at 50%, for a line that starts at the other rail, grows linearly with the load, as given in the following table of the Liberty views. The tables hold eight loads from 5 to 250 fF. The read of a 1 binds at every corner, because it rests on MPR, a standard pfet. At sf_cold, which the Liberty views do not cover, the access bench of `make full` reads 1.18 times slower than at ss_cold (97.0 against 82.2 ns into 250 fF).
+
+| Load (fF) | tt rise / fall (ns) | ss_cold rise / fall (ns) | ff_hot rise / fall (ns) |
+|---:|---:|---:|---:|
+| 5 | 3.46 / 2.70 | 7.51 / 3.11 | 2.12 / 2.23 |
+| 50 | 10.68 / 7.94 | 22.09 / 9.09 | 6.80 / 6.59 |
+| 250 | 42.54 / 31.25 | 86.61 / 35.62 | 27.49 / 26.00 |
+
+Each Liberty view (views/liberty/sram10t_8x8_CORNER.lib) holds the read arc of every R to every DOUT as a three-state enable with delay and transition tables against the load, the setup and hold of every DIN against every W falling, min_pulse_width_high on every W, the capacitance of every input (charge over swing, W with WB and R with RB ramped together, every cell holding 0: DIN 13.8 fF, W 32.6 fF, WB 35.8 fF, R 57.0 fF and RB 15.5 fF at tt) and the leakage with every cell holding 0 (41.7 nW at tt, 0.72 nW at ss_cold and 7.58 uW at ff_hot). Its area is the LEF's.
+
+The Verilog model (views/verilog/sram10t_8x8.v) is written by `alybitsizer verilog --data design/sram10t_8x8.timing.yaml` from a template. Its ports are the tile's without the supplies, and its memory starts at 0. It gives X on a row's bits when W and WB are not complements or when the row is written with its R asserted, and X on DOUT when R and RB are not complements, when two rows are read at once, when the row read is being written, or when R rises sooner than 0.5 ns after W of the same row falls. Its specify block holds the tt read delays into 50 fF and the larger edge's setup, hold and width at tt. `alybitsizer verilog-check LOG ...` drives the model with the pattern bench's own schedule in iverilog and compares its 640 samples with the ones that each pattern run printed, bit by bit. On the pattern runs of `make full` of 2026-12-26 all 4480 bits of the seven corners agreed, and make test runs it on the three CI corners.
+
+The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views against the extracted tile. OpenSTA and Yosys read all three Liberty files, and the pins, conditions and tables agree with the Verilog and the layout. signoff's logic and arcs checks and the liberty check's run item cannot start on the tile, because signoff finds no input vector that meets the tile's legal inputs, the sixteen complementary pairs, and they stand on signoff/pending with what was seen. `alybitsizer liberty-check`, run by `make test`, stands in for them. At each corner it simulates again one arc of each kind on the extracted tile, at cells that the characterisation did not time, and compares it with the Liberty: the read delay and transition of both edges into 50 fF (a table point) and 75 fF (between points) within 5% or 2 ps, setup, hold and W width each working at its published value and failing 30% short of it, and each pin's capacitance and the leakage within a factor of 1.35. LIBCHECK_RESULT
+
+## 6. Sign-off
 
 The project needs the `signoff` command of the machine. It runs the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with R and C, netgen's LVS with device sizes, the benches on the extracted netlists and the planted faults of tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on signoff/pending with its reason, and such a commit is not signed off.
 
@@ -222,6 +256,6 @@ CI (.ci/run) builds everything from a clean clone and runs `make test`. On two c
 
 The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults. In `signoff run --release signoff/sram10t.toml` (3086 s on 7 cores) both were caught by pattern_errors at every CI corner, column_swap with 4 errors and pattern_expected with 64, and that run ended in SIGNOFF FAIL only because write_gate_long, which the design survives, may not stand at a release.
 
-## 6. Requirements
+## 7. Requirements
 
 The machine must provide Python 3.11, xschem, ngspice, Magic, netgen, KLayout, `signoff` and the sky130A kit under $PDK_ROOT. The Python packages are installed into .venv from pyproject.toml.
