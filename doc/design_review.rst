@@ -279,7 +279,16 @@ finding is listed in the following table with the part that covers it.
      - The Liberty publishes characterised minima at each corner, and the
        1.0 ns pulse and the 0.5 ns gap stay the operating contract in the
        datasheet and the Verilog.
-     - Open (alybitsizer:views).
+     - Met in the project's check. The Liberty of each CI corner publishes
+       the characterised setup, hold and W width of DIN against W falling
+       (tt 0.267/0.239, -0.230/-0.258 and 0.308 ns, ss_cold 0.357/0.296,
+       -0.280/-0.324 and 0.408 ns, ff_hot 0.226/0.196, -0.190/-0.221 and
+       0.265 ns, rise/fall), and no gap or R width (V1 and V2 of section 6).
+       signoff's arcs check cannot run on the tile (sram10t_8x8:arcs, a
+       'tool:' row). alybitsizer liberty-check wrote every cell that it
+       tried at each published value and none 30% short of it, at all three
+       corners (72 of 72 items agreed in its run of 2026-12-26 on the
+       committed views).
    * - R5
      - medium
      - The long read nfet cannot be turned along the cell height, because
@@ -510,3 +519,220 @@ The runs named in the following table cover T1, T2 and T3.
      - 2038 s in all, of which the unit tests took 397 s and signoff's
        spec check 1597 s. The three pattern runs took 746 to 812 s each on
        one thread. ngspice reports KLU as its solver in every pattern run.
+
+
+6. Review of the views and the Liberty
+======================================
+
+The plan's part on the views (the models configuration, the Liberty and
+its budget, the fault liberty_edges_swapped) was given to one reviewer,
+with the issue and the specification, before the tile was characterised.
+The reviewer ran trial decks on a schematic tile of approximate sizes and
+read signoff's manual, and read none of the project's code. Each finding is
+listed in the following table with the part that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - V1
+     - high
+     - No gap from W falling to R rising was found at which a write is
+       lost (trials down to R rising 0.5 ns before W falls), so a published
+       minimum gap cannot be disturbed 30% short of it, and arcs fails
+       whatever is written.
+     - Leave the gap out of the Liberty, characterise it to show that
+       nothing fails, and keep 0.5 ns as the contract of the datasheet and
+       the Verilog.
+     - Met. At every CI corner the characterisation wrote a row and
+       read it at 0.5, 0.25, 0, -0.1, -0.25, -0.5, -0.75 and -1.0 ns after W
+       fell (at -1.0 ns R rises with W), with Data_Out at the old value and
+       50 fF on it, and every bit was kept (design/sram10t_8x8.timing.yaml).
+       The Liberty publishes no gap. The README, the datasheet and the
+       Verilog model give 0.5 ns as the contract, and the model gives X on a
+       read sooner than that.
+   * - V2
+     - high
+     - A read never disturbs the cell, so no R pulse width can be
+       published that fails 30% short of it.
+     - Publish the W pulse width only.
+     - Met. The Liberty publishes min_pulse_width_high on each W and no
+       width on R. The datasheet gives the read time at the user's load.
+   * - V3
+     - medium
+     - The hold of DIN against W falling is negative, and "30% short" of a
+       negative value is not defined by the manual.
+     - Settle it with a run of signoff's arcs check, or define it.
+     - Met by the project's definition. signoff's arcs check cannot
+       run on the tile (V6), so its reading of 30% short is still unknown.
+       alybitsizer liberty-check takes 30% short as less time to spare, the
+       value less 30% of its size, so a hold of -0.230 ns is checked at
+       -0.299 ns. At every CI corner both holds wrote at their value and
+       failed 30% short of it.
+   * - V4
+     - high
+     - The plan does not name the netlist that the models configuration
+       simulates, and a C-only extraction differs from the RC one.
+     - netlist = the RC extraction that signoff extract writes from
+       signoff/sram10t.toml, and the characterisation uses that file and
+       records its digest.
+     - Met. signoff/sram10t_8x8.toml names build/extracted/sram10t_8x8.spice,
+       which make extracted writes with signoff extract, and the
+       characterisation file records the sha256 of the netlist it ran on.
+       Two extractions of the same layout differ in the numbering of RC
+       pieces, so the digest names one extraction, and the project's
+       check runs on CI's own.
+   * - V5
+     - high
+     - Without an initial state the tile powers up metastable, with mid-rail
+       DOUT and about 4000 times the leakage.
+     - Set start for every cell's Q and QB, and start the Verilog memory
+       from the same state.
+     - Met. [library.start] sets every xcell_R_C_q low and qb to vdd, the
+       Verilog memory starts at 0, and every characterisation deck sets
+       each Q and QB by .ic.
+   * - V6
+     - medium
+     - logic and arcs need legal, and legal cannot express the gap rule.
+     - legal for the complementary pairs, and own iverilog cases for each
+       X rule.
+     - Met in part. legal holds the sixteen pairs, and signoff finds no
+       input vector that meets it, so logic, arcs and the liberty run item
+       stand on 'tool:' rows. tests/test_verilog.py has a case for each X
+       rule, the gap at 0.499 and 0.500 ns included.
+   * - V7
+     - medium
+     - Specify values outside the Liberty's ranges fail the liberty check.
+     - Take the specify values from the Liberty.
+     - Met. The specify block holds the tt read delays into
+       50 fF (10.68 and 7.94 ns, inside the read tables of all three
+       corners) and the tt setup, hold and width as the Liberty rounds them.
+       With legal, signoff's liberty check stops at its run item and prints
+       no specify item. A copy of the configuration without legal, run once
+       outside the project, passed the specify item (0 Verilog delays and
+       limits not from Liberty) and the whole liberty check.
+   * - V8
+     - medium
+     - The swap is invisible where rise and fall agree within 5%, and is
+       missed if the Liberty is not written again in CI.
+     - Write the Liberty in CI from committed data, hold it by rebuilt,
+       swap delays and transitions, and name where the swap shows.
+     - Met in the project's check. make writes the Liberty from the
+       committed characterisation in CI, rebuilt holds views/liberty to it,
+       and the patch swaps delays and transitions. Into 50 fF the read of a
+       1 takes 10.68 ns against 7.94 ns for a 0 at tt and 22.09 against
+       9.09 ns at ss_cold, but 6.80 against 6.59 ns at ff_hot, so the swap
+       shows at tt and ss_cold only. The entry against arcs cannot be caught
+       while arcs cannot run (a 'tool:' row), and a second entry runs the
+       read part of alybitsizer liberty-check at tt (caught in signoff run
+       signoff/sram10t_8x8.toml of 2026-12-26: the command exited with 1 and
+       printed 'off by more than their bound').
+   * - V9
+     - high
+     - The budget of the models configuration in CI is not counted.
+     - Time a run of the models configuration on the tile and enter it.
+     - Measured. With legal the models configuration's checks stop
+       in seconds, and its cost in CI is alybitsizer liberty-check (nine
+       runs of the tile, 1034 s of one core for the three corners on a
+       loaded machine) and the fault's read run at tt. signoff run signoff/sram10t_8x8.toml took
+       677 s on 3 cores, 673 s of it in its faults, whose second entry then
+       ran the whole check at tt on a clean and a patched copy. It now runs
+       the read part only. The CI time on two cores is given in the README.
+   * - V10
+     - low
+     - 60 runs a corner are not enough for constraint tables.
+     - Scalar constraints, one run filling a whole load column.
+     - Met. The constraints are scalars. Each is searched with a
+       coarse grid of 32 offsets an edge in one run (one cell an offset), a
+       fine grid across the coarse boundary, and a run of all 64 cells at
+       the value found, raised a fine step while a cell fails. One run reads
+       eight loads at once. The characterisation made 16 to 18 runs a corner,
+       51 in all, 6277 s of one core.
+   * - V11
+     - medium
+     - The ss Liberty is not the slowest read, sf at -40 C is about 15%
+       slower in delay.
+     - Add an sf_cold Liberty, or state the derate.
+     - Met as a derate. The Liberty corners are the CI corners of
+       the specification, so no sf_cold Liberty is written, and README
+       section 5 states that the access bench of make full reads 1.18 times
+       slower at sf_cold than at ss_cold into 250 fF.
+   * - V12
+     - medium
+     - A missed delay or slew cannot be pending in kind models.
+     - Mend a read arc outside 5% by adding points, not by a pending row.
+     - Met. The read tables hold eight loads from 5 to 250 fF, and the
+       project's check compares a point between two of them. The rows on
+       signoff/pending are for checks that cannot run.
+   * - V13
+     - low
+     - The models configuration repeats the corners, and the issue's corner
+       names differ from the locked ones.
+     - Use the locked names and test the two equal.
+     - Met. The corners and the Liberty files are named tt, ss_cold and
+       ff_hot, and tests/test_views.py holds the corners equal to the
+       locked limits.
+   * - V14
+     - low
+     - A model without a timescale reads 0.5 as seconds, and the 0.5 ns
+       boundary depends on rounding.
+     - timescale 1ns/1ps, 0.5 ns legal, tests at 0.499 and 0.500 ns.
+     - Met (tests/test_verilog.py).
+   * - V15
+     - low
+     - The state of pin capacitance and leakage is not fixed.
+     - Every W and R low, the start state stored.
+     - Met. Capacitance is charge over swing of each pin, W with WB and R
+       with RB ramped together, with every cell's Q low, and leakage is
+       taken in that state, as the Liberty's header says.
+   * - V16
+     - low
+     - The Liberty has no internal power, and the arcs check compares energy.
+     - Settle it with the arcs run, or list the omission.
+     - Open with arcs. The Liberty holds no internal power.
+       signoff's arcs check cannot run on the tile (V6), so whether the
+       omission fails is unknown, and the project's check compares no
+       energy.
+
+6.1 Runs that cover the findings
+--------------------------------
+
+The runs named in the following table cover the findings of section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - Run
+     - Result
+   * - V1, V3, V10, V15
+     - alybitsizer characterise-tile on the extracted tile at tt, ss_cold
+       and ff_hot, 6 cores, its output committed as
+       design/sram10t_8x8.timing.yaml.
+     - 51 ngspice runs, 6277 s of one core, 1259 s of wall time. No gap
+       from 0.5 ns down to -1.0 ns lost a bit. The holds are negative at
+       every corner, and every constraint was confirmed on all 64 cells.
+   * - V3, V8, V12
+     - alybitsizer liberty-check on the committed views, three corners
+       side by side.
+     - 72 of 72 items agreed, the read delays and transitions within 2.0%.
+   * - V6, V7, V9, V16
+     - signoff run signoff/sram10t_8x8.toml, and once a copy of it without
+       legal.
+     - SIGNOFF OPEN sram10t_8x8 (not signed off): 2 passed; open: logic,
+       liberty, arcs, faults; not applicable: reference, spec, goals. logic,
+       arcs and the liberty check's run item stop at the search for a legal
+       input vector within 4 s at every corner, and the fault against arcs
+       is therefore not caught, while its second entry is. Without legal
+       the liberty check passed all 19 items, the specify item included.
+   * - V6
+     - A copy of the configuration without legal, signoff run --only logic
+       at tt, with a time limit of 30 minutes.
+     - The logic run of the extracted tile (300 vectors of 17 ns, 5.3 us,
+       2.8 ns maximum step) had not ended when the limit stopped it.

@@ -185,3 +185,32 @@ def test_check_points_need_a_grid_point_and_a_span():
     with pytest.raises(libcheck.CheckError):
         libcheck.read_points({"loads_pf": [0.005, 0.02]})
     assert libcheck.read_points({"loads_pf": [0.005, 0.05, 0.1]})
+
+
+def test_check_refuses_an_unknown_part_or_a_missing_input(tmp_path):
+    from alybitsizer import batch
+
+    corner = batch.Corner("tt", "tt", 27, 1.2)
+    lib = tmp_path / "sram10t_8x8_tt.lib"
+    lib.write_text(liberty.write(_data(), "tt", 1.0, "x"))
+    netlist = tmp_path / "tile.spice"
+    netlist.write_text("* stand-in\n")
+    with pytest.raises(libcheck.CheckError, match="no part"):
+        libcheck.run([corner], {"tt": lib}, netlist, tmp_path, parts=("energy",))
+    with pytest.raises(libcheck.CheckError, match="netlist not found"):
+        libcheck.run([corner], {"tt": lib}, tmp_path / "none.spice", tmp_path)
+    with pytest.raises(libcheck.CheckError, match="no Liberty for corner tt"):
+        libcheck.run([corner], {}, netlist, tmp_path)
+    with pytest.raises(libcheck.CheckError, match="Liberty not found"):
+        libcheck.run([corner], {"tt": tmp_path / "none.lib"}, netlist, tmp_path)
+
+
+def test_the_swapped_tables_differ_past_the_bound_where_the_fault_is_checked():
+    """The fault's check reads at tt, where rise and fall differ by more
+    than 5% at both points of the check."""
+    figures = liberty.read(ROOT / "views" / "liberty" / "sram10t_8x8_tt.lib")
+    for load in (libcheck.GRID_PF, libcheck.BETWEEN_PF):
+        for key in ("delay_ns", "transition_ns"):
+            rise = liberty.interpolate(figures["loads_pf"], figures["read"]["rise"][key], load)
+            fall = liberty.interpolate(figures["loads_pf"], figures["read"]["fall"][key], load)
+            assert not libcheck.within(rise, fall) and not libcheck.within(fall, rise)

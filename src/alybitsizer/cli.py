@@ -555,7 +555,8 @@ def run_liberty_check(arguments):
             for corner in corners}
     try:
         items = libcheck.run(corners, libs, arguments.netlist, arguments.work,
-                             min(_cores(arguments.jobs), len(corners)))
+                             min(_cores(arguments.jobs), len(corners)),
+                             arguments.only or libcheck.PARTS)
     except (libcheck.CheckError, libchar.CharError, liberty.LibertyError) as error:
         print(f"alybitsizer: liberty check could not run: {error}", file=sys.stderr)
         return EXIT_FAILED
@@ -704,6 +705,8 @@ def parser():
     again.add_argument("--config", default=DEFAULT_MODELS, help="models configuration, for its corners")
     again.add_argument("--corner", action="append", help="one corner by name, repeatable")
     again.add_argument("--jobs", type=int, default=None, help="corners run side by side")
+    again.add_argument("--only", action="append", choices=("read", "constraints", "static"),
+                       help="one part of the check, repeatable")
     again.add_argument("--work", default="build/libcheck")
     again.set_defaults(run=run_liberty_check)
 

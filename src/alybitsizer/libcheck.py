@@ -120,12 +120,24 @@ def constraint_deck(figures, vdd):
 # The check
 # ---------------------------------------------------------------------------
 
-def check_corner(corner, lib_path, netlist, folder):
+PARTS = ("read", "constraints", "static")
+
+
+def check_corner(corner, lib_path, netlist, folder, parts=PARTS):
     figures = liberty.read(lib_path)
     job = libchar.Corner(corner, netlist, folder)
     items = []
+    if "read" in parts:
+        items += _read(corner, figures, job)
+    if "constraints" in parts:
+        items += _constraints(corner, figures, job)
+    if "static" in parts:
+        items += _static(corner, figures, job)
+    return items
 
-    # Read arc
+
+def _read(corner, figures, job):
+    items = []
     points = read_points(figures)
     loads = {column: load * 1000 for column, (_, load) in points.items()}
     deck = libchar.read_deck({column: bit for column, (bit, _) in points.items()}, loads,
@@ -143,8 +155,13 @@ def check_corner(corner, lib_path, netlist, folder):
             label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
             items.append(Item(corner.name, label, published, simulated,
                               within(published, simulated), "ns"))
+    return items
 
-    # Setup, hold and width: work at the published value, fail 30% short
+
+def _constraints(corner, figures, job):
+    """Setup, hold and width: each works at its published value and fails
+    30% short of it."""
+    items = []
     text, plan = constraint_deck(figures, corner.vdd)
     found = libchar.levels(job._run("constraints", text), plan)
     widths = {True: [], False: []}
@@ -166,8 +183,11 @@ def check_corner(corner, lib_path, netlist, folder):
         passed = count == len(results) if at_published else count < len(results)
         items.append(Item(corner.name, label, results[0][0], float(count), passed,
                           f"ns, {count} of {len(results)}"))
+    return items
 
-    # Pin charge and leakage
+
+def _static(corner, figures, job):
+    items = []
     capacitance, leakage = job.static(PIN_COLUMN, PIN_ROW, "static")
     for pin, simulated in capacitance.items():
         published = figures["capacitance_pf"][pin]
@@ -178,8 +198,9 @@ def check_corner(corner, lib_path, netlist, folder):
     return items
 
 
-def run(corners, libs, netlist, folder, jobs=1):
-    """Items of every corner; libs maps a corner name to its Liberty."""
+def run(corners, libs, netlist, folder, jobs=1, parts=PARTS):
+    """Items of every corner and part; libs maps a corner name to its
+    Liberty."""
     from concurrent.futures import ProcessPoolExecutor
 
     if not Path(netlist).is_file():
@@ -189,8 +210,13 @@ def run(corners, libs, netlist, folder, jobs=1):
             raise CheckError(f"no Liberty for corner {corner.name}")
         if not Path(libs[corner.name]).is_file():
             raise CheckError(f"{libs[corner.name]}: Liberty not found")
-    work = [(corner, libs[corner.name], netlist, Path(folder) / corner.name)
-            for corner in corners]
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown or not parts:
+        raise CheckError(f"no part {', '.join(unknown) or 'given'}; parts: {', '.join(PARTS)}")
+    # Each part of each corner is a run of its own, so that two cores share
+    # nine runs evenly
+    work = [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,))
+            for corner in corners for part in PARTS if part in parts]
     if jobs <= 1:
         results = [check_corner(*arguments) for arguments in work]
     else:

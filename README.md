@@ -244,7 +244,7 @@ Each Liberty view (views/liberty/sram10t_8x8_CORNER.lib) holds the read arc of e
 
 The Verilog model (views/verilog/sram10t_8x8.v) is written by `alybitsizer verilog --data design/sram10t_8x8.timing.yaml` from a template. Its ports are the tile's without the supplies, and its memory starts at 0. It gives X on a row's bits when W and WB are not complements or when the row is written with its R asserted, and X on DOUT when R and RB are not complements, when two rows are read at once, when the row read is being written, or when R rises sooner than 0.5 ns after W of the same row falls. Its specify block holds the tt read delays into 50 fF and the larger edge's setup, hold and width at tt. `alybitsizer verilog-check LOG ...` drives the model with the pattern bench's own schedule in iverilog and compares its 640 samples with the ones that each pattern run printed, bit by bit. On the pattern runs of `make full` of 2026-12-26 all 4480 bits of the seven corners agreed, and make test runs it on the three CI corners.
 
-The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views against the extracted tile. OpenSTA and Yosys read all three Liberty files, and the pins, conditions and tables agree with the Verilog and the layout. signoff's logic and arcs checks and the liberty check's run item cannot start on the tile, because signoff finds no input vector that meets the tile's legal inputs, the sixteen complementary pairs, and they stand on signoff/pending with what was seen. `alybitsizer liberty-check`, run by `make test`, stands in for them. At each corner it simulates again one arc of each kind on the extracted tile, at cells that the characterisation did not time, and compares it with the Liberty: the read delay and transition of both edges into 50 fF (a table point) and 75 fF (between points) within 5% or 2 ps, setup, hold and W width each working at its published value and failing 30% short of it, and each pin's capacitance and the leakage within a factor of 1.35. LIBCHECK_RESULT
+The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views against the extracted tile. OpenSTA and Yosys read all three Liberty files, and the pins, conditions and tables agree with the Verilog and the layout. signoff's logic and arcs checks and the liberty check's run item cannot start on the tile, because signoff finds no input vector that meets the tile's legal inputs, the sixteen complementary pairs, and they stand on signoff/pending with what was seen. `alybitsizer liberty-check`, run by `make test`, stands in for them. At each corner it simulates again one arc of each kind on the extracted tile, at cells that the characterisation did not time, and compares it with the Liberty: the read delay and transition of both edges into 50 fF (a table point) and 75 fF (between points) within 5% or 2 ps, setup, hold and W width each working at its published value and failing 30% short of it, and each pin's capacitance and the leakage within a factor of 1.35. In its run of 2026-12-26 on the committed views (nine runs of the tile, 1034 s of one core, three corners side by side) all 72 items agreed. The read delays and transitions came within 2.0% (the worst, the read of a 1 into 50 fF at ss_cold, took 22.54 ns against 22.09 ns), every constraint wrote at its value and failed 30% short of it, and the capacitance of R, taken on row 4, came out 3% to 4% above the Liberty's from row 0.
 
 ## 6. Sign-off
 
@@ -258,4 +258,4 @@ The faults column_swap and pattern_expected target pattern_errors and run only w
 
 ## 7. Requirements
 
-The machine must provide Python 3.11, xschem, ngspice, Magic, netgen, KLayout, `signoff` and the sky130A kit under $PDK_ROOT. The Python packages are installed into .venv from pyproject.toml.
+The machine must provide Python 3.11, xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog (iverilog and vvp), OpenSTA (sta), `signoff` and the sky130A kit under $PDK_ROOT. The Python packages, matplotlib for the datasheet's plots among them, are installed into .venv from pyproject.toml.
