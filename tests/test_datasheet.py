@@ -14,23 +14,12 @@ import pytest
 
 from alybitsizer import batch, cli, datasheet, liberty, sim, spec
 
+from test_liberty import CORNER
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 RUN = CASES / "ci"
 LABEL = "CI run of 2026-12-26"
-
-# Hand values of the Liberty, as in tests/test_liberty.py
-CORNER = {
-    "process": "tt", "temp": 27, "vdd": 1.2,
-    "loads_pf": [0.005, 0.05, 0.1],
-    "read": {"rise": {"delay_ns": [3.0, 10.0, 18.0], "transition_ns": [7.0, 22.0, 38.0]},
-             "fall": {"delay_ns": [2.0, 8.0, 15.0], "transition_ns": [5.0, 18.0, 33.0]}},
-    "setup": {"rise": 0.2811, "fall": 0.2402},
-    "hold": {"rise": -0.2133, "fall": -0.2508},
-    "width": {"rise": 0.3112, "fall": 0.2601},
-    "capacitance_pf": {"DIN": 0.0138, "W": 0.0326, "WB": 0.0357, "R": 0.0571, "RB": 0.0155},
-    "leakage_nw": 41.6,
-}
 
 
 @cache

@@ -11,6 +11,8 @@ import pytest
 from alybitsizer import libcheck
 from alybitsizer.layout.array import TILE
 
+from test_libchar import _edges
+
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "signoff" / "sram10t_8x8.toml"
 LIMITS = ROOT / "signoff" / "sram10t.limits.toml"
@@ -61,14 +63,6 @@ def test_the_fault_patch_of_the_views_exists():
 # ---------------------------------------------------------------------------
 # Decks of the arc check
 # ---------------------------------------------------------------------------
-
-def _edges(line):
-    body = re.search(r"pwl\((.*)\)", line).group(1).split()
-    points = [(float(body[i].rstrip("n")), 0 if body[i + 1] == "0" else 1)
-              for i in range(0, len(body), 2)]
-    return [((points[i][0] + points[i + 1][0]) / 2, points[i + 1][1])
-            for i in range(1, len(points) - 1, 2)]
-
 
 def test_each_checked_cell_sees_its_published_or_short_value():
     text, plan = libcheck.constraint_deck(FIGURES, 1.2)

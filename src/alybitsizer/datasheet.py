@@ -877,6 +877,13 @@ class Results:
     read_ns: dict | None = None
 
 
+def _device_table(devices, cell):
+    return _table(("Device", "Function", "Flavour", "W (um)", "L (um)"),
+                  [(device.name, DEVICE_ROLES[cell][device.name], device.flavour,
+                    f"{device.w:.2f}", f"{device.l:.2f}") for device in devices],
+                  right=(3, 4))
+
+
 def _design_section(inputs, results):
     cell, cell_label = inputs.design[sizes.CELL]
     area, area_run = results.areas[sizes.CELL]
@@ -887,10 +894,7 @@ def _design_section(inputs, results):
         f"file written by {cell_label}.",
         "",
     ]
-    lines += _table(("Device", "Function", "Flavour", "W (um)", "L (um)"),
-                    [(device.name, DEVICE_ROLES[sizes.CELL][device.name], device.flavour,
-                      f"{device.w:.2f}", f"{device.l:.2f}") for device in cell],
-                    right=(3, 4))
+    lines += _device_table(cell, sizes.CELL)
     lines += [
         "",
         f"The cell measures {area:.2f} um2 in the layout of the {area_run.label}. "
@@ -1235,10 +1239,7 @@ def _peer_section(inputs, results):
         f"following table, from the sizes file written by {peer_label}.",
         "",
     ]
-    lines += _table(("Device", "Function", "Flavour", "W (um)", "L (um)"),
-                    [(device.name, DEVICE_ROLES[sizes.PEER_CELL][device.name], device.flavour,
-                      f"{device.w:.2f}", f"{device.l:.2f}") for device in peer],
-                    right=(3, 4))
+    lines += _device_table(peer, sizes.PEER_CELL)
     lines += [
         "",
         "The two cells are compared in the following table, with the figures of each run "
