@@ -31,7 +31,7 @@ The 8x8 tile, sram10t_8x8, holds 64 copies of the cell placed by mirroring alone
 | R0 to R7, RB0 to RB7 | input | read select of each row and its complement, met3, pinned as W |
 | VDD, VSS | supply | every met1 rail along the row edges and every met2 strip along the column edges |
 
-In the CI run of section 5 the tile is clean in the kit's KLayout deck, in Magic's full rules and in the kit's density deck, matches its schematic in LVS (640 devices and 50 ports), carries 592.7 fF and 5234 resistors of wiring after Magic's extraction with R and C, and its LEF passes signoff's lef check. `signoff extract signoff/sram10t.toml sram10t_8x8`, which runs the match and Magic's RC extraction of the tile, took 6.2 s on one core. The tile holds every mirrored edge of the cell, so it replaced the 2x2 and 3x3 arrays of earlier runs.
+In the CI run of section 6 the tile is clean in the kit's KLayout deck, in Magic's full rules and in the kit's density deck, matches its schematic in LVS (640 devices and 50 ports), carries 592.7 fF and 5234 resistors of wiring after Magic's extraction with R and C, and its LEF passes signoff's lef check. `signoff extract signoff/sram10t.toml sram10t_8x8`, which runs the match and Magic's RC extraction of the tile, took 6.2 s on one core. The tile holds every mirrored edge of the cell, so it replaced the 2x2 and 3x3 arrays of earlier runs.
 
 The 6T peer has two cross-coupled inverters and two nfet access devices, sized in design/sram6t.sizes.yaml. Its schematic, symbol and layout are built from that file in the same way. It is drawn to the same rule table and seam margins as the 10T cell, with both inverters' gates running through the nfet and pfet rows, inverter 2 contacted above the pfet row and a met1 word line, in 3.18 by 2.84 um (9.03 um2), as described in "Floorplan of the 6T Peer Cell". Its ports are listed in the following table, in the order of the subcircuit.
 
@@ -135,7 +135,7 @@ The pattern bench is typed out by `alybitsizer pattern` (alybitsizer.pattern), w
 
 The drivers are behavioural sources whose edges are tanh steps of 0.1 ns from 10% to 90%, with a PWL marker that puts a breakpoint at the start of each write cycle, at the 50% points of every W edge and of every R rise, and at every sample. Between breakpoints the time step follows the circuit, up to 20 ns in the long reads. KLU is selected in the deck, because it factored the extracted tile about three times faster than ngspice's default solver. The reads last 150 ns, twice the slowest read of the seven corners (74.3 ns at sf_cold), and the project's row pattern_read_settle holds the slowest read to at most 100 ns. The pattern run of one corner took 746 to 818 s on one thread in the runs below, with every core of the machine busy.
 
-The figures of the pattern run at each corner, from `make full`, are given in the following table. The CI run of section 5 gave the same figures at tt, ss_cold and ff_hot.
+The figures of the pattern run at each corner, from `make full`, are given in the following table. The CI run of section 6 gave the same figures at tt, ss_cold and ff_hot.
 
 | Corner | errors | bits_read | settle_ns (ns) | Run time (s) |
 |---|---:|---:|---:|---:|
@@ -198,7 +198,7 @@ The cell keeps its bit in a read into every load of the reference paper's sweep 
 | 750 | 119.9 | 243.3 | 77.7 | 286.9 |
 | 1000 | 159.7 | 323.8 | 103.6 | 381.8 |
 
-`make full` (`signoff run signoff/sram10t_full.toml`, run on 4 cores beside the CI run of section 5, its spec check 1710 s) ended in SIGNOFF PASS, with every binding row and every project row met at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold, no read error of the tile's pattern test and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
+`make full` (`signoff run signoff/sram10t_full.toml`, run on 4 cores beside an earlier CI run, its spec check 1710 s) ended in SIGNOFF PASS, with every binding row and every project row met at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold, no read error of the tile's pattern test and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
 
 | Corner | sram10t read SNM (mV) | sram6t read SNM (mV) |
 |---|---:|---:|
@@ -252,7 +252,7 @@ The project needs the `signoff` command of the machine. It runs the kit's KLayou
 
 The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_full.limits.toml, which are copies of the shared lock and are never edited here.
 
-CI (.ci/run) builds everything from a clean clone and runs `make test`. On two cores (taskset on the 8-core machine, whose other cores were busy with `make full` and a second pattern run) it took 2038 s, of which the unit tests took 397 s and signoff's spec check 1597 s, and ended in SIGNOFF OPEN with only the fault write_gate_long open, as signoff/pending lists. The three pattern runs of the tile take most of the spec check.
+CI (.ci/run) builds everything from a clean clone and runs `make test`. In its run of 2026-12-26 on two cores (taskset on two cores of the 8-core machine, whose other cores ran only short jobs) it took 2414 s. The unit tests took 249 s, signoff's spec check of signoff/sram10t.toml 1298 s, of which the three pattern runs of the tile take most, the Verilog comparison a few seconds, the Liberty check about 5 minutes and signoff run signoff/sram10t_8x8.toml 286 s, 276 s of it in its faults. signoff/sram10t.toml ended in SIGNOFF OPEN with only the fault write_gate_long open, and signoff/sram10t_8x8.toml in SIGNOFF OPEN with logic, arcs, the liberty check's run item and the fault against arcs open on 'tool:' rows, as signoff/pending lists. The Verilog model agreed with all 1920 bits of the three pattern runs, and the Liberty check found 72 of 72 items in agreement.
 
 The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults. In `signoff run --release signoff/sram10t.toml` (3086 s on 7 cores) both were caught by pattern_errors at every CI corner, column_swap with 4 errors and pattern_expected with 64, and that run ended in SIGNOFF FAIL only because write_gate_long, which the design survives, may not stand at a release.
 
