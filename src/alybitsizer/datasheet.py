@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alybitsizer import batch, liberty, sim, sizes, snm, spec
+from alybitsizer import batch, libchar, liberty, sim, sizes, snm, spec
 from alybitsizer.layout.array import PIN_LENGTH, TILE
 from alybitsizer.layout.array import PORTS as ARRAY_PORTS
 
@@ -30,7 +30,7 @@ BITS = TILE * TILE
 
 WRITE_PULSE_NS = 1.0
 READ_GAP_NS = 0.5
-EDGE_NS = 0.1
+EDGE_NS = libchar.EDGE
 READ_NS = 30.0
 STOP_NS = 110.0
 STEP_PS = 5
@@ -554,21 +554,6 @@ def _ns(value):
     return f"{value:g}n"
 
 
-def _pwl(name, node, start, changes):
-    """PWL source from level start (0 or 1) through each (t50, level),
-    with straight edges of EDGE_NS."""
-    levels = {0: "0", 1: "{vdd}"}
-    points = [f"0 {levels[start]}"]
-    level = start
-    for at, new in changes:
-        if new == level:
-            continue
-        points += [f"{_ns(at - EDGE_NS / 2)} {levels[level]}",
-                   f"{_ns(at + EDGE_NS / 2)} {levels[new]}"]
-        level = new
-    return f"{name:<6} {node:<5} 0 pwl({' '.join(points)})"
-
-
 def _switch(name, node, changes):
     points = ["0 1"]
     for at, level in changes:
@@ -599,16 +584,16 @@ def waveform_deck():
     lines = [
         "* waveform.sp  Writes of both edges and reads straight after, for the datasheet",
         "vvdd   vdd   0 {vdd}",
-        _pwl("vw", "w", 0, w),
-        _pwl("vwb", "wb", 1, [(at, 1 - level) for at, level in w]),
-        _pwl("vr", "r", 0, r),
-        _pwl("vrb", "rb", 1, [(at, 1 - level) for at, level in r]),
-        _pwl("vdin", "din", 0, din),
+        libchar.pwl("vw", "w", 0, w),
+        libchar.pwl("vwb", "wb", 1, [(at, 1 - level) for at, level in w]),
+        libchar.pwl("vr", "r", 0, r),
+        libchar.pwl("vrb", "rb", 1, [(at, 1 - level) for at, level in r]),
+        libchar.pwl("vdin", "din", 0, din),
         "xdut   din dout w wb r rb vdd 0 sram10t",
         "",
         "* Data_Out holds the old bit until just before each read",
         "cload  dout  0 {dout_load}",
-        _pwl("vreset", "reset", old[0], reset),
+        libchar.pwl("vreset", "reset", old[0], reset),
         _switch("vctl", "ctl", control),
         "sreset dout reset ctl 0 reset_switch",
         ".model reset_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12",
