@@ -136,6 +136,68 @@ def test_rise_is_judged_from_even_columns():
     assert results == {"rise": [(0.1, True)], "fall": [(0.2, False)]}
 
 
+@pytest.mark.parametrize("kind, bit, edge", [
+    ("setup", 1, "rise"), ("setup", 0, "fall"), ("hold", 1, "fall"), ("hold", 0, "rise"),
+])
+def test_a_constraint_is_named_by_the_din_edge_that_it_moves(kind, bit, edge):
+    assert libchar.din_edge(kind, bit) == edge
+
+
+@pytest.mark.parametrize("kind, bit", [("width", 1), ("hold", 2), ("setup", None)])
+def test_din_edge_refuses_another_kind_or_bit(kind, bit):
+    with pytest.raises(libchar.CharError, match="no DIN edge"):
+        libchar.din_edge(kind, bit)
+
+
+def test_a_read_word_differs_between_neighbouring_columns():
+    for bit in (0, 1):
+        values = libchar.word(bit)
+        assert values[0] == bit and sorted(values) == list(range(TILE))
+        assert all(values[column] != values[column + 1] for column in range(TILE - 1))
+
+
+def _read_figures(delays, held=None):
+    """Figures of a read of word(1), delays in ns by column."""
+    figures = {}
+    for column, delay in delays.items():
+        bit = libchar.word(1)[column]
+        figures.update({f"delay{column}": delay * 1e-9, f"slew{column}": 2 * delay * 1e-9,
+                        f"left{column}": -0.1 if bit else 1.3,
+                        f"held{column}": SUPPLY * (1 - bit)})
+    figures.update(held or {})
+    return figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slowest_column_of_each_edge_is_taken(order):
+    delays = dict(zip(range(4), [4.0, 2.5, 4.3, 2.7][::order]))
+    found = libchar.slowest(_read_figures(delays), {c: libchar.word(1)[c] for c in delays},
+                            SUPPLY, "tt")
+    rise = max(delays[0], delays[2])
+    fall = max(delays[1], delays[3])
+    assert found["rise"] == (pytest.approx(rise), pytest.approx(2 * rise), -0.1)
+    assert found["fall"] == (pytest.approx(fall), pytest.approx(2 * fall), 1.3)
+
+
+def test_a_read_needs_every_figure_and_a_settled_read_before():
+    values = {0: 1, 1: 0}
+    figures = _read_figures({0: 4.0, 1: 2.5})
+    for name in ("delay1", "slew0", "left1", "held0"):
+        broken = {key: value for key, value in figures.items() if key != name}
+        with pytest.raises(libchar.CharError, match=f"no {name}"):
+            libchar.slowest(broken, values, SUPPLY, "tt")
+    # DOUT 1% of vdd off its rail when the read before ended passes, past it fails
+    for held, ok in ((SUPPLY - 0.011, True), (SUPPLY - 0.013, False)):
+        unsettled = _read_figures({0: 4.0, 1: 2.5}, {"held1": held})
+        if ok:
+            libchar.slowest(unsettled, values, SUPPLY, "tt")
+        else:
+            with pytest.raises(libchar.CharError, match="not yet at its rail"):
+                libchar.slowest(unsettled, values, SUPPLY, "tt")
+    with pytest.raises(libchar.CharError, match="no column read a 0"):
+        libchar.slowest(_read_figures({0: 4.0}), {0: 1}, SUPPLY, "tt")
+
+
 def test_levels_refuse_a_missing_or_garbled_level():
     with pytest.raises(libchar.CharError, match="no level"):
         libchar.levels({"q_0_0": 1.0}, [(0, 0), (0, 1)])
@@ -167,11 +229,16 @@ PIN_FF = {"din": 10, "w": 20, "wb": 30, "r": 40, "rb": 50}
 SUPPLY_OHMS = 1.2e6
 
 
-def _stand_in(path):
+def _stand_in(path, left=None):
+    """left maps a column to the level that R1 pulls its DOUT to, through
+    a switch of RON."""
     from alybitsizer.layout.array import array_ports
     ports = array_ports(TILE, TILE)
     lines = [f".subckt sram10t_8x8 {' '.join(ports)}", ".model closer sw vt=0.6 vh=0 "
              f"ron={RON:g} roff=1e15"]
+    for column, level in (left or {}).items():
+        lines += [f"vleft{column} left{column} 0 {level:g}",
+                  f"sleft{column} left{column} DOUT{column} R1 0 closer"]
     for row in range(TILE):
         for column in range(TILE):
             lines += [f"cq{row}_{column} xcell_{row}_{column}_q 0 1u",
@@ -200,6 +267,44 @@ def test_read_delay_and_transition_against_hand(tmp_path):
         assert figures[f"slew{column}"] == pytest.approx(tau * math.log(9), rel=0.02)
 
 
+def test_a_read_is_timed_from_the_level_that_the_read_before_left(tmp_path):
+    """Row 1 is read first and leaves DOUT past the rail that it reads,
+    as the kick of R falling does, and row 0's read starts from there."""
+    left = {0: -0.15, 1: SUPPLY + 0.05}
+    netlist = _stand_in(tmp_path / "stand_in.spice", left)
+    job = libchar.Corner(TT, netlist, tmp_path / "runs")
+    loads = {0: 20, 1: 50}
+    figures = job._run("read", libchar.read_deck({0: 1, 1: 0}, loads, SUPPLY, row=0,
+                                                 before=1))
+    for column, load in loads.items():
+        tau = RON * load * 1e-15
+        target = SUPPLY if column == 0 else 0.0
+        assert figures[f"left{column}"] == pytest.approx(left[column], abs=0.005)
+        delay = tau * math.log((target - left[column]) / (target - SUPPLY / 2))
+        assert figures[f"delay{column}"] == pytest.approx(delay, rel=0.02)
+        assert figures[f"slew{column}"] == pytest.approx(tau * math.log(9), rel=0.02)
+
+
+def test_a_read_deck_needs_two_rows_and_a_value_for_each_load():
+    with pytest.raises(libchar.CharError, match="two rows"):
+        libchar.read_deck(1, {0: 5}, SUPPLY, row=3, before=3)
+    with pytest.raises(libchar.CharError, match="two rows"):
+        libchar.read_deck(1, {0: 5}, SUPPLY, row=3, before=TILE)
+    with pytest.raises(libchar.CharError, match="a value for each"):
+        libchar.read_deck({0: 1}, {0: 5, 1: 5}, SUPPLY)
+
+
+def test_the_read_before_ends_half_a_nanosecond_ahead_of_the_read():
+    text = libchar.read_deck(1, {0: 50}, SUPPLY, row=5, before=4)
+    sources = _sources(text)
+    (first_on, _), (first_off, _) = sources["vr4"]
+    assert [level for _, level in sources["vr4"]] == [1, 0]
+    assert sources["vr5"] == [(pytest.approx(first_off + libchar.READ_GAP), 1)]
+    assert first_off - first_on == pytest.approx(libchar.first_read(50))
+    assert sources["vrb5"][0][1] == 0 and sources["vrb4"][0][1] == 0
+    assert all(sources[f"vr{row}"] == [] for row in range(TILE) if row not in (4, 5))
+
+
 def test_pin_capacitance_and_leakage_against_hand(tmp_path):
     assert shutil.which("ngspice")
     netlist = _stand_in(tmp_path / "stand_in.spice")
@@ -208,3 +313,4 @@ def test_pin_capacitance_and_leakage_against_hand(tmp_path):
     for pin, farads in PIN_FF.items():
         assert capacitance[pin.upper()] == pytest.approx(farads / 1000, rel=0.02)
     assert leakage == pytest.approx(SUPPLY ** 2 / SUPPLY_OHMS * 1e9, rel=0.01)
+

@@ -184,7 +184,56 @@ def test_thirty_percent_short_leaves_less_time_either_side_of_zero(value, short)
 def test_check_points_need_a_grid_point_and_a_span():
     with pytest.raises(libcheck.CheckError):
         libcheck.read_points({"loads_pf": [0.005, 0.02]})
-    assert libcheck.read_points({"loads_pf": [0.005, 0.05, 0.1]})
+    with pytest.raises(libcheck.CheckError):
+        libcheck.read_points({"loads_pf": [0.006, 0.05, 0.1]})
+    assert libcheck.read_points({"loads_pf": [0.005, 0.05, 0.1]}) == \
+        (libcheck.LEAST_PF, libcheck.GRID_PF, libcheck.BETWEEN_PF)
+
+
+# ---------------------------------------------------------------------------
+# Listed misses of the project's own arc check
+# ---------------------------------------------------------------------------
+
+def _item(corner, name, passed):
+    return libcheck.Item(corner, name, 1.0, 1.2, passed, "ns")
+
+
+def test_an_item_key_is_its_corner_and_name():
+    item = _item("ss_cold", "read rise delay at 5 fF", False)
+    assert item.key == "ss_cold/read_rise_delay_at_5_ff"
+    assert item.line(listed=True).startswith("miss")
+    assert item.line().startswith("FAIL")
+    assert _item("tt", "leakage", True).line(listed=True).startswith("pass")
+
+
+def test_pending_rows_of_the_check_are_read_and_matched(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n"
+                       "sram10t:faults:write_gate_long   not caught\n"
+                       "alybitsizer:liberty_check:*/read_rise_delay_at_5_ff   lags\n")
+    rows = libcheck.listed_rows(pending)
+    assert rows == ["*/read_rise_delay_at_5_ff"]
+    assert libcheck.is_listed(_item("tt", "read rise delay at 5 fF", False), rows)
+    assert not libcheck.is_listed(_item("tt", "read fall delay at 5 fF", False), rows)
+
+
+def test_a_row_without_a_reason_or_a_missing_list_is_an_error(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("alybitsizer:liberty_check:tt/leakage\n")
+    with pytest.raises(libcheck.CheckError, match="no reason"):
+        libcheck.listed_rows(pending)
+    with pytest.raises(libcheck.CheckError, match="not found"):
+        libcheck.listed_rows(tmp_path / "none")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_is_stale_only_when_nothing_under_it_fails(order):
+    items = [_item("tt", "hold fall at its value", False),
+             _item("ss_cold", "hold fall at its value", True)][::order]
+    assert libcheck.stale_rows(items, ["*/hold_fall_at_its_value"]) == []
+    assert libcheck.stale_rows(items, ["ss_cold/hold_fall_at_its_value"]) == \
+        ["ss_cold/hold_fall_at_its_value"]
+    assert libcheck.stale_rows(items, ["ff_hot/*"]) == ["ff_hot/*"]
 
 
 def test_check_refuses_an_unknown_part_or_a_missing_input(tmp_path):
@@ -209,7 +258,7 @@ def test_the_swapped_tables_differ_past_the_bound_where_the_fault_is_checked():
     """The fault's check reads at tt, where rise and fall differ by more
     than 5% at both points of the check."""
     figures = liberty.read(ROOT / "views" / "liberty" / "sram10t_8x8_tt.lib")
-    for load in (libcheck.GRID_PF, libcheck.BETWEEN_PF):
+    for load in (libcheck.LEAST_PF, libcheck.GRID_PF, libcheck.BETWEEN_PF):
         for key in ("delay_ns", "transition_ns"):
             rise = liberty.interpolate(figures["loads_pf"], figures["read"]["rise"][key], load)
             fall = liberty.interpolate(figures["loads_pf"], figures["read"]["fall"][key], load)

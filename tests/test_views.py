@@ -81,8 +81,25 @@ def test_each_checked_cell_sees_its_published_or_short_value():
             published = FIGURES["width"]
         expected = published if at_published else libcheck.short_of(published)
         assert seen == pytest.approx(expected, abs=1e-3), (row, column, kind)
-        # The cell starts at the other level and DIN ends the write on the new one
-        assert edge == ("rise" if new else "fall")
+        # A setup or hold is named by the DIN edge that it moves, as in
+        # Liberty, and a width by the bit that it writes
+        if kind == "setup":
+            assert edge == ("rise" if din[0][1] else "fall")
+        elif kind == "hold":
+            assert edge == ("rise" if din[1][1] else "fall")
+        else:
+            assert edge == ("rise" if new else "fall")
+
+
+def test_a_hold_of_a_written_one_takes_the_falling_din_edge():
+    figures = {**FIGURES, "hold": {"rise": -0.1, "fall": -0.3}}
+    text, plan = libcheck.constraint_deck(figures, 1.2)
+    sources = {line.split()[0]: _edges(line) for line in text.splitlines() if "pwl(" in line}
+    fall = sources["vw0"][1][0]
+    held = {new: sources[f"vdin{column}"][1][0] - fall
+            for (row, column), (kind, _, _, at, new) in plan.items()
+            if kind == "hold" and at and row == 0}
+    assert held == {1: pytest.approx(-0.3, abs=1e-3), 0: pytest.approx(-0.1, abs=1e-3)}
 
 
 def test_checked_cells_start_at_the_other_level():

@@ -554,20 +554,30 @@ def run_liberty_check(arguments):
     libs = {corner.name: str(Path(arguments.libs) / f"{liberty.CELL}_{corner.name}.lib")
             for corner in corners}
     try:
+        rows = libcheck.listed_rows(arguments.pending)
         items = libcheck.run(corners, libs, arguments.netlist, arguments.work,
-                             min(_cores(arguments.jobs), len(corners)),
-                             arguments.only or libcheck.PARTS)
+                             _cores(arguments.jobs), arguments.only or libcheck.PARTS)
     except (libcheck.CheckError, libchar.CharError, liberty.LibertyError) as error:
         print(f"alybitsizer: liberty check could not run: {error}", file=sys.stderr)
         return EXIT_FAILED
     for item in items:
-        print(item.line())
+        print(item.line(libcheck.is_listed(item, rows)))
     failed = [item for item in items if not item.passed]
+    listed = [item for item in failed if libcheck.is_listed(item, rows)]
     print(f"liberty check: {len(items) - len(failed)} of {len(items)} items agree")
-    if failed:
-        print(f"liberty check: {len(failed)} items off by more than their bound")
-        return EXIT_FAILED
-    return 0
+    status = 0
+    if listed:
+        print(f"liberty check: {len(listed)} items missed, each listed on {arguments.pending}")
+    if len(failed) > len(listed):
+        print(f"liberty check: {len(failed) - len(listed)} items off by more than their bound")
+        status = EXIT_FAILED
+    # A part or corner left out may hold the misses of a row
+    whole = not arguments.only and not arguments.corner
+    for row in libcheck.stale_rows(items, rows) if whole else ():
+        print(f"liberty check: nothing fails under {libcheck.PREFIX}{row} of "
+              f"{arguments.pending}; remove the row")
+        status = EXIT_FAILED
+    return status
 
 
 def run_peer_size(arguments):
@@ -704,9 +714,11 @@ def parser():
                        help="the tile's netlist from signoff extract")
     again.add_argument("--config", default=DEFAULT_MODELS, help="models configuration, for its corners")
     again.add_argument("--corner", action="append", help="one corner by name, repeatable")
-    again.add_argument("--jobs", type=int, default=None, help="corners run side by side")
+    again.add_argument("--jobs", type=int, default=None, help="runs side by side")
     again.add_argument("--only", action="append", choices=("read", "constraints", "static"),
                        help="one part of the check, repeatable")
+    again.add_argument("--pending", default="signoff/pending",
+                       help="open items, whose alybitsizer:liberty_check: rows list misses")
     again.add_argument("--work", default="build/libcheck")
     again.set_defaults(run=run_liberty_check)
 

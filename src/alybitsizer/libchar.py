@@ -16,14 +16,21 @@ from alybitsizer.layout.array import TILE, array_name, array_ports
 # Conditions
 # ---------------------------------------------------------------------------
 # Every input edge is a straight ramp of EDGE, 0 to 100%, and a time given
-# for an edge is its 50% point. The state before every run is the one that
-# the models configuration starts from: every Q low.
+# for an edge is its 50% point. The state before every write run is the one
+# that the models configuration starts from: every Q low. A read is of a
+# word whose neighbouring columns differ, taken just after a read of the
+# inverse word on another row, every column at the same load, and the
+# slowest column of each edge is published.
 
 EDGE         = 0.1
 PULSE        = 1.0
 LOADS_FF     = (5, 10, 20, 50, 100, 150, 200, 250)
 READ_ROW     = 0
 WRITE_SETTLE = 8.0
+READ_GAP     = 0.5
+FIRST_READ   = 20.0
+FIRST_READ_PER_FF = 0.2
+SETTLED      = 0.01
 GAPS_NS      = (0.5, 0.25, 0.0, -0.1, -0.25, -0.5, -0.75, -1.0)
 GAP_LOAD_FF  = 50
 GAP_WINDOW   = 150.0
@@ -92,6 +99,14 @@ def _state(stored, vdd, douts=None):
     for column, bit in (douts or {}).items():
         lines.append(f".ic v(dout{column})={vdd * bit:g}")
     return lines
+
+
+def din_edge(kind, bit):
+    """Edge of DIN that a setup or hold constrains when bit is written: a
+    setup is of the edge to the bit, a hold of the edge away from it."""
+    if kind not in ("setup", "hold") or bit not in (0, 1):
+        raise CharError(f"{kind} of a {bit}: no DIN edge")
+    return "rise" if (bit == 1) == (kind == "setup") else "fall"
 
 
 def _q(row, column):
@@ -214,36 +229,84 @@ def verify_deck(kind, values, vdd):
     return text, cells
 
 
-def read_deck(value, loads, vdd, row=READ_ROW, stop=None):
+def read_deck(value, loads, vdd, row=READ_ROW, before=None, stop=None, first=None):
     """Row row holds value in each column that loads names (a bit, or a
-    map of column to bit), the other rows its complement, and each DOUT
-    starts at the other rail; R rises at 1 ns."""
+    map of column to bit), and every other row its complement. Row before
+    is read first, for first ns from R rising, and R of row row rises
+    READ_GAP after R of row before falls, so each DOUT starts from the
+    level that the read of the other value left on it."""
     values = value if isinstance(value, dict) else {column: value for column in loads}
     if set(values) != set(loads):
         raise CharError("a read needs a value for each loaded column")
+    before = (row + 1) % TILE if before is None else before
+    if before == row or before not in range(TILE) or row not in range(TILE):
+        raise CharError(f"rows {before} and {row}: a read needs two rows of the tile")
+    first = first or first_read(max(loads.values()))
+    start = 1.0 + first + READ_GAP
     stored = [[values.get(column, 0) if r == row else 1 - values.get(column, 0)
                for column in range(TILE)] for r in range(TILE)]
-    lines = [f"* read of row {row} of the 8x8 tile", *_tile(loads)]
+    lines = [f"* read of row {row} of the 8x8 tile after a read of row {before}",
+             *_tile(loads)]
     for r in range(TILE):
         lines += _pair("w", r, [])
-        lines += _pair("r", r, [(1.0, 1)] if r == row else [])
+        edges = {row: [(start, 1)], before: [(1.0, 1), (1.0 + first, 0)]}.get(r, [])
+        lines += _pair("r", r, edges)
     for column in range(TILE):
         lines.append(pwl(f"vdin{column}", f"din{column}", values.get(column, 0), []))
+
+    # DOUT starts at the rail that the read of row before drives it to
     lines += _state(stored, vdd, {column: 1 - bit for column, bit in values.items()})
     # A read of a 1 into 250 fF reaches 90% in about 150 ns at ss_cold
-    stop = stop or 1.0 + 1.2 * max(loads.values()) + 40
+    stop = stop or start + 1.2 * max(loads.values()) + 40
     # A coarser step puts the 10% to 90% time of a fast edge 2% out
     lines += [OPTIONS, ".control", f"tran 0.01n {stop:.1f}n 0 0.1n"]
+    after = start - EDGE
     for column, bit in values.items():
         edge = "rise" if bit else "fall"
         low, high = (0.1, 0.9) if bit else (0.9, 0.1)
         # A control script's measure takes numbers, not parameters
-        lines += [f"meas tran delay{column} trig v(r{row}) val={vdd / 2:g} rise=1"
-                  f" targ v(dout{column}) val={vdd / 2:g} {edge}=1",
-                  f"meas tran slew{column} trig v(dout{column}) val={vdd * low:g} {edge}=1"
-                  f" targ v(dout{column}) val={vdd * high:g} {edge}=1"]
+        lines += [f"meas tran held{column} find v(dout{column}) at={1.0 + first - EDGE:.4f}n",
+                  f"meas tran left{column} find v(dout{column}) at={after:.4f}n",
+                  f"meas tran delay{column} trig v(r{row}) val={vdd / 2:g} rise=1"
+                  f" targ v(dout{column}) val={vdd / 2:g} td={after:.4f}n {edge}=1",
+                  f"meas tran slew{column} trig v(dout{column}) val={vdd * low:g}"
+                  f" td={after:.4f}n {edge}=1"
+                  f" targ v(dout{column}) val={vdd * high:g} td={after:.4f}n {edge}=1"]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
+
+
+def word(bit):
+    """Bit in even columns and its complement in odd ones."""
+    return {column: bit if column % 2 == 0 else 1 - bit for column in range(TILE)}
+
+
+def slowest(figures, values, vdd, where):
+    """Delay, transition and start level of the slowest column of each
+    edge, in ns and V, after checking that the read before had settled."""
+    found = {}
+    for column, bit in values.items():
+        names = [f"{name}{column}" for name in ("delay", "slew", "left", "held")]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise CharError(f"{where}: no {', '.join(missing)}")
+        delay, slew, left, held = (figures[name] for name in names)
+        if abs(held - vdd * (1 - bit)) > SETTLED * vdd:
+            raise CharError(f"{where}: DOUT{column} at {held:.4f} V, not yet at its rail "
+                            f"when the read before ended")
+        edge = "rise" if bit else "fall"
+        if edge not in found or delay * 1e9 > found[edge][0]:
+            found[edge] = (delay * 1e9, slew * 1e9, left)
+    for edge in ("rise", "fall"):
+        if edge not in found:
+            raise CharError(f"{where}: no column read a {1 if edge == 'rise' else 0}")
+    return found
+
+
+def first_read(load_ff):
+    """Length of the read of the other value, long enough for DOUT to
+    settle at its rail again after the kick of R rising."""
+    return FIRST_READ + FIRST_READ_PER_FF * load_ff
 
 
 def gap_deck(vdd, gaps=GAPS_NS, load=GAP_LOAD_FF):

@@ -2,6 +2,8 @@
 # libcheck.py  One arc of each kind simulated again
 # ---------------------------------------------------------------------------
 
+import fnmatch
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,12 +14,15 @@ from alybitsizer.layout.array import TILE
 # Points and bounds
 # ---------------------------------------------------------------------------
 # The read arc is taken from row 5, which the characterisation never
-# read, at a grid point and at a point between two, into columns that hold
-# a 1 and a 0. Pin charge is taken on column 3 and row 4. Delays and
+# read, just after a read of the inverse word on row 4, at the least load,
+# at a grid point and at a point between two, into columns that hold a 1
+# and a 0. Pin charge is taken on column 3 and row 4. Delays and
 # transitions must agree within 5% or 2 ps, charge and leakage within a
 # factor of 1.35, as signoff's arcs check asks of them.
 
 READ_ROW      = 5
+BEFORE_ROW    = 4
+LEAST_PF      = 0.005
 GRID_PF       = 0.05
 BETWEEN_PF    = 0.075
 TOLERANCE     = 0.05
@@ -41,8 +46,13 @@ class Item:
     passed: bool
     unit: str
 
-    def line(self):
-        verdict = "pass" if self.passed else "FAIL"
+    @property
+    def key(self):
+        """Its key on signoff/pending, after alybitsizer:liberty_check:"""
+        return f"{self.corner}/{re.sub(r'[^a-z0-9]+', '_', self.name.lower()).strip('_')}"
+
+    def line(self, listed=False):
+        verdict = "pass" if self.passed else ("miss" if listed else "FAIL")
         return (f"{verdict}  {self.corner:<8} {self.name:<34} Liberty {self.published:>10.4g}"
                 f"  ngspice {self.simulated:>10.4g} {self.unit}")
 
@@ -67,12 +77,12 @@ def short_of(value):
 # ---------------------------------------------------------------------------
 
 def read_points(figures):
-    """Columns read, each with its bit and load in pF."""
+    """Loads in pF at which both edges are read, each in a run of its own."""
     grid = figures["loads_pf"]
-    if not grid[0] <= BETWEEN_PF <= grid[-1] or GRID_PF not in grid:
+    if not grid[0] <= LEAST_PF <= BETWEEN_PF <= grid[-1] or GRID_PF not in grid:
         raise CheckError(f"the Liberty's loads {grid} do not hold {GRID_PF} pF and span "
-                         f"{BETWEEN_PF} pF")
-    return {3: (1, GRID_PF), 4: (0, GRID_PF), 6: (1, BETWEEN_PF), 7: (0, BETWEEN_PF)}
+                         f"{LEAST_PF} to {BETWEEN_PF} pF")
+    return (LEAST_PF, GRID_PF, BETWEEN_PF)
 
 
 def constraint_deck(figures, vdd):
@@ -81,7 +91,8 @@ def constraint_deck(figures, vdd):
     published width and 30% short of it.
 
     Even columns write a 1 over a 0 and odd columns a 0 over a 1. Columns
-    0 to 3 test setup, 4 to 7 hold. The width rows start each column at the
+    0 to 3 test setup, 4 to 7 hold, each at the constraint of the DIN edge
+    that it moves near W falling. The width rows start each column at the
     complement of the level that its DIN ends on, so they write it.
     """
     fall = 5.0
@@ -89,8 +100,8 @@ def constraint_deck(figures, vdd):
     dins = {}
     for column in range(TILE):
         new = 1 - column % 2
-        edge = "rise" if new else "fall"
         kind = "setup" if column < 4 else "hold"
+        edge = libchar.din_edge(kind, new)
         published = figures[kind][edge]
         offset = published if column % 4 < 2 else short_of(published)
         plan[(0, column)] = (kind, edge, offset, offset == published, new)
@@ -123,12 +134,15 @@ def constraint_deck(figures, vdd):
 PARTS = ("read", "constraints", "static")
 
 
-def check_corner(corner, lib_path, netlist, folder, parts=PARTS):
+def check_corner(corner, lib_path, netlist, folder, parts=PARTS, loads=None):
+    """Items of the parts named; loads narrows the read to some of its
+    points."""
     figures = liberty.read(lib_path)
     job = libchar.Corner(corner, netlist, folder)
     items = []
     if "read" in parts:
-        items += _read(corner, figures, job)
+        for load in loads or read_points(figures):
+            items += _read(corner, figures, job, load)
     if "constraints" in parts:
         items += _constraints(corner, figures, job)
     if "static" in parts:
@@ -136,20 +150,19 @@ def check_corner(corner, lib_path, netlist, folder, parts=PARTS):
     return items
 
 
-def _read(corner, figures, job):
+def _read(corner, figures, job, load):
     items = []
-    points = read_points(figures)
-    loads = {column: load * 1000 for column, (_, load) in points.items()}
-    deck = libchar.read_deck({column: bit for column, (bit, _) in points.items()}, loads,
-                             corner.vdd, row=READ_ROW)
-    found = job._run("read", deck)
-    for column, (bit, load) in points.items():
-        edge = "rise" if bit else "fall"
-        for key, measure in (("delay_ns", "delay"), ("transition_ns", "slew")):
-            name = f"{measure}{column}"
-            if name not in found:
-                raise CheckError(f"{corner.name}: the read run printed no {name}")
-            simulated = found[name] * 1e9
+    values = libchar.word(1)
+    loads = dict.fromkeys(values, load * 1000)
+    deck = libchar.read_deck(values, loads, corner.vdd, row=READ_ROW, before=BEFORE_ROW)
+    where = f"{corner.name} read at {load * 1000:g} fF"
+    try:
+        found = libchar.slowest(job._run(f"read_{load * 1000:g}ff", deck), values, corner.vdd,
+                                where)
+    except libchar.CharError as error:
+        raise CheckError(str(error)) from None
+    for edge, (delay, transition, _) in found.items():
+        for key, simulated in (("delay_ns", delay), ("transition_ns", transition)):
             published = liberty.interpolate(figures["loads_pf"],
                                             figures["read"][edge][key], load)
             label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
@@ -213,13 +226,54 @@ def run(corners, libs, netlist, folder, jobs=1, parts=PARTS):
     unknown = [part for part in parts if part not in PARTS]
     if unknown or not parts:
         raise CheckError(f"no part {', '.join(unknown) or 'given'}; parts: {', '.join(PARTS)}")
-    # Each part of each corner is a run of its own, so that two cores share
-    # nine runs evenly
-    work = [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,))
-            for corner in corners for part in PARTS if part in parts]
+    # Each read point and each other part of each corner is a run of its
+    # own, so that the runs share the cores evenly
+    work = []
+    for corner in corners:
+        for part in (part for part in PARTS if part in parts):
+            points = [(load,) for load in read_points(liberty.read(libs[corner.name]))] \
+                if part == "read" else [None]
+            work += [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,),
+                      loads) for loads in points]
     if jobs <= 1:
         results = [check_corner(*arguments) for arguments in work]
     else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             results = list(pool.map(check_corner, *zip(*work)))
     return [item for items in results for item in items]
+
+
+# ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+# A row alybitsizer:liberty_check:CORNER/ITEM of signoff/pending lists a
+# miss, with * allowed. A listed item that fails does not fail the check,
+# and on a whole run a row under which nothing fails is an error.
+
+PREFIX = "alybitsizer:liberty_check:"
+
+
+def listed_rows(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise CheckError(f"{path}: pending list not found") from None
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(PREFIX):
+            if len(words) < 2:
+                raise CheckError(f"{path}: row {words[0]} gives no reason")
+            rows.append(words[0][len(PREFIX):])
+    return rows
+
+
+def is_listed(item, rows):
+    return any(fnmatch.fnmatchcase(item.key, row) for row in rows)
+
+
+def stale_rows(items, rows):
+    """Rows under which no item fails."""
+    return [row for row in rows
+            if not any(not item.passed and fnmatch.fnmatchcase(item.key, row)
+                       for item in items)]
