@@ -85,7 +85,7 @@ verilog: $(STAMP)
 
 tile-views: liberty verilog
 
-# About 21 minutes on six cores, outside CI. It rewrites the committed
+# About 29 minutes on six cores, outside CI. It rewrites the committed
 # characterisation, which the views are then written from.
 characterise-tile: extracted
 	$(TOOL) characterise-tile --netlist $(TILE_SPICE) --jobs 6 --out $(TIMING)

@@ -281,13 +281,14 @@ finding is listed in the following table with the part that covers it.
        datasheet and the Verilog.
      - Met in the project's check. The Liberty of each CI corner publishes
        the characterised setup, hold and W width of DIN against W falling
-       (tt 0.267/0.239, -0.230/-0.258 and 0.308 ns, ss_cold 0.357/0.296,
-       -0.280/-0.324 and 0.408 ns, ff_hot 0.226/0.196, -0.190/-0.221 and
-       0.265 ns, rise/fall), and no gap or R width (V1 and V2 of section 6).
+       (tt 0.267/0.239, -0.258/-0.230 and 0.308 ns, ss_cold 0.357/0.296,
+       -0.324/-0.280 and 0.408 ns, ff_hot 0.226/0.196, -0.221/-0.190 and
+       0.265 ns, DIN rising/falling), and no gap or R width (V1 and V2 of
+       section 6).
        signoff's arcs check cannot run on the tile (sram10t_8x8:arcs, a
        'tool:' row). alybitsizer liberty-check wrote every cell that it
        tried at each published value and none 30% short of it, at all three
-       corners (72 of 72 items agreed in its run of 2026-12-26 on the
+       corners (84 of 84 items agreed in its run of 2026-12-26 on the
        committed views).
    * - R5
      - medium
@@ -610,7 +611,7 @@ listed in the following table with the part that covers it.
      - Specify values outside the Liberty's ranges fail the liberty check.
      - Take the specify values from the Liberty.
      - Met. The specify block holds the tt read delays into
-       50 fF (10.68 and 7.94 ns, inside the read tables of all three
+       50 fF (11.43 and 8.05 ns, inside the read tables of all three
        corners) and the tt setup, hold and width as the Liberty rounds them.
        With legal, signoff's liberty check stops at its run item and prints
        no specify item. A copy of the configuration without legal, run once
@@ -625,9 +626,9 @@ listed in the following table with the part that covers it.
      - Met in the project's check. make writes the Liberty from the
        committed characterisation in CI, rebuilt holds views/liberty to it,
        and the patch swaps delays and transitions. Into 50 fF the read of a
-       1 takes 10.68 ns against 7.94 ns for a 0 at tt and 22.09 against
-       9.09 ns at ss_cold, but 6.80 against 6.59 ns at ff_hot, so the swap
-       shows at tt and ss_cold only. The entry against arcs cannot be caught
+       1 takes 11.43 ns against 8.05 ns for a 0 at tt, 23.18 against
+       9.19 ns at ss_cold and 7.38 against 6.68 ns at ff_hot, so the swap
+       shows at every CI corner. The entry against arcs cannot be caught
        while arcs cannot run (a 'tool:' row), and a second entry runs the
        read part of alybitsizer liberty-check at tt (caught in signoff run
        signoff/sram10t_8x8.toml of 2026-12-26: the command exited with 1 and
@@ -637,8 +638,8 @@ listed in the following table with the part that covers it.
      - The budget of the models configuration in CI is not counted.
      - Time a run of the models configuration on the tile and enter it.
      - Measured. With legal the models configuration's checks stop
-       in seconds, and its cost in CI is alybitsizer liberty-check (nine
-       runs of the tile, 1034 s of one core for the three corners on a
+       in seconds, and its cost in CI is alybitsizer liberty-check (12
+       runs of the tile, 1415 s of one core for the three corners on a
        loaded machine) and the fault's read run at tt. signoff run signoff/sram10t_8x8.toml took
        677 s on 3 cores, 673 s of it in its faults, whose second entry then
        ran the whole check at tt on a clean and a patched copy. It now runs
@@ -650,9 +651,9 @@ listed in the following table with the part that covers it.
      - Met. The constraints are scalars. Each is searched with a
        coarse grid of 32 offsets an edge in one run (one cell an offset), a
        fine grid across the coarse boundary, and a run of all 64 cells at
-       the value found, raised a fine step while a cell fails. One run reads
-       eight loads at once. The characterisation made 16 to 18 runs a corner,
-       51 in all, 6277 s of one core.
+       the value found, raised a fine step while a cell fails. Each load is
+       read in a run of its own. The characterisation made 22 to 24 runs a
+       corner, 69 in all, 10288 s of one core.
    * - V11
      - medium
      - The ss Liberty is not the slowest read, sf at -40 C is about 15%
@@ -715,13 +716,13 @@ The runs named in the following table cover the findings of section 6.
      - alybitsizer characterise-tile on the extracted tile at tt, ss_cold
        and ff_hot, 6 cores, its output committed as
        design/sram10t_8x8.timing.yaml.
-     - 51 ngspice runs, 6277 s of one core, 1259 s of wall time. No gap
+     - 69 ngspice runs, 10288 s of one core, 1753 s of wall time. No gap
        from 0.5 ns down to -1.0 ns lost a bit. The holds are negative at
        every corner, and every constraint was confirmed on all 64 cells.
    * - V3, V8, V12
      - alybitsizer liberty-check on the committed views, three corners
        side by side.
-     - 72 of 72 items agreed, the read delays and transitions within 2.0%.
+     - 84 of 84 items agreed, the read delays and transitions within 0.2%.
    * - V6, V7, V9, V16
      - signoff run signoff/sram10t_8x8.toml, and once a copy of it without
        legal.
@@ -736,3 +737,27 @@ The runs named in the following table cover the findings of section 6.
        at tt, with a time limit of 30 minutes.
      - The logic run of the extracted tile (300 vectors of 17 ns, 5.3 us,
        2.8 ns maximum step) had not ended when the limit stopped it.
+
+
+7. Findings on the views in use
+===============================
+
+Findings made on the committed views after their review are listed in the
+following table with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 26 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - U1
+     - high
+     - A read of a 1 just after a read of a 0 on another row lagged
+       cell_rise by up to 31%, and each hold stood under the bit written,
+       not its DIN edge.
+     - Characterise both as used.
+     - Met (section 6.1).

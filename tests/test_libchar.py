@@ -87,9 +87,13 @@ def test_every_cell_of_a_verify_run_sees_its_edge_value(kind):
     sources = _sources(text)
     assert len(cells) == TILE * TILE
     for (row, column), edge in cells.items():
-        assert edge == ("rise" if column % 2 == 0 else "fall")
         (rise, _), (fall, _) = sources[f"vw{row}"]
         din = sources[f"vdin{column}"]
+        # A setup or hold is named by the DIN edge that it moves, a width by
+        # the bit that it writes
+        moved = {"setup": lambda: din[0][1], "hold": lambda: din[1][1],
+                 "width": lambda: 1 - column % 2}[kind]()
+        assert edge == ("rise" if moved else "fall")
         seen = {"setup": lambda: fall - din[0][0], "hold": lambda: din[1][0] - fall,
                 "width": lambda: fall - rise}[kind]()
         assert seen == pytest.approx(values[edge], abs=1e-3)
@@ -130,10 +134,15 @@ def test_boundary_of_nothing_fails():
         libchar.boundary([])
 
 
-def test_rise_is_judged_from_even_columns():
+@pytest.mark.parametrize("kind, even", [("setup", "rise"), ("width", "rise"), ("hold", "fall")])
+def test_each_edge_is_judged_from_the_columns_that_move_din_so(kind, even):
+    """Even columns write a 1: DIN rises ahead of W falling for a setup and
+    falls after it for a hold."""
     offsets = {(0, 0): 0.1, (0, 1): 0.2}
-    results = libchar.judge_write(None, offsets, {(0, 0): 1, (0, 1): 1})
-    assert results == {"rise": [(0.1, True)], "fall": [(0.2, False)]}
+    results = libchar.judge_write(libchar.Search(kind, 0.0, 1.0), offsets,
+                                  {(0, 0): 1, (0, 1): 1})
+    odd = "fall" if even == "rise" else "rise"
+    assert results == {even: [(0.1, True)], odd: [(0.2, False)]}
 
 
 @pytest.mark.parametrize("kind, bit, edge", [
@@ -196,6 +205,49 @@ def test_a_read_needs_every_figure_and_a_settled_read_before():
                 libchar.slowest(unsettled, values, SUPPLY, "tt")
     with pytest.raises(libchar.CharError, match="no column read a 0"):
         libchar.slowest(_read_figures({0: 4.0}), {0: 1}, SUPPLY, "tt")
+
+
+def test_read_tables_follow_the_order_of_the_loads():
+    points = {load: {"rise": (load / 10, load / 5, -0.1), "fall": (load / 20, load / 10, 1.3)}
+              for load in reversed(libchar.LOADS_FF)}
+    table = libchar.read_table(points)
+    assert table["rise"]["delay_ns"] == [load / 10 for load in libchar.LOADS_FF]
+    assert table["fall"]["transition_ns"] == [load / 10 for load in libchar.LOADS_FF]
+    assert table["rise"]["start_v"] == [-0.1] * len(libchar.LOADS_FF)
+    with pytest.raises(KeyError):
+        libchar.read_table({5: points[5]})
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "width"])
+@pytest.mark.parametrize("failing_column", [None, 0, 1])
+def test_a_verify_run_raises_only_the_edge_of_a_cell_that_lost_its_bit(
+        tmp_path, kind, failing_column):
+    """Even columns write a 1 and odd columns a 0 in every kind; the value
+    raised is the one of the failing cell's edge."""
+    job = libchar.Corner(TT, tmp_path / "none.spice", tmp_path)
+    runs = []
+
+    def run(name, text):
+        runs.append(name)
+        levels = {f"q_{row}_{column}": float(1 - column % 2)
+                  for row in range(TILE) for column in range(TILE)}
+        if len(runs) == 1 and failing_column is not None:
+            levels[f"q_3_{failing_column}"] = float(failing_column % 2)
+        return levels
+
+    job._run = run
+    values = {"rise": -0.2, "fall": -0.3} if kind == "hold" else {"rise": 0.3, "fall": 0.2}
+    if kind == "width":
+        values = {"rise": 0.3, "fall": 0.3}
+    found = job._verify(kind, values, 0.01)
+    if failing_column is None:
+        assert found == values and len(runs) == 1
+        return
+    raised = libchar.edge_of(kind, 1 - failing_column % 2)
+    assert len(runs) == 2
+    for edge, value in values.items():
+        step = 0.01 if edge == raised or kind == "width" else 0.0
+        assert found[edge] == pytest.approx(value + step)
 
 
 def test_levels_refuse_a_missing_or_garbled_level():
@@ -314,3 +366,8 @@ def test_pin_capacitance_and_leakage_against_hand(tmp_path):
         assert capacitance[pin.upper()] == pytest.approx(farads / 1000, rel=0.02)
     assert leakage == pytest.approx(SUPPLY ** 2 / SUPPLY_OHMS * 1e9, rel=0.01)
 
+
+def test_every_load_is_read_once_among_the_tasks():
+    reads = [task for task in libchar.TASKS if task.startswith("read_")]
+    assert sorted(int(task.removeprefix("read_")) for task in reads) == list(libchar.LOADS_FF)
+    assert {"setup", "hold", "width", "gap", "static"} <= set(libchar.TASKS)

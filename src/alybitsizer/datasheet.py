@@ -928,13 +928,16 @@ def _operation_section(inputs, results):
             "",
             "The tile's characterised constraints are given in the following table for each "
             "corner, from its Liberty views. Setup and hold of DIN are taken to W falling, "
-            "and a negative hold lets Data_In change before W falls. The least width of W is "
-            "the shortest pulse that wrote both bits in the characterisation, and the "
-            f"contract still holds W at exactly {WRITE_PULSE_NS:.1f} ns.",
+            "and each is given for the edge of DIN that it constrains, as in Liberty. A hold "
+            "of a rising DIN therefore applies after a 0 is written, and a negative hold lets "
+            "Data_In change before W falls. The least width of W is the shortest pulse that "
+            "wrote both bits in the characterisation, and the contract still holds W at "
+            f"exactly {WRITE_PULSE_NS:.1f} ns.",
             "",
         ]
-        lines += _table(("Corner", "Setup, rise (ns)", "Setup, fall (ns)", "Hold, rise (ns)",
-                         "Hold, fall (ns)", "Least W width (ns)", "Liberty view"),
+        lines += _table(("Corner", "Setup, DIN rising (ns)", "Setup, DIN falling (ns)",
+                         "Hold, DIN rising (ns)", "Hold, DIN falling (ns)",
+                         "Least W width (ns)", "Liberty view"),
                         [(corner, f"{figures['setup']['rise']:.3f}",
                           f"{figures['setup']['fall']:.3f}", f"{figures['hold']['rise']:.3f}",
                           f"{figures['hold']['fall']:.3f}", f"{figures['width']:.3f}", label)
@@ -1123,7 +1126,11 @@ def _access_section(inputs, results):
         labels = ", ".join(dict.fromkeys(label for _, label in inputs.views.values()))
         lines += [
             "The read delay of the tile, from R at 50% to Data_Out at 50%, is given in the "
-            f"following table against the load on Data_Out, from its Liberty views ({labels}).",
+            f"following table against the load on Data_Out, from its Liberty views ({labels}). "
+            "Each figure is the slowest column of a word whose neighbouring columns differ, "
+            "read just after a read of the inverse word on another row. Data_Out floats "
+            "between reads, and the end of that read leaves it past the other rail, so the "
+            "read starts from there.",
             "",
         ]
         head = ["Load (fF)"]

@@ -147,8 +147,8 @@ def write_grid(search):
 
 
 def write_deck(search, vdd):
-    """Even columns write a 1 over a 0 (rise), odd columns a 0 over a 1
-    (fall), each cell at its own offset from W falling."""
+    """Even columns write a 1 over a 0, odd columns a 0 over a 1, each
+    cell at its own offset from W falling."""
     if search.kind not in ("setup", "hold", "width"):
         raise CharError(f"{search.kind}: no such constraint")
     offsets = write_grid(search)
@@ -204,8 +204,8 @@ def write_run(pulses, dins, stored, judged, vdd, stop, title):
 
 
 def verify_deck(kind, values, vdd):
-    """Every cell at the value of its edge: even columns write a 1 over a 0
-    (rise), odd columns a 0 over a 1 (fall)."""
+    """Every cell at the value of its edge: even columns write a 1 over a 0,
+    odd columns a 0 over a 1."""
     base = 4.0 + max(abs(value) for value in values.values())
     width = values["rise"] if kind == "width" else PULSE
     pulses = {row: (base - width, base) for row in range(TILE)}
@@ -213,7 +213,7 @@ def verify_deck(kind, values, vdd):
     cells = {}
     for column in range(TILE):
         new = 1 - column % 2
-        edge = "rise" if new else "fall"
+        edge = edge_of(kind, new)
         if kind == "setup":
             dins[column] = (1 - new, [(base - values[edge], new)])
         elif kind == "hold":
@@ -416,12 +416,20 @@ def boundary(results):
     return least
 
 
+def edge_of(kind, bit):
+    """Name of a constraint's value: the DIN edge for setup and hold, the
+    bit written for a width."""
+    if kind == "width":
+        return "rise" if bit else "fall"
+    return din_edge(kind, bit)
+
+
 def judge_write(search, offsets, found):
-    """(offset, passed) pairs of each edge, rise from even columns."""
+    """(offset, passed) pairs of each edge. Even columns write a 1."""
     results = {"rise": [], "fall": []}
     for (row, column), offset in offsets.items():
         new = 1 - column % 2
-        results["rise" if new else "fall"].append((offset, found[(row, column)] == new))
+        results[edge_of(search.kind, new)].append((offset, found[(row, column)] == new))
     return results
 
 
@@ -448,19 +456,13 @@ class Corner:
             raise CharError(f"{self.corner.name} {name}: {error}") from None
         return figures_of(log)
 
-    def read(self):
-        loads = dict(enumerate(LOADS_FF))
-        table = {}
-        for value, edge in ((1, "rise"), (0, "fall")):
-            figures = self._run(f"read_{edge}", read_deck(value, loads, self.corner.vdd))
-            delays, slews = [], []
-            for column in loads:
-                for name, into in ((f"delay{column}", delays), (f"slew{column}", slews)):
-                    if name not in figures:
-                        raise CharError(f"{self.corner.name} read {edge}: no {name}")
-                    into.append(float(f"{figures[name] * 1e9:.4g}"))
-            table[edge] = {"delay_ns": delays, "transition_ns": slews}
-        return table
+    def read(self, load):
+        """The slowest column of each edge at one load, every column
+        loaded alike."""
+        values = word(1)
+        loads = dict.fromkeys(values, load)
+        figures = self._run(f"read_{load:g}ff", read_deck(values, loads, self.corner.vdd))
+        return slowest(figures, values, self.corner.vdd, f"{self.corner.name} read at {load} fF")
 
     def constraint(self, search):
         """Least passing offset of each edge: a coarse grid, a fine grid
@@ -498,8 +500,9 @@ class Corner:
                 values = dict.fromkeys(values, max(values.values()))
             text, cells = verify_deck(kind, values, self.corner.vdd)
             found = levels(self._run(f"{kind}_verify_{attempt}", text), cells)
+            # Even columns write a 1, whatever the edge that names their value
             failing = {edge for (row, column), edge in cells.items()
-                       if found[(row, column)] != (1 if edge == "rise" else 0)}
+                       if found[(row, column)] != 1 - column % 2}
             if not failing:
                 return {edge: round(value, 4) for edge, value in values.items()}
             for edge in failing:
@@ -543,7 +546,21 @@ class Corner:
         return capacitance, leakage_nw
 
 
-TASKS = ("read", "setup", "hold", "width", "gap", "static")
+# Longest first, so that the runs share the cores evenly
+TASKS = ("read_250", "read_200", "setup", "hold", "read_150", "width", "read_100", "read_50",
+         "gap", "read_20", "read_10", "read_5", "static")
+
+
+def read_table(points):
+    """Delay, transition and start level lists of each edge, in the order
+    of LOADS_FF, from the figures of each load."""
+    table = {}
+    for edge in ("rise", "fall"):
+        rows = [points[load][edge] for load in LOADS_FF]
+        table[edge] = {"delay_ns": [float(f"{row[0]:.4g}") for row in rows],
+                       "transition_ns": [float(f"{row[1]:.4g}") for row in rows],
+                       "start_v": [round(row[2], 4) for row in rows]}
+    return table
 
 
 def _task(arguments):
@@ -551,8 +568,9 @@ def _task(arguments):
     corner, task, netlist, folder = arguments
     started = time.monotonic()
     job = Corner(corner, netlist, folder)
-    if task == "read":
-        found = {"read": job.read()}
+    if task.startswith("read_"):
+        load = int(task.removeprefix("read_"))
+        found = {"read_points": {load: job.read(load)}}
     elif task == "gap":
         found = {"gap": job.gap()}
     elif task == "static":
@@ -581,16 +599,22 @@ def characterise_all(corners, netlist, folder, jobs=1):
                              "runs": 0, "cpu_seconds": 0.0}
                for corner in corners}
     work = [(corner, task, netlist, Path(folder) / corner.name)
-            for corner in corners for task in TASKS]
+            for task in TASKS for corner in corners]
     if jobs <= 1:
         finished = list(map(_task, work))
     else:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             finished = list(pool.map(_task, work))
+    points = {corner.name: {} for corner in corners}
     for name, found, runs, seconds in finished:
+        points[name].update(found.pop("read_points", {}))
         results[name].update(found)
         results[name]["runs"] += runs
         results[name]["cpu_seconds"] = round(results[name]["cpu_seconds"] + seconds, 1)
+    order = ("process", "temp", "vdd", "loads_pf", "runs", "cpu_seconds", "read")
+    for name, result in results.items():
+        result["read"] = read_table(points[name])
+        results[name] = {**{key: result[key] for key in order}, **result}
     return results
 
 
@@ -607,8 +631,12 @@ def render(results, netlist, command, seconds):
              f"{sum(result['cpu_seconds'] for result in results.values()):.0f} s of one core"
              f" in all, {seconds:.0f} s of wall time",
              "# Edges are straight ramps of 0.1 ns, times are taken at 50% and",
-             "# transitions from 10% to 90% of vdd. A gap lists the times from W",
-             "# falling to R rising that were tested and whether each kept the bit."]
+             "# transitions from 10% to 90% of vdd. A read is of a word whose",
+             "# neighbouring columns differ, just after a read of the inverse word on",
+             "# another row, and start_v is the level of DOUT as R rose. A setup or",
+             "# hold is named by the DIN edge that it constrains, as in Liberty. A",
+             "# gap lists the times from W falling to R rising that were tested and",
+             "# whether each kept the bit."]
     body = yaml.safe_dump({"cell": "sram10t_8x8", "corners": results}, sort_keys=False,
                           default_flow_style=None, width=100)
     return "\n".join(lines) + "\n" + body

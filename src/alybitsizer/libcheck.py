@@ -14,9 +14,11 @@ from alybitsizer.layout.array import TILE
 # Points and bounds
 # ---------------------------------------------------------------------------
 # The read arc is taken from row 5, which the characterisation never
-# read, just after a read of the inverse word on row 4, at the least load,
-# at a grid point and at a point between two, into columns that hold a 1
-# and a 0. Pin charge is taken on column 3 and row 4. Delays and
+# read, just after a read of the inverse word on row 4, at the least load
+# in one run, and at a grid point (columns 0 to 3) and a point between two
+# (columns 4 to 7) in another. Only a column whose neighbours carry its own
+# load is judged, as in the characterisation. Pin charge is taken on
+# column 3 and row 4. Delays and
 # transitions must agree within 5% or 2 ps, charge and leakage within a
 # factor of 1.35, as signoff's arcs check asks of them.
 
@@ -76,13 +78,20 @@ def short_of(value):
 # Decks of the check
 # ---------------------------------------------------------------------------
 
-def read_points(figures):
-    """Loads in pF at which both edges are read, each in a run of its own."""
+def read_runs(figures):
+    """Load in pF of each column, for each read run."""
     grid = figures["loads_pf"]
     if not grid[0] <= LEAST_PF <= BETWEEN_PF <= grid[-1] or GRID_PF not in grid:
         raise CheckError(f"the Liberty's loads {grid} do not hold {GRID_PF} pF and span "
                          f"{LEAST_PF} to {BETWEEN_PF} pF")
-    return (LEAST_PF, GRID_PF, BETWEEN_PF)
+    return (dict.fromkeys(range(TILE), LEAST_PF),
+            {column: GRID_PF if column < TILE // 2 else BETWEEN_PF for column in range(TILE)})
+
+
+def judged(loads):
+    """Columns whose two neighbours carry the same load as they do."""
+    return [column for column in range(1, TILE - 1)
+            if loads[column - 1] == loads[column] == loads[column + 1]]
 
 
 def constraint_deck(figures, vdd):
@@ -134,15 +143,16 @@ def constraint_deck(figures, vdd):
 PARTS = ("read", "constraints", "static")
 
 
-def check_corner(corner, lib_path, netlist, folder, parts=PARTS, loads=None):
-    """Items of the parts named; loads narrows the read to some of its
-    points."""
+def check_corner(corner, lib_path, netlist, folder, parts=PARTS, runs=None):
+    """Items of the parts named; runs narrows the read to some of its
+    runs, by index."""
     figures = liberty.read(lib_path)
     job = libchar.Corner(corner, netlist, folder)
     items = []
     if "read" in parts:
-        for load in loads or read_points(figures):
-            items += _read(corner, figures, job, load)
+        every = read_runs(figures)
+        for index in range(len(every)) if runs is None else runs:
+            items += _read(corner, figures, job, every[index])
     if "constraints" in parts:
         items += _constraints(corner, figures, job)
     if "static" in parts:
@@ -150,24 +160,28 @@ def check_corner(corner, lib_path, netlist, folder, parts=PARTS, loads=None):
     return items
 
 
-def _read(corner, figures, job, load):
+def _read(corner, figures, job, run):
     items = []
     values = libchar.word(1)
-    loads = dict.fromkeys(values, load * 1000)
+    loads = {column: load * 1000 for column, load in run.items()}
     deck = libchar.read_deck(values, loads, corner.vdd, row=READ_ROW, before=BEFORE_ROW)
-    where = f"{corner.name} read at {load * 1000:g} fF"
-    try:
-        found = libchar.slowest(job._run(f"read_{load * 1000:g}ff", deck), values, corner.vdd,
-                                where)
-    except libchar.CharError as error:
-        raise CheckError(str(error)) from None
-    for edge, (delay, transition, _) in found.items():
-        for key, simulated in (("delay_ns", delay), ("transition_ns", transition)):
-            published = liberty.interpolate(figures["loads_pf"],
-                                            figures["read"][edge][key], load)
-            label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
-            items.append(Item(corner.name, label, published, simulated,
-                              within(published, simulated), "ns"))
+    name = "_".join(f"{load:g}" for load in sorted(set(loads.values())))
+    figures_run = job._run(f"read_{name}ff", deck)
+    for load in sorted(set(run.values())):
+        columns = [column for column in judged(run) if run[column] == load]
+        where = f"{corner.name} read at {load * 1000:g} fF"
+        try:
+            found = libchar.slowest(figures_run, {column: values[column] for column in columns},
+                                    corner.vdd, where)
+        except libchar.CharError as error:
+            raise CheckError(str(error)) from None
+        for edge, (delay, transition, _) in found.items():
+            for key, simulated in (("delay_ns", delay), ("transition_ns", transition)):
+                published = liberty.interpolate(figures["loads_pf"],
+                                                figures["read"][edge][key], load)
+                label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
+                items.append(Item(corner.name, label, published, simulated,
+                                  within(published, simulated), "ns"))
     return items
 
 
@@ -226,15 +240,15 @@ def run(corners, libs, netlist, folder, jobs=1, parts=PARTS):
     unknown = [part for part in parts if part not in PARTS]
     if unknown or not parts:
         raise CheckError(f"no part {', '.join(unknown) or 'given'}; parts: {', '.join(PARTS)}")
-    # Each read point and each other part of each corner is a run of its
+    # Each read run and each other part of each corner is a job of its
     # own, so that the runs share the cores evenly
     work = []
     for corner in corners:
         for part in (part for part in PARTS if part in parts):
-            points = [(load,) for load in read_points(liberty.read(libs[corner.name]))] \
+            runs = [(index,) for index in range(len(read_runs(liberty.read(libs[corner.name]))))] \
                 if part == "read" else [None]
             work += [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,),
-                      loads) for loads in points]
+                      indices) for indices in runs]
     if jobs <= 1:
         results = [check_corner(*arguments) for arguments in work]
     else:

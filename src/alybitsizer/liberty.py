@@ -130,7 +130,10 @@ def write(data, corner_name, area, source):
         f"   the extracted tile at {corner['process']}, {corner['temp']:g} C and {corner['vdd']:g} V."
         " The 1.0 ns write",
         "   pulse and the 0.5 ns gap from W falling to R rising are the operating",
-        "   contract of the datasheet and the Verilog model, not constraints here. */",
+        "   contract of the datasheet and the Verilog model, not constraints here.",
+        "   A read delay is that of the slowest column of a word whose neighbouring",
+        "   columns differ, read just after a read of the inverse word on another",
+        "   row, so DOUT starts from the level that that read left on it. */",
         f"library ({CELL}_{corner_name}) {{",
         "  delay_model : table_lookup;",
         "  time_unit : \"1ns\";",

@@ -2,7 +2,10 @@
    Constraints, widths, capacitances and leakage are from ngspice runs on
    the extracted tile at ff, 85 C and 1.2 V. The 1.0 ns write
    pulse and the 0.5 ns gap from W falling to R rising are the operating
-   contract of the datasheet and the Verilog model, not constraints here. */
+   contract of the datasheet and the Verilog model, not constraints here.
+   A read delay is that of the slowest column of a word whose neighbouring
+   columns differ, read just after a read of the inverse word on another
+   row, so DOUT starts from the level that that read left on it. */
 library (sram10t_8x8_ff_hot) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -50,8 +53,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN1) {
@@ -66,8 +69,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN2) {
@@ -82,8 +85,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN3) {
@@ -98,8 +101,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN4) {
@@ -114,8 +117,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN5) {
@@ -130,8 +133,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN6) {
@@ -146,8 +149,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DIN7) {
@@ -162,8 +165,8 @@ library (sram10t_8x8_ff_hot) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.190"); }
-        fall_constraint (scalar) { values ("-0.221"); }
+        rise_constraint (scalar) { values ("-0.221"); }
+        fall_constraint (scalar) { values ("-0.190"); }
       }
     }
     pin (DOUT0) {
@@ -173,10 +176,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT1) {
@@ -186,10 +189,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT2) {
@@ -199,10 +202,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT3) {
@@ -212,10 +215,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT4) {
@@ -225,10 +228,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT5) {
@@ -238,10 +241,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT6) {
@@ -251,10 +254,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (DOUT7) {
@@ -264,10 +267,10 @@ library (sram10t_8x8_ff_hot) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("2.12, 2.634, 3.657, 6.804, 11.94, 17.14, 22.29, 27.49"); }
-        rise_transition (sram10t_8x8_load) { values ("4.904, 5.996, 8.184, 14.64, 25.24, 35.86, 46.47, 57.14"); }
-        cell_fall (sram10t_8x8_load) { values ("2.229, 2.702, 3.651, 6.588, 11.4, 16.28, 21.12, 26"); }
-        fall_transition (sram10t_8x8_load) { values ("5.323, 6.419, 8.701, 15.57, 27.01, 38.44, 49.89, 61.38"); }
+        cell_rise (sram10t_8x8_load) { values ("2.736, 3.251, 4.283, 7.375, 12.53, 17.69, 22.85, 28"); }
+        rise_transition (sram10t_8x8_load) { values ("5.259, 6.322, 8.445, 14.81, 25.43, 36.05, 46.67, 57.29"); }
+        cell_fall (sram10t_8x8_load) { values ("2.316, 2.803, 3.775, 6.684, 11.54, 16.38, 21.23, 26.08"); }
+        fall_transition (sram10t_8x8_load) { values ("5.506, 6.646, 8.929, 15.79, 27.23, 38.67, 50.11, 61.56"); }
       }
     }
     pin (W0) {

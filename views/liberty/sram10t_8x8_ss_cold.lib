@@ -2,7 +2,10 @@
    Constraints, widths, capacitances and leakage are from ngspice runs on
    the extracted tile at ss, -40 C and 1.2 V. The 1.0 ns write
    pulse and the 0.5 ns gap from W falling to R rising are the operating
-   contract of the datasheet and the Verilog model, not constraints here. */
+   contract of the datasheet and the Verilog model, not constraints here.
+   A read delay is that of the slowest column of a word whose neighbouring
+   columns differ, read just after a read of the inverse word on another
+   row, so DOUT starts from the level that that read left on it. */
 library (sram10t_8x8_ss_cold) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -50,8 +53,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN1) {
@@ -66,8 +69,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN2) {
@@ -82,8 +85,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN3) {
@@ -98,8 +101,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN4) {
@@ -114,8 +117,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN5) {
@@ -130,8 +133,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN6) {
@@ -146,8 +149,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DIN7) {
@@ -162,8 +165,8 @@ library (sram10t_8x8_ss_cold) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.280"); }
-        fall_constraint (scalar) { values ("-0.324"); }
+        rise_constraint (scalar) { values ("-0.324"); }
+        fall_constraint (scalar) { values ("-0.280"); }
       }
     }
     pin (DOUT0) {
@@ -173,10 +176,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT1) {
@@ -186,10 +189,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT2) {
@@ -199,10 +202,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT3) {
@@ -212,10 +215,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT4) {
@@ -225,10 +228,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT5) {
@@ -238,10 +241,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT6) {
@@ -251,10 +254,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (DOUT7) {
@@ -264,10 +267,10 @@ library (sram10t_8x8_ss_cold) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("7.508, 9.104, 12.3, 22.09, 38.11, 54.33, 70.39, 86.61"); }
-        rise_transition (sram10t_8x8_load) { values ("16.56, 20.15, 27.34, 49.14, 85.12, 121.3, 157.3, 193.6"); }
-        cell_fall (sram10t_8x8_load) { values ("3.113, 3.765, 5.058, 9.086, 15.65, 22.34, 28.94, 35.62"); }
-        fall_transition (sram10t_8x8_load) { values ("5.674, 6.884, 9.375, 16.92, 29.42, 41.94, 54.46, 67.04"); }
+        cell_rise (sram10t_8x8_load) { values ("8.673, 10.29, 13.51, 23.18, 39.29, 55.4, 71.51, 87.62"); }
+        rise_transition (sram10t_8x8_load) { values ("17.22, 20.83, 28.05, 49.71, 85.81, 121.9, 158, 194.1"); }
+        cell_fall (sram10t_8x8_load) { values ("3.203, 3.873, 5.204, 9.189, 15.82, 22.45, 29.08, 35.71"); }
+        fall_transition (sram10t_8x8_load) { values ("5.788, 7.041, 9.546, 17.06, 29.58, 42.11, 54.63, 67.15"); }
       }
     }
     pin (W0) {

@@ -2,7 +2,10 @@
    Constraints, widths, capacitances and leakage are from ngspice runs on
    the extracted tile at tt, 27 C and 1.2 V. The 1.0 ns write
    pulse and the 0.5 ns gap from W falling to R rising are the operating
-   contract of the datasheet and the Verilog model, not constraints here. */
+   contract of the datasheet and the Verilog model, not constraints here.
+   A read delay is that of the slowest column of a word whose neighbouring
+   columns differ, read just after a read of the inverse word on another
+   row, so DOUT starts from the level that that read left on it. */
 library (sram10t_8x8_tt) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -50,8 +53,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN1) {
@@ -66,8 +69,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN2) {
@@ -82,8 +85,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN3) {
@@ -98,8 +101,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN4) {
@@ -114,8 +117,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN5) {
@@ -130,8 +133,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN6) {
@@ -146,8 +149,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DIN7) {
@@ -162,8 +165,8 @@ library (sram10t_8x8_tt) {
       timing () {
         related_pin : "W0 W1 W2 W3 W4 W5 W6 W7";
         timing_type : hold_falling;
-        rise_constraint (scalar) { values ("-0.230"); }
-        fall_constraint (scalar) { values ("-0.258"); }
+        rise_constraint (scalar) { values ("-0.258"); }
+        fall_constraint (scalar) { values ("-0.230"); }
       }
     }
     pin (DOUT0) {
@@ -173,10 +176,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT1) {
@@ -186,10 +189,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT2) {
@@ -199,10 +202,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT3) {
@@ -212,10 +215,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT4) {
@@ -225,10 +228,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT5) {
@@ -238,10 +241,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT6) {
@@ -251,10 +254,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (DOUT7) {
@@ -264,10 +267,10 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("3.459, 4.251, 5.83, 10.68, 18.58, 26.6, 34.53, 42.54"); }
-        rise_transition (sram10t_8x8_load) { values ("7.572, 9.235, 12.56, 22.46, 38.79, 55.17, 71.52, 87.96"); }
-        cell_fall (sram10t_8x8_load) { values ("2.697, 3.268, 4.405, 7.939, 13.71, 19.58, 25.38, 31.25"); }
-        fall_transition (sram10t_8x8_load) { values ("5.608, 6.783, 9.218, 16.57, 28.78, 41, 53.22, 65.5"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
+        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
     pin (W0) {

@@ -342,8 +342,8 @@ module sram10t_8x8 (
     // -----------------------------------------------------------------------
 
     specify
-        specparam READ_RISE = 10.68;
-        specparam READ_FALL = 7.939;
+        specparam READ_RISE = 11.43;
+        specparam READ_FALL = 8.046;
         specparam SETUP     = 0.267;
         specparam HOLD      = -0.23;
         specparam WIDTH     = 0.308;

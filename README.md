@@ -214,7 +214,7 @@ The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held
 
 ## 5. Views of the Tile
 
-The tile has a behavioural Verilog model and Liberty views at the three CI corners, both written by the tool from design/sram10t_8x8.timing.yaml. That file holds the figures of ngspice runs on the extracted tile, the very netlist that the models configuration simulates (build/extracted/sram10t_8x8.spice, which `make extracted` writes with `signoff extract signoff/sram10t.toml sram10t_8x8`). `make characterise-tile` rewrites it and the committed views, and runs outside CI. Its last run made 51 ngspice runs over the three corners, 6277 s of one core in all and 1259 s of wall time on 6 cores, with the netlist's digest in the file's header. `make tile-views` writes both views into build/ from the committed file, and the models configuration holds the committed copies in views/liberty and views/verilog equal to them.
+The tile has a behavioural Verilog model and Liberty views at the three CI corners, both written by the tool from design/sram10t_8x8.timing.yaml. That file holds the figures of ngspice runs on the extracted tile, the very netlist that the models configuration simulates (build/extracted/sram10t_8x8.spice, which `make extracted` writes with `signoff extract signoff/sram10t.toml sram10t_8x8`). `make characterise-tile` rewrites it and the committed views, and runs outside CI. Its last run made 69 ngspice runs over the three corners, 10288 s of one core in all and 1753 s of wall time on 6 cores, with the netlist's digest in the file's header. `make tile-views` writes both views into build/ from the committed file, and the models configuration holds the committed copies in views/liberty and views/verilog equal to them.
 
 The tile is operated as given in the following table. A row line and its complement must switch together.
 
@@ -224,27 +224,27 @@ The tile is operated as given in the following table. A row line and its complem
 | write | 1, 0 for exactly 1.0 ns at 50% | 0, 1 | the word, set up before W falls | floats |
 | read | 0, 1 | 1, 0 from no sooner than 0.5 ns after W of the same row falls | any | the row's word, after the read delay at its load |
 
-The 1.0 ns write pulse and the 0.5 ns gap are the operating contract of the tile, and the pattern test of section 4 runs the tile at exactly these values. They are not Liberty constraints, because signoff's arcs check requires the tile to fail 30% short of a published constraint and the tile meets both with room to spare. The characterised minima at each corner are given in the following table. Setup and hold are of DIN against W falling, and a negative hold lets DIN change before W falls. A width or constraint is the least value at which every one of the 64 cells writes both values. The gap is the time from W falling to R rising on the same row, with Data_Out at the old value and 50 fF on it.
+The 1.0 ns write pulse and the 0.5 ns gap are the operating contract of the tile, and the pattern test of section 4 runs the tile at exactly these values. They are not Liberty constraints, because signoff's arcs check requires the tile to fail 30% short of a published constraint and the tile meets both with room to spare. The characterised minima at each corner are given in the following table. Setup and hold are of DIN against W falling, and each is given for the edge of DIN that it constrains, as in Liberty, so the hold of a rising DIN applies after a 0 is written. A negative hold lets DIN change before W falls. A width or constraint is the least value at which every one of the 64 cells writes both values. The gap is the time from W falling to R rising on the same row, with Data_Out at the old value and 50 fF on it.
 
-| Corner | Setup rise / fall (ns) | Hold rise / fall (ns) | W pulse (ns) | Gap that loses a bit |
+| Corner | Setup, DIN rising / falling (ns) | Hold, DIN rising / falling (ns) | W pulse (ns) | Gap that loses a bit |
 |---|---:|---:|---:|---|
-| tt | 0.267 / 0.239 | -0.230 / -0.258 | 0.308 | none from 0.5 ns down to -1.0 ns |
-| ss_cold | 0.357 / 0.296 | -0.280 / -0.324 | 0.408 | none from 0.5 ns down to -1.0 ns |
-| ff_hot | 0.226 / 0.196 | -0.190 / -0.221 | 0.265 | none from 0.5 ns down to -1.0 ns |
+| tt | 0.267 / 0.239 | -0.258 / -0.230 | 0.308 | none from 0.5 ns down to -1.0 ns |
+| ss_cold | 0.357 / 0.296 | -0.324 / -0.280 | 0.408 | none from 0.5 ns down to -1.0 ns |
+| ff_hot | 0.226 / 0.196 | -0.221 / -0.190 | 0.265 | none from 0.5 ns down to -1.0 ns |
 
-A read never disturbs the cell (section 4), so no R pulse width is published, and a read must last the read delay at its load. The read delay from R at 50% to Data_Out at 50%, for a line that starts at the other rail, grows linearly with the load, as given in the following table of the Liberty views. The tables hold eight loads from 5 to 250 fF. The read of a 1 binds at every corner, because it rests on MPR, a standard pfet. At sf_cold, which the Liberty views do not cover, the access bench of `make full` reads 1.18 times slower than at ss_cold (97.0 against 82.2 ns into 250 fF).
+A read never disturbs the cell (section 4), so no R pulse width is published, and a read must last the read delay at its load. Data_Out floats between reads, and when R falls at the end of a read of a 0 the channel charge of MNR leaves the line below ground (-0.15 V into 5 fF at tt, -0.01 V into 250 fF), so the next read of a 1 starts from there. The read delay from R at 50% to Data_Out at 50% is therefore characterised on a word whose neighbouring columns differ, read just after a read of the inverse word on another row, and the slowest column is published. It grows linearly with the load, as given in the following table of the Liberty views. The tables hold eight loads from 5 to 250 fF. The read of a 1 binds at every corner, because it rests on MPR, a standard pfet. At sf_cold, which the Liberty views do not cover, the access bench of `make full` reads 1.18 times slower than at ss_cold (97.0 against 82.2 ns into 250 fF).
 
 | Load (fF) | tt rise / fall (ns) | ss_cold rise / fall (ns) | ff_hot rise / fall (ns) |
 |---:|---:|---:|---:|
-| 5 | 3.46 / 2.70 | 7.51 / 3.11 | 2.12 / 2.23 |
-| 50 | 10.68 / 7.94 | 22.09 / 9.09 | 6.80 / 6.59 |
-| 250 | 42.54 / 31.25 | 86.61 / 35.62 | 27.49 / 26.00 |
+| 5 | 4.27 / 2.79 | 8.67 / 3.20 | 2.74 / 2.32 |
+| 50 | 11.43 / 8.05 | 23.18 / 9.19 | 7.38 / 6.68 |
+| 250 | 43.24 / 31.35 | 87.62 / 35.71 | 28.00 / 26.08 |
 
 Each Liberty view (views/liberty/sram10t_8x8_CORNER.lib) holds the read arc of every R to every DOUT as a three-state enable with delay and transition tables against the load, the setup and hold of every DIN against every W falling, min_pulse_width_high on every W, the capacitance of every input (charge over swing, W with WB and R with RB ramped together, every cell holding 0: DIN 13.8 fF, W 32.6 fF, WB 35.8 fF, R 57.0 fF and RB 15.5 fF at tt) and the leakage with every cell holding 0 (41.7 nW at tt, 0.72 nW at ss_cold and 7.58 uW at ff_hot). Its area is the LEF's.
 
 The Verilog model (views/verilog/sram10t_8x8.v) is written by `alybitsizer verilog --data design/sram10t_8x8.timing.yaml` from a template. Its ports are the tile's without the supplies, and its memory starts at 0. It gives X on a row's bits when W and WB are not complements or when the row is written with its R asserted, and X on DOUT when R and RB are not complements, when two rows are read at once, when the row read is being written, or when R rises sooner than 0.5 ns after W of the same row falls. Its specify block holds the tt read delays into 50 fF and the larger edge's setup, hold and width at tt. `alybitsizer verilog-check LOG ...` drives the model with the pattern bench's own schedule in iverilog and compares its 640 samples with the ones that each pattern run printed, bit by bit. On the pattern runs of `make full` of 2026-12-26 all 4480 bits of the seven corners agreed, and make test runs it on the three CI corners.
 
-The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views against the extracted tile. OpenSTA and Yosys read all three Liberty files, and the pins, conditions and tables agree with the Verilog and the layout. signoff's logic and arcs checks and the liberty check's run item cannot start on the tile, because signoff finds no input vector that meets the tile's legal inputs, the sixteen complementary pairs, and they stand on signoff/pending with what was seen. `alybitsizer liberty-check`, run by `make test`, stands in for them. At each corner it simulates again one arc of each kind on the extracted tile, at cells that the characterisation did not time, and compares it with the Liberty: the read delay and transition of both edges into 50 fF (a table point) and 75 fF (between points) within 5% or 2 ps, setup, hold and W width each working at its published value and failing 30% short of it, and each pin's capacitance and the leakage within a factor of 1.35. In its run of 2026-12-26 on the committed views (nine runs of the tile, 1034 s of one core, three corners side by side) all 72 items agreed. The read delays and transitions came within 2.0% (the worst, the read of a 1 into 50 fF at ss_cold, took 22.54 ns against 22.09 ns), every constraint wrote at its value and failed 30% short of it, and the capacitance of R, taken on row 4, came out 3% to 4% above the Liberty's from row 0.
+The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views against the extracted tile. OpenSTA and Yosys read all three Liberty files, and the pins, conditions and tables agree with the Verilog and the layout. signoff's logic and arcs checks and the liberty check's run item cannot start on the tile, because signoff finds no input vector that meets the tile's legal inputs, the sixteen complementary pairs, and they stand on signoff/pending with what was seen. `alybitsizer liberty-check`, run by `make test`, stands in for them. At each corner it simulates again one arc of each kind on the extracted tile, at cells that the characterisation did not time, and compares it with the Liberty. Its read is of the same kind of word on row 5 just after a read of the inverse word on row 4, in one run with every column at 5 fF and in another with four columns at 50 fF (both table points) and four at 75 fF (between points). Only columns whose neighbours carry their own load are judged, and the delay and transition of the slowest of each edge at each load must agree within 5% or 2 ps. Setup, hold and W width must each work at the published value of the DIN edge that they constrain and fail 30% short of it, and each pin's capacitance and the leakage must agree within a factor of 1.35. An item that fails is printed as a miss, and fails nothing, only while a row alybitsizer:liberty_check:CORNER/ITEM of signoff/pending lists it, and a row under which nothing fails is an error. In its run of 2026-12-26 on the committed views (12 runs of the tile, 1415 s of one core, side by side on 6 cores) all 84 items agreed. The read delays and transitions came within 0.2%, every constraint wrote at its value and failed 30% short of it, and the capacitance of R, taken on row 4, came out 3% to 4% above the Liberty's from row 0.
 
 ## 6. Sign-off
 
