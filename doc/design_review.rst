@@ -761,3 +761,9 @@ following table with their state.
        not its DIN edge.
      - Characterise both as used.
      - Met (section 6.1).
+   * - U2
+     - medium
+     - Slower input edges broke the published setup and W width, and a read
+       at 1.08 V did not settle, and neither condition was stated.
+     - State both beside the figures.
+     - Met in the datasheet, the README and each Liberty header.

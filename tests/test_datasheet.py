@@ -205,6 +205,10 @@ def test_the_command_writes_the_document_and_its_plots(tmp_path):
            "| 164.5 mV | met |" in text
     assert "| 50 | 10.00 | 8.00 |" in text
     assert "20.08 um2 a bit" in text
+    # The conditions that every timing figure holds at
+    assert "| Input edges (W, WB, R, RB, DIN) | straight ramps of 0.1 ns, 0 to 100%" in text
+    assert "| Supply vdd | 1.2 V. No other supply is characterised" in text
+    assert "Hold, DIN rising (ns)" in text
     for name in ("hold_butterflies", "read_butterflies", "write", "read", "read_access"):
         assert (out.parent / "datasheet" / f"{name}.png").read_bytes()[:4] == b"\x89PNG"
         assert f"](datasheet/{name}.png)" in text

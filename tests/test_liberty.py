@@ -54,6 +54,12 @@ def test_written_liberty_reads_back(tmp_path):
     assert figures["leakage_nw"] == CORNER["leakage_nw"]
 
 
+def test_the_header_names_the_edges_and_the_read_behind_the_figures():
+    header = liberty.write(_data(), "tt", 1.0, "x").split("*/")[0]
+    assert "Every input edge was a straight ramp of 0.1 ns." in " ".join(header.split())
+    assert "just after a read of the inverse word" in " ".join(header.split())
+
+
 def test_constraints_are_rounded_up_to_the_picosecond(tmp_path):
     lib = tmp_path / "tile.lib"
     lib.write_text(liberty.write(_data(), "tt", 1284.864, "timing.yaml"))

@@ -44,6 +44,13 @@ READ_AFTER = (30.0, 70.0)
 # Q within 10% of vdd of its rail ends a write, as in the write bench
 WRITE_END = 0.9
 
+# Conditions outside the characterisation under which the tile was seen to
+# fail, stated beside the figures that they void
+LOW_SUPPLY_V = 1.08
+SLOW_EDGES = ("The constraints and the least width were characterised with these edges. "
+              "With sky130_fd_sc_hd__inv_16 on W and inv_8 on DIN at 1.2 V, the setup of a "
+              "rising DIN and the least W width were seen to fail.")
+
 WAVEFORM_SIGNALS = ("w", "wb", "r", "rb", "din", "dout", "q", "qb", "x")
 WAVEFORM_VECTORS = ("v(w)", "v(wb)", "v(r)", "v(rb)", "v(din)", "v(dout)",
                     "v(xdut.q)", "v(xdut.qb)", "v(xdut.x)")
@@ -918,9 +925,14 @@ def _operation_section(inputs, results):
         "",
     ]
     lines += _table(("Parameter", "Value"), [
-        ("Supply vdd", f"{vdd:g} V"),
+        ("Supply vdd", f"{vdd:g} V. No other supply is characterised, and at "
+                       f"{LOW_SUPPLY_V:g} V, sf and -40 C, a read of a 1 into 50 fF was seen "
+                       "not to settle."),
         ("W asserted (width of the write pulse)", f"exactly {WRITE_PULSE_NS:.1f} ns"),
         ("W falling to R rising", f"at least {READ_GAP_NS:.1f} ns"),
+        ("Input edges (W, WB, R, RB, DIN)", f"straight ramps of {EDGE_NS:g} ns, 0 to 100%, to "
+                                            "which every figure of this datasheet and of the "
+                                            "Liberty views refers"),
         ("Data_Out load of the cell's benches and waveform run", f"{inputs.load_ff:g} fF"),
     ])
     if inputs.views:
@@ -943,6 +955,7 @@ def _operation_section(inputs, results):
                           f"{figures['hold']['fall']:.3f}", f"{figures['width']:.3f}", label)
                          for corner, (figures, label) in inputs.views.items()],
                         right=(1, 2, 3, 4, 5))
+        lines += ["", SLOW_EDGES]
 
     netlist, netlist_label = inputs.netlist
     bench = value_at(inputs.runs, "write_time", inputs.corner.name)

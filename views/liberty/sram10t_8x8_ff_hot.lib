@@ -5,7 +5,10 @@
    contract of the datasheet and the Verilog model, not constraints here.
    A read delay is that of the slowest column of a word whose neighbouring
    columns differ, read just after a read of the inverse word on another
-   row, so DOUT starts from the level that that read left on it. */
+   row, so DOUT starts from the level that that read left on it.
+   Every input edge was a straight ramp of 0.1 ns. The scalar constraints
+   were characterised with such edges and were seen to fail with slower
+   ones. */
 library (sram10t_8x8_ff_hot) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -232,6 +232,8 @@ The 1.0 ns write pulse and the 0.5 ns gap are the operating contract of the tile
 | ss_cold | 0.357 / 0.296 | -0.324 / -0.280 | 0.408 | none from 0.5 ns down to -1.0 ns |
 | ff_hot | 0.226 / 0.196 | -0.221 / -0.190 | 0.265 | none from 0.5 ns down to -1.0 ns |
 
+Every input edge of the characterisation was a straight ramp of 0.1 ns, 0 to 100%. The constraints and the least width were characterised with these edges. With sky130_fd_sc_hd__inv_16 on W and inv_8 on DIN at 1.2 V, the setup of a rising DIN and the least W width were seen to fail.
+
 A read never disturbs the cell (section 4), so no R pulse width is published, and a read must last the read delay at its load. Data_Out floats between reads, and when R falls at the end of a read of a 0 the channel charge of MNR leaves the line below ground (-0.15 V into 5 fF at tt, -0.01 V into 250 fF), so the next read of a 1 starts from there. The read delay from R at 50% to Data_Out at 50% is therefore characterised on a word whose neighbouring columns differ, read just after a read of the inverse word on another row, and the slowest column is published. It grows linearly with the load, as given in the following table of the Liberty views. The tables hold eight loads from 5 to 250 fF. The read of a 1 binds at every corner, because it rests on MPR, a standard pfet. At sf_cold, which the Liberty views do not cover, the access bench of `make full` reads 1.18 times slower than at ss_cold (97.0 against 82.2 ns into 250 fF).
 
 | Load (fF) | tt rise / fall (ns) | ss_cold rise / fall (ns) | ff_hot rise / fall (ns) |

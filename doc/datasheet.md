@@ -50,9 +50,10 @@ The operating contract is given in the following table. All times are taken at 5
 
 | Parameter | Value |
 |---|---|
-| Supply vdd | 1.2 V |
+| Supply vdd | 1.2 V. No other supply is characterised, and at 1.08 V, sf and -40 C, a read of a 1 into 50 fF was seen not to settle. |
 | W asserted (width of the write pulse) | exactly 1.0 ns |
 | W falling to R rising | at least 0.5 ns |
+| Input edges (W, WB, R, RB, DIN) | straight ramps of 0.1 ns, 0 to 100%, to which every figure of this datasheet and of the Liberty views refers |
 | Data_Out load of the cell's benches and waveform run | 50 fF |
 
 The tile's characterised constraints are given in the following table for each corner, from its Liberty views. Setup and hold of DIN are taken to W falling, and each is given for the edge of DIN that it constrains, as in Liberty. A hold of a rising DIN therefore applies after a 0 is written, and a negative hold lets Data_In change before W falls. The least width of W is the shortest pulse that wrote both bits in the characterisation, and the contract still holds W at exactly 1.0 ns.
@@ -62,6 +63,8 @@ The tile's characterised constraints are given in the following table for each c
 | tt | 0.267 | 0.239 | -0.258 | -0.230 | 0.308 | alybitsizer liberty |
 | ss_cold | 0.357 | 0.296 | -0.324 | -0.280 | 0.408 | alybitsizer liberty |
 | ff_hot | 0.226 | 0.196 | -0.221 | -0.190 | 0.265 | alybitsizer liberty |
+
+The constraints and the least width were characterised with these edges. With sky130_fd_sc_hd__inv_16 on W and inv_8 on DIN at 1.2 V, the setup of a rising DIN and the least W width were seen to fail.
 
 A write of each bit and a read straight after it are shown in Figures 1 and 2, from an ngspice run of the extracted cell (signoff extract signoff/sram10t.toml sram10t) at tt, 27 C and 1.2 V, made by this generator with 50 fF on Data_Out. W is asserted for 1.0 ns and R rises 0.5 ns after W falls, with Data_Out held at the old bit until then. In that run Q reaches 90% of its swing 0.447 ns after W rises in the write of a 1 and 0.183 ns after it in the write of a 0. The write bench of the make full run of 2026-12-26 gives 0.447 ns for the worse edge at tt. Data_Out crosses 50% of vdd 8.53 ns after R rises in the read of a 1 and 6.36 ns after it in the read of a 0.
 
