@@ -254,7 +254,7 @@ The project needs the `signoff` command of the machine. It runs the kit's KLayou
 
 The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_full.limits.toml, which are copies of the shared lock and are never edited here.
 
-CI (.ci/run) builds everything from a clean clone and runs `make test`. In its run of 2026-12-26 on two cores (taskset on two cores of the 8-core machine, whose other cores ran only short jobs) it took 2414 s. The unit tests took 249 s, signoff's spec check of signoff/sram10t.toml 1298 s, of which the three pattern runs of the tile take most, the Verilog comparison a few seconds, the Liberty check about 5 minutes and signoff run signoff/sram10t_8x8.toml 286 s, 276 s of it in its faults. signoff/sram10t.toml ended in SIGNOFF OPEN with only the fault write_gate_long open, and signoff/sram10t_8x8.toml in SIGNOFF OPEN with logic, arcs, the liberty check's run item and the fault against arcs open on 'tool:' rows, as signoff/pending lists. The Verilog model agreed with all 1920 bits of the three pattern runs, and the Liberty check found 72 of 72 items in agreement.
+CI (.ci/run) builds everything from a clean clone and runs `make test`. In its run of 2026-12-26 on two cores (taskset on two cores of the 8-core machine, whose other cores ran only short jobs) it took 2783 s. The unit tests took 285 s, signoff's spec check of signoff/sram10t.toml 1363 s, of which the three pattern runs of the tile take most, the Verilog comparison a few seconds, the Liberty check 734 s and signoff run signoff/sram10t_8x8.toml 353 s, 349 s of it in its faults. signoff/sram10t.toml ended in SIGNOFF OPEN with only the fault write_gate_long open, and signoff/sram10t_8x8.toml in SIGNOFF OPEN with logic, arcs, the liberty check's run item and the fault against arcs open on 'tool:' rows, as signoff/pending lists. The Verilog model agreed with all 1920 bits of the three pattern runs, and the Liberty check found 84 of 84 items in agreement.
 
 The faults column_swap and pattern_expected target pattern_errors and run only with `signoff run --release`. signoff reruns a fault's row on one thread, corner after corner, so each of them costs three pattern runs of the tile (about 40 minutes of one core), and with them CI could not end within 60 minutes on two cores. This stands on signoff/pending as alybitsizer:ci:pattern_faults. In `signoff run --release signoff/sram10t.toml` (3086 s on 7 cores) both were caught by pattern_errors at every CI corner, column_swap with 4 errors and pattern_expected with 64, and that run ended in SIGNOFF FAIL only because write_gate_long, which the design survives, may not stand at a release.
 
