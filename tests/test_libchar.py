@@ -147,15 +147,16 @@ def test_each_edge_is_judged_from_the_columns_that_move_din_so(kind, even):
 
 @pytest.mark.parametrize("kind, bit, edge", [
     ("setup", 1, "rise"), ("setup", 0, "fall"), ("hold", 1, "fall"), ("hold", 0, "rise"),
+    ("width", 1, "rise"), ("width", 0, "fall"),
 ])
 def test_a_constraint_is_named_by_the_din_edge_that_it_moves(kind, bit, edge):
-    assert libchar.din_edge(kind, bit) == edge
+    assert libchar.edge_of(kind, bit) == edge
 
 
-@pytest.mark.parametrize("kind, bit", [("width", 1), ("hold", 2), ("setup", None)])
-def test_din_edge_refuses_another_kind_or_bit(kind, bit):
-    with pytest.raises(libchar.CharError, match="no DIN edge"):
-        libchar.din_edge(kind, bit)
+@pytest.mark.parametrize("kind, bit", [("recovery", 1), ("hold", 2), ("setup", None)])
+def test_edge_of_refuses_another_kind_or_bit(kind, bit):
+    with pytest.raises(libchar.CharError, match="no edge"):
+        libchar.edge_of(kind, bit)
 
 
 def test_a_read_word_differs_between_neighbouring_columns():
@@ -181,7 +182,7 @@ def _read_figures(delays, held=None):
 def test_the_slowest_column_of_each_edge_is_taken(order):
     delays = dict(zip(range(4), [4.0, 2.5, 4.3, 2.7][::order]))
     found = libchar.slowest(_read_figures(delays), {c: libchar.word(1)[c] for c in delays},
-                            SUPPLY, "tt")
+                            "tt")
     rise = max(delays[0], delays[2])
     fall = max(delays[1], delays[3])
     assert found["rise"] == (pytest.approx(rise), pytest.approx(2 * rise), -0.1)
@@ -191,20 +192,33 @@ def test_the_slowest_column_of_each_edge_is_taken(order):
 def test_a_read_needs_every_figure_and_a_settled_read_before():
     values = {0: 1, 1: 0}
     figures = _read_figures({0: 4.0, 1: 2.5})
-    for name in ("delay1", "slew0", "left1", "held0"):
+    for name in ("delay1", "slew0", "left1"):
         broken = {key: value for key, value in figures.items() if key != name}
         with pytest.raises(libchar.CharError, match=f"no {name}"):
-            libchar.slowest(broken, values, SUPPLY, "tt")
+            libchar.slowest(broken, values, "tt")
+    with pytest.raises(libchar.CharError, match="no held0"):
+        libchar.settled({key: value for key, value in figures.items() if key != "held0"},
+                        values, SUPPLY, "tt")
     # DOUT 1% of vdd off its rail when the read before ended passes, past it fails
     for held, ok in ((SUPPLY - 0.011, True), (SUPPLY - 0.013, False)):
         unsettled = _read_figures({0: 4.0, 1: 2.5}, {"held1": held})
         if ok:
-            libchar.slowest(unsettled, values, SUPPLY, "tt")
+            libchar.settled(unsettled, values, SUPPLY, "tt")
         else:
             with pytest.raises(libchar.CharError, match="not yet at its rail"):
-                libchar.slowest(unsettled, values, SUPPLY, "tt")
+                libchar.settled(unsettled, values, SUPPLY, "tt")
     with pytest.raises(libchar.CharError, match="no column read a 0"):
-        libchar.slowest(_read_figures({0: 4.0}), {0: 1}, SUPPLY, "tt")
+        libchar.slowest(_read_figures({0: 4.0}), {0: 1}, "tt")
+
+
+@pytest.mark.parametrize("loads, columns", [
+    ({column: 5 for column in range(8)}, [1, 2, 3, 4, 5, 6]),
+    ({column: 5 if column < 4 else 7 for column in range(8)}, [1, 2, 5, 6]),
+    ({column: 7 if column < 4 else 5 for column in range(8)}, [1, 2, 5, 6]),
+    ({column: column for column in range(8)}, []),
+])
+def test_a_column_is_judged_only_between_two_of_its_own_load(loads, columns):
+    assert libchar.judged(loads) == columns
 
 
 def test_read_tables_follow_the_order_of_the_loads():
@@ -272,38 +286,54 @@ def test_a_gap_run_holds_at_most_one_test_a_row():
 # ---------------------------------------------------------------------------
 # Measures against hand figures, on a stand-in for the tile
 # ---------------------------------------------------------------------------
-# Each DOUT is joined to its row 0 cell's Q by a switch of RON when R0 is
-# past half of vdd, each Q holds its level on a large capacitor, each pin
-# carries a known capacitor and the supply a known resistor.
+# Each DOUT is joined to the Q of the row read by a switch of RON when its
+# R is past half of vdd, each Q holds its level on a large capacitor, each
+# pin carries a known capacitor and the supply a known resistor. Where a
+# row is read before, its Q is joined the same way, and a capacitor of
+# KICK_FF from its R (columns of word(1) that read a 1) or RB (those that
+# read a 0) moves DOUT away from the bit to come when that read ends, as
+# MNR's channel charge does.
 
 RON = 100e3
+KICK_FF = 0.7
 PIN_FF = {"din": 10, "w": 20, "wb": 30, "r": 40, "rb": 50}
 SUPPLY_OHMS = 1.2e6
 
 
-def _stand_in(path, left=None):
-    """left maps a column to the level that R1 pulls its DOUT to, through
-    a switch of RON."""
+def _stand_in(path, row=0, before=None):
     from alybitsizer.layout.array import array_ports
     ports = array_ports(TILE, TILE)
     lines = [f".subckt sram10t_8x8 {' '.join(ports)}", ".model closer sw vt=0.6 vh=0 "
              f"ron={RON:g} roff=1e15"]
-    for column, level in (left or {}).items():
-        lines += [f"vleft{column} left{column} 0 {level:g}",
-                  f"sleft{column} left{column} DOUT{column} R1 0 closer"]
-    for row in range(TILE):
+    for r in range(TILE):
         for column in range(TILE):
-            lines += [f"cq{row}_{column} xcell_{row}_{column}_q 0 1u",
-                      f"cqb{row}_{column} xcell_{row}_{column}_qb 0 1u"]
+            lines += [f"cq{r}_{column} xcell_{r}_{column}_q 0 1u",
+                      f"cqb{r}_{column} xcell_{r}_{column}_qb 0 1u"]
     for column in range(TILE):
         lines += [f"cdin{column} DIN{column} 0 {PIN_FF['din']}f",
-                  f"sread{column} xcell_0_{column}_q DOUT{column} R0 0 closer"]
-    for row in range(TILE):
+                  f"sread{column} xcell_{row}_{column}_q DOUT{column} R{row} 0 closer"]
+        if before is not None:
+            kicker = f"R{before}" if libchar.word(1)[column] else f"RB{before}"
+            lines += [f"sbefore{column} xcell_{before}_{column}_q DOUT{column} R{before} 0 "
+                      "closer",
+                      f"ckick{column} {kicker} DOUT{column} {KICK_FF}f"]
+    for r in range(TILE):
         for pin in ("w", "wb", "r", "rb"):
-            lines.append(f"c{pin}{row} {pin.upper()}{row} 0 {PIN_FF[pin]}f")
+            lines.append(f"c{pin}{r} {pin.upper()}{r} 0 {PIN_FF[pin]}f")
     lines += [f"rsupply VDD VSS {SUPPLY_OHMS:g}", ".ends"]
     path.write_text("* stand-in for the 8x8 tile\n" + "\n".join(lines) + "\n")
     return path
+
+
+def kicked(load_ff, bit, vdd=SUPPLY):
+    """Start level in V, and delay and transition in ns, of an RC read of
+    bit from the level that the kick of the read before leaves."""
+    load = (load_ff + KICK_FF) * 1e-15
+    share = KICK_FF * 1e-15 / load
+    left = -vdd * share if bit else vdd * (1 + share)
+    target = vdd if bit else 0.0
+    tau = RON * load * 1e9
+    return left, tau * math.log((target - left) / (target - vdd / 2)), tau * math.log(9)
 
 
 def test_read_delay_and_transition_against_hand(tmp_path):
@@ -320,21 +350,19 @@ def test_read_delay_and_transition_against_hand(tmp_path):
 
 
 def test_a_read_is_timed_from_the_level_that_the_read_before_left(tmp_path):
-    """Row 1 is read first and leaves DOUT past the rail that it reads,
-    as the kick of R falling does, and row 0's read starts from there."""
-    left = {0: -0.15, 1: SUPPLY + 0.05}
-    netlist = _stand_in(tmp_path / "stand_in.spice", left)
+    """Row 1 is read first, and the kick of its R falling leaves DOUT past
+    the rail that it read, where row 0's read starts."""
+    netlist = _stand_in(tmp_path / "stand_in.spice", row=0, before=1)
     job = libchar.Corner(TT, netlist, tmp_path / "runs")
     loads = {0: 20, 1: 50}
     figures = job._run("read", libchar.read_deck({0: 1, 1: 0}, loads, SUPPLY, row=0,
                                                  before=1))
     for column, load in loads.items():
-        tau = RON * load * 1e-15
-        target = SUPPLY if column == 0 else 0.0
-        assert figures[f"left{column}"] == pytest.approx(left[column], abs=0.005)
-        delay = tau * math.log((target - left[column]) / (target - SUPPLY / 2))
-        assert figures[f"delay{column}"] == pytest.approx(delay, rel=0.02)
-        assert figures[f"slew{column}"] == pytest.approx(tau * math.log(9), rel=0.02)
+        left, delay, transition = kicked(load, 1 - column)
+        assert figures[f"left{column}"] == pytest.approx(left, abs=0.003)
+        assert figures[f"delay{column}"] == pytest.approx(delay * 1e-9, rel=0.02)
+        assert figures[f"slew{column}"] == pytest.approx(transition * 1e-9, rel=0.02)
+    libchar.settled(figures, {0: 1, 1: 0}, SUPPLY, "stand-in")
 
 
 def test_a_read_deck_needs_two_rows_and_a_value_for_each_load():

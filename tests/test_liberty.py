@@ -13,6 +13,8 @@ import yaml
 
 from alybitsizer import cli, libchar, libcheck, liberty
 
+from test_libchar import KICK_FF, RON, _stand_in, kicked
+
 ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "views" / "lef" / "sram10t_8x8.lef"
 
@@ -190,28 +192,18 @@ def test_thirty_percent_short_leaves_less_time_either_side_of_zero(value, short)
 
 def test_check_points_need_a_grid_point_and_a_span():
     with pytest.raises(libcheck.CheckError):
-        libcheck.read_runs({"loads_pf": [0.005, 0.02]})
+        libcheck.check_loads({"loads_pf": [0.005, 0.02]})
     with pytest.raises(libcheck.CheckError):
-        libcheck.read_runs({"loads_pf": [0.006, 0.05, 0.1]})
-    runs = libcheck.read_runs({"loads_pf": [0.005, 0.05, 0.1]})
+        libcheck.check_loads({"loads_pf": [0.006, 0.05, 0.1]})
+    libcheck.check_loads({"loads_pf": [0.005, 0.05, 0.1]})
     # Both bits at the least load, a grid point and a point between two,
     # each on a column whose neighbours carry its load
     seen = set()
-    for run in runs:
-        for column in libcheck.judged(run):
+    for run in libcheck.READ_RUNS:
+        for column in libchar.judged(run):
             seen.add((run[column], libchar.word(1)[column]))
     assert seen == {(load, bit) for load in (libcheck.LEAST_PF, libcheck.GRID_PF,
                                               libcheck.BETWEEN_PF) for bit in (0, 1)}
-
-
-@pytest.mark.parametrize("loads, columns", [
-    ({column: 5 for column in range(8)}, [1, 2, 3, 4, 5, 6]),
-    ({column: 5 if column < 4 else 7 for column in range(8)}, [1, 2, 5, 6]),
-    ({column: 7 if column < 4 else 5 for column in range(8)}, [1, 2, 5, 6]),
-    ({column: column for column in range(8)}, []),
-])
-def test_a_column_is_judged_only_between_two_of_its_own_load(loads, columns):
-    assert libcheck.judged(loads) == columns
 
 
 # ---------------------------------------------------------------------------
@@ -292,76 +284,41 @@ def test_the_swapped_tables_differ_past_the_bound_where_the_fault_is_checked():
 # ---------------------------------------------------------------------------
 # The check's read against hand figures, on a stand-in for the tile
 # ---------------------------------------------------------------------------
-# Each DOUT is joined to the Q of row 5 while R5 is past half of vdd and to
-# the Q of row 4 while R4 is, each through a switch of RON. A capacitor of
-# KICK_FF from R4 (columns read as 1) or RB4 (columns read as 0) moves DOUT
-# away from the bit to come when row 4's read ends, as MNR's channel charge
-# does.
-
-RON = 100e3
-KICK_FF = 0.7
-
-
-def _kick_stand_in(path):
-    from alybitsizer.layout.array import TILE, array_ports
-    word = libchar.word(1)
-    lines = [f".subckt sram10t_8x8 {' '.join(array_ports(TILE, TILE))}",
-             f".model closer sw vt=0.6 vh=0 ron={RON:g} roff=1e15"]
-    for row in range(TILE):
-        for column in range(TILE):
-            lines += [f"cq{row}_{column} xcell_{row}_{column}_q 0 1u",
-                      f"cqb{row}_{column} xcell_{row}_{column}_qb 0 1u"]
-    for column in range(TILE):
-        kicker = "R4" if word[column] else "RB4"
-        lines += [f"sread{column} xcell_5_{column}_q DOUT{column} R5 0 closer",
-                  f"sbefore{column} xcell_4_{column}_q DOUT{column} R4 0 closer",
-                  f"ckick{column} {kicker} DOUT{column} {KICK_FF}f"]
-    lines += ["rsupply VDD VSS 1e9", ".ends"]
-    path.write_text("* stand-in for the 8x8 tile\n" + "\n".join(lines) + "\n")
-    return path
-
-
-def _hand(load_pf, bit, vdd=1.2):
-    """Delay and transition in ns of an RC read from the kicked level."""
-    load = load_pf * 1e-12 + KICK_FF * 1e-15
-    share = KICK_FF * 1e-15 / load
-    left = -vdd * share if bit else vdd * (1 + share)
-    target = vdd if bit else 0.0
-    tau = RON * load * 1e9
-    return tau * math.log((target - left) / (target - vdd / 2)), tau * math.log(9)
-
 
 def _hand_figures(scale=1.0):
     loads = [0.005, 0.05, 0.1]
-    read = {edge: {"delay_ns": [_hand(load, bit)[0] * scale for load in loads],
-                   "transition_ns": [_hand(load, bit)[1] for load in loads]}
+    read = {edge: {"delay_ns": [kicked(load * 1000, bit)[1] * scale for load in loads],
+                   "transition_ns": [kicked(load * 1000, bit)[2] for load in loads]}
             for edge, bit in (("rise", 1), ("fall", 0))}
     return {"loads_pf": loads, "read": read}
 
 
-def test_the_check_reads_from_the_kicked_level_against_hand(tmp_path):
+def _check_job(tmp_path):
     from alybitsizer import batch
-    assert shutil.which("ngspice")
     corner = batch.Corner("tt", "tt", 27, 1.2)
-    job = libchar.Corner(corner, _kick_stand_in(tmp_path / "stand_in.spice"), tmp_path)
+    netlist = _stand_in(tmp_path / "stand_in.spice", libcheck.READ_ROW, libcheck.BEFORE_ROW)
+    return corner, libchar.Corner(corner, netlist, tmp_path)
+
+
+def test_the_check_reads_from_the_kicked_level_against_hand(tmp_path):
+    assert shutil.which("ngspice")
+    corner, job = _check_job(tmp_path)
     figures = _hand_figures()
-    items = [item for run in libcheck.read_runs(figures)
+    items = [item for run in libcheck.READ_RUNS
              for item in libcheck._read(corner, figures, job, run)]
     assert len(items) == 12
     assert all(item.passed for item in items), [item.line() for item in items if not item.passed]
     # The hand delay of a read from the rail is 14% short of the kicked one
     # into 5 fF, past the check's 5%
-    preset = math.log(2) * RON * (0.005e-12 + KICK_FF * 1e-15) * 1e9
+    preset = math.log(2) * RON * (5 + KICK_FF) * 1e-15 * 1e9
     rise = next(item for item in items if item.name == "read rise delay at 5 fF")
     assert not libcheck.within(preset, rise.simulated)
 
 
 def test_the_check_fails_a_read_table_ten_percent_fast(tmp_path):
-    from alybitsizer import batch
-    corner = batch.Corner("tt", "tt", 27, 1.2)
-    job = libchar.Corner(corner, _kick_stand_in(tmp_path / "stand_in.spice"), tmp_path)
+    corner, job = _check_job(tmp_path)
     figures = _hand_figures(scale=0.9)
-    items = libcheck._read(corner, figures, job, libcheck.read_runs(figures)[0])
+    items = libcheck._read(corner, figures, job, libcheck.READ_RUNS[0])
     delays = [item for item in items if "delay" in item.name]
     assert delays and not any(item.passed for item in delays)
     assert all(item.passed for item in items if "transition" in item.name)

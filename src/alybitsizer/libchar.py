@@ -101,12 +101,13 @@ def _state(stored, vdd, douts=None):
     return lines
 
 
-def din_edge(kind, bit):
-    """Edge of DIN that a setup or hold constrains when bit is written: a
-    setup is of the edge to the bit, a hold of the edge away from it."""
-    if kind not in ("setup", "hold") or bit not in (0, 1):
-        raise CharError(f"{kind} of a {bit}: no DIN edge")
-    return "rise" if (bit == 1) == (kind == "setup") else "fall"
+def edge_of(kind, bit):
+    """Name of a constraint's value when bit is written: the DIN edge that
+    a setup (to the bit) or hold (away from it) constrains, as in Liberty,
+    and the bit itself for a width."""
+    if kind not in ("setup", "hold", "width") or bit not in (0, 1):
+        raise CharError(f"{kind} of a {bit}: no edge")
+    return "rise" if (bit == 1) == (kind != "hold") else "fall"
 
 
 def _q(row, column):
@@ -229,7 +230,7 @@ def verify_deck(kind, values, vdd):
     return text, cells
 
 
-def read_deck(value, loads, vdd, row=READ_ROW, before=None, stop=None, first=None):
+def read_deck(value, loads, vdd, row=READ_ROW, before=None):
     """Row row holds value in each column that loads names (a bit, or a
     map of column to bit), and every other row its complement. Row before
     is read first, for first ns from R rising, and R of row row rises
@@ -241,7 +242,7 @@ def read_deck(value, loads, vdd, row=READ_ROW, before=None, stop=None, first=Non
     before = (row + 1) % TILE if before is None else before
     if before == row or before not in range(TILE) or row not in range(TILE):
         raise CharError(f"rows {before} and {row}: a read needs two rows of the tile")
-    first = first or first_read(max(loads.values()))
+    first = first_read(max(loads.values()))
     start = 1.0 + first + READ_GAP
     stored = [[values.get(column, 0) if r == row else 1 - values.get(column, 0)
                for column in range(TILE)] for r in range(TILE)]
@@ -257,7 +258,7 @@ def read_deck(value, loads, vdd, row=READ_ROW, before=None, stop=None, first=Non
     # DOUT starts at the rail that the read of row before drives it to
     lines += _state(stored, vdd, {column: 1 - bit for column, bit in values.items()})
     # A read of a 1 into 250 fF reaches 90% in about 150 ns at ss_cold
-    stop = stop or start + 1.2 * max(loads.values()) + 40
+    stop = start + 1.2 * max(loads.values()) + 40
     # A coarser step puts the 10% to 90% time of a fast edge 2% out
     lines += [OPTIONS, ".control", f"tran 0.01n {stop:.1f}n 0 0.1n"]
     after = start - EDGE
@@ -281,19 +282,33 @@ def word(bit):
     return {column: bit if column % 2 == 0 else 1 - bit for column in range(TILE)}
 
 
-def slowest(figures, values, vdd, where):
+def judged(loads):
+    """Columns whose two neighbours carry the same load as they do."""
+    return [column for column in range(1, TILE - 1)
+            if loads[column - 1] == loads[column] == loads[column + 1]]
+
+
+def settled(figures, values, vdd, where):
+    """Fails unless every DOUT was at its rail when the read before ended."""
+    for column, bit in values.items():
+        name = f"held{column}"
+        if name not in figures:
+            raise CharError(f"{where}: no {name}")
+        if abs(figures[name] - vdd * (1 - bit)) > SETTLED * vdd:
+            raise CharError(f"{where}: DOUT{column} at {figures[name]:.4f} V, not yet at its "
+                            f"rail when the read before ended")
+
+
+def slowest(figures, values, where):
     """Delay, transition and start level of the slowest column of each
-    edge, in ns and V, after checking that the read before had settled."""
+    edge, in ns and V."""
     found = {}
     for column, bit in values.items():
-        names = [f"{name}{column}" for name in ("delay", "slew", "left", "held")]
+        names = [f"{name}{column}" for name in ("delay", "slew", "left")]
         missing = [name for name in names if name not in figures]
         if missing:
             raise CharError(f"{where}: no {', '.join(missing)}")
-        delay, slew, left, held = (figures[name] for name in names)
-        if abs(held - vdd * (1 - bit)) > SETTLED * vdd:
-            raise CharError(f"{where}: DOUT{column} at {held:.4f} V, not yet at its rail "
-                            f"when the read before ended")
+        delay, slew, left = (figures[name] for name in names)
         edge = "rise" if bit else "fall"
         if edge not in found or delay * 1e9 > found[edge][0]:
             found[edge] = (delay * 1e9, slew * 1e9, left)
@@ -416,14 +431,6 @@ def boundary(results):
     return least
 
 
-def edge_of(kind, bit):
-    """Name of a constraint's value: the DIN edge for setup and hold, the
-    bit written for a width."""
-    if kind == "width":
-        return "rise" if bit else "fall"
-    return din_edge(kind, bit)
-
-
 def judge_write(search, offsets, found):
     """(offset, passed) pairs of each edge. Even columns write a 1."""
     results = {"rise": [], "fall": []}
@@ -456,13 +463,18 @@ class Corner:
             raise CharError(f"{self.corner.name} {name}: {error}") from None
         return figures_of(log)
 
-    def read(self, load):
-        """The slowest column of each edge at one load, every column
-        loaded alike."""
+    def read(self, loads, row=READ_ROW, before=None):
+        """The slowest column of each edge at each load of loads (fF by
+        column), of the columns between two of their own load."""
         values = word(1)
-        loads = dict.fromkeys(values, load)
-        figures = self._run(f"read_{load:g}ff", read_deck(values, loads, self.corner.vdd))
-        return slowest(figures, values, self.corner.vdd, f"{self.corner.name} read at {load} fF")
+        label = "_".join(f"{load:g}" for load in sorted(set(loads.values())))
+        figures = self._run(f"read_{label}ff", read_deck(values, loads, self.corner.vdd, row,
+                                                         before))
+        where = f"{self.corner.name} read of row {row}"
+        settled(figures, values, self.corner.vdd, where)
+        return {load: slowest(figures, {column: values[column] for column in judged(loads)
+                                        if loads[column] == load}, f"{where} at {load:g} fF")
+                for load in sorted(set(loads.values()))}
 
     def constraint(self, search):
         """Least passing offset of each edge: a coarse grid, a fine grid
@@ -570,7 +582,7 @@ def _task(arguments):
     job = Corner(corner, netlist, folder)
     if task.startswith("read_"):
         load = int(task.removeprefix("read_"))
-        found = {"read_points": {load: job.read(load)}}
+        found = {"read_points": job.read(dict.fromkeys(range(TILE), load))}
     elif task == "gap":
         found = {"gap": job.gap()}
     elif task == "static":
@@ -596,7 +608,7 @@ def characterise_all(corners, netlist, folder, jobs=1):
     results = {corner.name: {"process": corner.process, "temp": corner.temp,
                              "vdd": corner.vdd,
                              "loads_pf": [load / 1000 for load in LOADS_FF],
-                             "runs": 0, "cpu_seconds": 0.0}
+                             "runs": 0, "cpu_seconds": 0.0, "read": None}
                for corner in corners}
     work = [(corner, task, netlist, Path(folder) / corner.name)
             for task in TASKS for corner in corners]
@@ -611,10 +623,8 @@ def characterise_all(corners, netlist, folder, jobs=1):
         results[name].update(found)
         results[name]["runs"] += runs
         results[name]["cpu_seconds"] = round(results[name]["cpu_seconds"] + seconds, 1)
-    order = ("process", "temp", "vdd", "loads_pf", "runs", "cpu_seconds", "read")
     for name, result in results.items():
         result["read"] = read_table(points[name])
-        results[name] = {**{key: result[key] for key in order}, **result}
     return results
 
 

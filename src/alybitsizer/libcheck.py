@@ -18,9 +18,9 @@ from alybitsizer.layout.array import TILE
 # in one run, and at a grid point (columns 0 to 3) and a point between two
 # (columns 4 to 7) in another. Only a column whose neighbours carry its own
 # load is judged, as in the characterisation. Pin charge is taken on
-# column 3 and row 4. Delays and
-# transitions must agree within 5% or 2 ps, charge and leakage within a
-# factor of 1.35, as signoff's arcs check asks of them.
+# column 3 and row 4. Delays and transitions must agree within 5% or 2 ps,
+# charge and leakage within a factor of 1.35, as signoff's arcs check asks
+# of them.
 
 READ_ROW      = 5
 BEFORE_ROW    = 4
@@ -33,6 +33,11 @@ FACTOR        = 1.35
 SHORT         = 0.3
 PIN_COLUMN    = 3
 PIN_ROW       = 4
+
+# Load in pF of each column, for each read run
+READ_RUNS     = (dict.fromkeys(range(TILE), LEAST_PF),
+                 {column: GRID_PF if column < TILE // 2 else BETWEEN_PF
+                  for column in range(TILE)})
 
 
 class CheckError(RuntimeError):
@@ -78,20 +83,11 @@ def short_of(value):
 # Decks of the check
 # ---------------------------------------------------------------------------
 
-def read_runs(figures):
-    """Load in pF of each column, for each read run."""
+def check_loads(figures):
     grid = figures["loads_pf"]
     if not grid[0] <= LEAST_PF <= BETWEEN_PF <= grid[-1] or GRID_PF not in grid:
         raise CheckError(f"the Liberty's loads {grid} do not hold {GRID_PF} pF and span "
                          f"{LEAST_PF} to {BETWEEN_PF} pF")
-    return (dict.fromkeys(range(TILE), LEAST_PF),
-            {column: GRID_PF if column < TILE // 2 else BETWEEN_PF for column in range(TILE)})
-
-
-def judged(loads):
-    """Columns whose two neighbours carry the same load as they do."""
-    return [column for column in range(1, TILE - 1)
-            if loads[column - 1] == loads[column] == loads[column + 1]]
 
 
 def constraint_deck(figures, vdd):
@@ -110,7 +106,7 @@ def constraint_deck(figures, vdd):
     for column in range(TILE):
         new = 1 - column % 2
         kind = "setup" if column < 4 else "hold"
-        edge = libchar.din_edge(kind, new)
+        edge = libchar.edge_of(kind, new)
         published = figures[kind][edge]
         offset = published if column % 4 < 2 else short_of(published)
         plan[(0, column)] = (kind, edge, offset, offset == published, new)
@@ -150,9 +146,9 @@ def check_corner(corner, lib_path, netlist, folder, parts=PARTS, runs=None):
     job = libchar.Corner(corner, netlist, folder)
     items = []
     if "read" in parts:
-        every = read_runs(figures)
-        for index in range(len(every)) if runs is None else runs:
-            items += _read(corner, figures, job, every[index])
+        check_loads(figures)
+        for index in range(len(READ_RUNS)) if runs is None else runs:
+            items += _read(corner, figures, job, READ_RUNS[index])
     if "constraints" in parts:
         items += _constraints(corner, figures, job)
     if "static" in parts:
@@ -162,24 +158,15 @@ def check_corner(corner, lib_path, netlist, folder, parts=PARTS, runs=None):
 
 def _read(corner, figures, job, run):
     items = []
-    values = libchar.word(1)
-    loads = {column: load * 1000 for column, load in run.items()}
-    deck = libchar.read_deck(values, loads, corner.vdd, row=READ_ROW, before=BEFORE_ROW)
-    name = "_".join(f"{load:g}" for load in sorted(set(loads.values())))
-    figures_run = job._run(f"read_{name}ff", deck)
-    for load in sorted(set(run.values())):
-        columns = [column for column in judged(run) if run[column] == load]
-        where = f"{corner.name} read at {load * 1000:g} fF"
-        try:
-            found = libchar.slowest(figures_run, {column: values[column] for column in columns},
-                                    corner.vdd, where)
-        except libchar.CharError as error:
-            raise CheckError(str(error)) from None
-        for edge, (delay, transition, _) in found.items():
+    found = job.read({column: load * 1000 for column, load in run.items()}, READ_ROW,
+                     BEFORE_ROW)
+    for load_ff, edges in found.items():
+        load = load_ff / 1000
+        for edge, (delay, transition, _) in edges.items():
             for key, simulated in (("delay_ns", delay), ("transition_ns", transition)):
                 published = liberty.interpolate(figures["loads_pf"],
                                                 figures["read"][edge][key], load)
-                label = f"read {edge} {key.split('_')[0]} at {load * 1000:g} fF"
+                label = f"read {edge} {key.split('_')[0]} at {load_ff:g} fF"
                 items.append(Item(corner.name, label, published, simulated,
                                   within(published, simulated), "ns"))
     return items
@@ -242,13 +229,10 @@ def run(corners, libs, netlist, folder, jobs=1, parts=PARTS):
         raise CheckError(f"no part {', '.join(unknown) or 'given'}; parts: {', '.join(PARTS)}")
     # Each read run and each other part of each corner is a job of its
     # own, so that the runs share the cores evenly
-    work = []
-    for corner in corners:
-        for part in (part for part in PARTS if part in parts):
-            runs = [(index,) for index in range(len(read_runs(liberty.read(libs[corner.name]))))] \
-                if part == "read" else [None]
-            work += [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,),
-                      indices) for indices in runs]
+    work = [(corner, libs[corner.name], netlist, Path(folder) / corner.name, (part,), runs)
+            for corner in corners for part in PARTS if part in parts
+            for runs in ([(index,) for index in range(len(READ_RUNS))] if part == "read"
+                         else [None])]
     if jobs <= 1:
         results = [check_corner(*arguments) for arguments in work]
     else:
