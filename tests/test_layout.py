@@ -11,6 +11,7 @@ from alybitsizer import cli, sizes
 from alybitsizer.layout import array, generate, lef, sram10t
 from alybitsizer.layout.layers import LAYERS
 from conftest import COMMITTED_SIZES, VALID_DEVICES
+from test_implants import implant_misses
 
 PORT_LAYERS = {
     "DIN": "met2_label", "DOUT": "met2_label",
@@ -224,6 +225,7 @@ def test_every_candidate_of_the_search_space_is_planned_and_drawn():
         box = layout.cell("sram10t").dbbox()
         assert box.width() == pytest.approx(plan.width, abs=1e-6)
         assert box.height() == pytest.approx(plan.height, abs=1e-6)
+        assert implant_misses(layout, layout.cell("sram10t")) == []
 
 
 def test_longest_and_shortest_read_nfet_are_planned():
@@ -235,14 +237,14 @@ def test_longest_and_shortest_read_nfet_are_planned():
         assert abs(vss - drain) >= sram10t.STRAP_CLEAR - 1e-9
 
 
-# Shapes of these layers either touch a cell edge, and join the mirrored
-# copy's, or keep half their spacing rule and half the seam margin from it.
+# Shapes of these layers keep half their spacing rule and half the seam
+# margin from the mirrored copy's.
 SEAM_LAYERS = {"tap": "difftap.3", "licon": "licon.2", "mcon": "ct.2", "via1": "via.2",
                "via2": "via2.2"}
 
 
 @pytest.mark.parametrize("table", ["committed", "valid"])
-def test_same_net_shapes_at_the_seams_are_shared_or_keep_margin(table):
+def test_same_net_shapes_at_the_seams_keep_margin(table):
     from alybitsizer.layout.rules import rule
     devices = sizes.load(COMMITTED_SIZES).devices if table == "committed" else _devices(VALID_DEVICES)
     layout, plan = sram10t.build(devices)
@@ -253,8 +255,7 @@ def test_same_net_shapes_at_the_seams_are_shared_or_keep_margin(table):
         for shape in cell.shapes(index).each():
             box = shape.dbbox()
             for distance in (box.left, box.bottom, plan.width - box.right, plan.height - box.top):
-                shared = name == "tap" and distance < 1e-6
-                assert shared or distance >= keep, (name, str(box))
+                assert distance >= keep, (name, str(box))
 
 
 def test_bands_and_parts_add_up_to_the_cell():

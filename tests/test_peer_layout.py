@@ -27,7 +27,7 @@ SEAM_RULES = {
 
 # Digest of every box of sram10t drawn from VALID_DEVICES. It changes only
 # when the 10T drawing itself changes, and must then be taken again on purpose.
-SRAM10T_DIGEST = "11f5efef114b523e"
+SRAM10T_DIGEST = "90e8e37ab9431811"
 
 
 def _devices(table, cell):
@@ -107,7 +107,8 @@ def test_peer_shapes_meet_mirrored_copies_shared_or_with_margin(table):
                     shared.add((name, edge))
                 else:
                     assert 2 * gap >= round((rule(rule_name) + sram6t.SEAM_MARGIN) * 1000), (name, edge)
-    assert {("tap", "VSS"), ("li", "VSS"), ("met1", "VSS"), ("met1", "VDD")} <= shared
+    assert {("li", "VSS"), ("met1", "VSS"), ("met1", "VDD")} <= shared
+    assert not {("tap", edge) for edge in ("VSS", "VDD", "left", "right")} & shared
 
 
 def test_lone_peer_keeps_its_own_taps():

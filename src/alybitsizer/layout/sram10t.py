@@ -69,6 +69,11 @@ SEAM_MARGIN = 0.02
 SEAM_MCON = rule("ct.2") / 2 + SEAM_MARGIN + HALF
 SEAM_VIA = rule("via.2") / 2 + SEAM_MARGIN + VIA1_HALF
 SEAM_LICON = rule("licon.2") / 2 + SEAM_MARGIN + HALF
+
+# The p-tap ends this far inside the VSS and side edges, so that the psdm
+# drawn to the edge encloses it in a lone cell and at the edge of an array
+# (psd.5a), and mirrored copies keep difftap.3 and the margin apart.
+TAP_P_EDGE = max(rule("nsd.enc"), (ISLAND_GAP + SEAM_MARGIN) / 2)
 RAIL_WIDE = max(SEAM_MCON + HALF + rule("m1.4"), SEAM_VIA + VIA1_HALF + rule("via.4a"))
 STRIP_WIDE = SEAM_VIA + VIA1_HALF + rule("m2.4")
 SEAM_PAD = max(RAIL + M1_SPACE + LAND_Y,
@@ -296,7 +301,7 @@ class Plan:
         return snap(max(s6 + END_EXT + EDGE_PDIFF,
                         tracks["DOUT"] + M2_VIA1_X + M2_SPACE + STRIP,
                         tracks["DOUT_LOW"] + TRACK_HALF + M2_SPACE + STRIP_WIDE,
-                        tap_left + TAP_MIN,
+                        tap_left + TAP_MIN + TAP_P_EDGE,
                         tap_left + HALF + SEAM_MCON), 0.01)
 
     def _stack_places(self, width):
@@ -383,7 +388,7 @@ class Plan:
         # on the p-tap's, and the tap's mcons keep clear of that one.
         vss = self.contacts[1]
         pitch = LICON + rule("ct.2")
-        self.tap_p = (self.tap_p_left, 0.0, width, self.mnr_top)
+        self.tap_p = (self.tap_p_left, TAP_P_EDGE, round(width - TAP_P_EDGE, 6), self.mnr_top)
         self.vss_mcon = vss + HALF < self.tap_p_left
         self.mcons_p = [x for x in _positions(self.tap_p_left + HALF, width - SEAM_MCON, pitch)
                         if not self.vss_mcon or abs(x - vss) >= pitch - 1e-9]
@@ -704,7 +709,7 @@ def draw(plan, canvas):
     # -----------------------------------------------------------------------
     _tap(canvas, tap_p)
     _tap(canvas, tap_n)
-    canvas.box("li", tap_p[0], 0, tap_p[2], tap_p[3])
+    canvas.box("li", tap_p[0], 0, width, tap_p[3])
     canvas.box("li", tap_n[0], tap_n[1], tap_n[2], height - SEAM_MCON + HALF)
     for x in plan.mcons_p:
         _mcon(canvas, x, SEAM_MCON)
@@ -763,19 +768,17 @@ def draw(plan, canvas):
 
 
 def _tap(canvas, box):
-    """Tap with a grid of licons, each kept clear of a mirrored copy's."""
+    """Tap with a grid of licons."""
     x0, y0, x1, y1 = box
     canvas.box("tap", x0, y0, x1, y1)
-    xs = _positions(x0 + TAP_ENCLOSURE + HALF, x1 - max(TAP_ENCLOSURE, SEAM_LICON - HALF) - HALF,
-                    2 * LICON)
+    xs = _positions(x0 + TAP_ENCLOSURE + HALF, x1 - TAP_ENCLOSURE - HALF, 2 * LICON)
     if not xs:
         xs = [snap((x0 + x1) / 2)]
     height = y1 - y0
     if height < LICON + 2 * TAP_ENCLOSURE:
         ys = [snap((y0 + y1) / 2 - HALF) + HALF]
     else:
-        ys = _positions(max(y0 + TAP_ENCLOSURE + HALF, SEAM_LICON if y0 == 0 else 0.0),
-                        y1 - TAP_ENCLOSURE - HALF, 2 * LICON)
+        ys = _positions(y0 + TAP_ENCLOSURE + HALF, y1 - TAP_ENCLOSURE - HALF, 2 * LICON)
     for x in xs:
         for y in ys:
             canvas.box("licon", x - HALF, y - HALF, x + HALF, y + HALF)

@@ -15,8 +15,8 @@ from .sram10t import (
     END_EXT, GATE_CLEAR, HALF, ISLAND_GAP,
     LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
-    SEAM_LICON, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
-    TAP_N_EDGE, TAP_N_HEIGHT, TRACK_HALF, island_lvtn, lvtn_joins, place_pfet_row,
+    SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
+    TAP_N_EDGE, TAP_P_EDGE, TAP_N_HEIGHT, TRACK_HALF, island_lvtn, lvtn_joins, place_pfet_row,
     PlanError, _is_lvt, _island, _row_lvtn, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
 )
@@ -38,7 +38,7 @@ SEAM_GATE = max(RAIL + M1_SPACE + MCON_Y,
                 LI_LONG + rule("li.3") / 2)
 
 PAD_OVER_PDIFF = max(PAD_TO_PDIFF, LI_LONG + rule("li.3"))  # pad li clear of the pfet contacts
-TAP_P_MIN = 2 * SEAM_LICON                                  # p-tap with its licons centred
+TAP_P_MIN = TAP_P_EDGE + TAP_N_HEIGHT                       # top of a p-tap one licon high
 WORD_RISE = RAIL_WIDE + M1_SPACE                            # word line over the wide VSS rail
 WIRE = rule("m1.1")
 MCON_PITCH = LICON + rule("ct.2")
@@ -163,8 +163,8 @@ class Plan:
         width, height = self.width, self.height
         c0, c1, c3 = self.gates[0], self.gates[1], self.gates[3]
 
-        # p-tap between the word-line pads, shared across the VSS edge
-        self.tap_p = (snap(c0 + self._tap_clear(0, LI_LONG)), 0.0,
+        # p-tap between the word-line pads, inside the VSS edge
+        self.tap_p = (snap(c0 + self._tap_clear(0, LI_LONG)), TAP_P_EDGE,
                       _floor(c3 - self._tap_clear(3, LI_LONG)), round(self.n_bottom - ISLAND_GAP, 6))
         land = MCON_X + M1_SPACE + MCON_X
         self.mcons_p = _positions(max(self.tap_p[0] + HALF, c0 + land),

@@ -18,7 +18,7 @@ The cell ports are listed in the following table, in the order of the subcircuit
 | R, RB | input | read select and its complement, horizontal met3 |
 | VDD, VSS | supply | 1.2 V and ground, met1 rails on the top and bottom edges and met2 on the side edges |
 
-The layout places MNR alone along the VSS edge, the other nfets in one row above it and the pfets in an N-well row, as described in "Floorplan of the 10T Cell", sections 1 to 3. The cell has its own p-tap and n-tap, so a lone cell is tied, and the cell is clean when mirrored about any edge. The p-tap touches the VSS and side edges, so mirrored copies share it, and every other same-net shape that faces a mirrored copy keeps at least 0.02 um over its spacing rule. The storage nodes carry the labels Q, QB and X for probing.
+The layout places MNR alone along the VSS edge, the other nfets in one row above it and the pfets in an N-well row, as described in "Floorplan of the 10T Cell", sections 1 to 3. The cell has its own p-tap and n-tap, so a lone cell is tied, and the cell is clean when mirrored about any edge. The p-tap ends 0.145 um inside the VSS and side edges, to which its psdm is drawn, so psdm encloses it by more than psd.5a (0.125 um) in a lone cell and at the edge of a tile, and every same-net shape that faces a mirrored copy is either shared or keeps at least 0.02 um over its spacing rule. The storage nodes carry the labels Q, QB and X for probing.
 
 The cell misses the stretch row cell_area_dense (at most 20 um2) by 0.08 um2. Its width is set by the pfet row, two diffusion islands with the 0.27 um gap between them and 0.18 um of N-well at each side edge of a lone cell. Its height is the sum of the nfet row (0.43 um), the pfet row (0.70 um), MNR (0.42 um) and four bands that rules alone set: 0.545 um below MNR for its gate contact, 0.78 um between MNR and the nfet row, where the gate contacts of inverter 1, MNH and MNW must keep poly.2 from the long gate of MNR, 0.595 um between the rows and 0.73 um above the pfet row for the n-tap and the gate contacts of the top band.
 
@@ -250,7 +250,7 @@ The models configuration (signoff/sram10t_8x8.toml) lets signoff judge the views
 
 ## 6. Sign-off
 
-The project needs the `signoff` command of the machine. It runs the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with R and C, netgen's LVS with device sizes, the benches on the extracted netlists and the planted faults of tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on signoff/pending with its reason, and such a commit is not signed off.
+The project needs the `signoff` command of the machine. It runs the kit's KLayout DRC deck and Magic's full rules, Magic's extraction with R and C, netgen's LVS with device sizes, the benches on the extracted netlists and the planted faults of tests/faults/. Its drc check passes a tap whose psdm ends at the tap's edge, so tests/test_implants.py measures the enclosure of every diffusion and tap by its implant (psd.5a and nsd.5a, 0.125 um) in both cells and the tile, and the fault tap_at_seam, which draws the p-taps to the cell edges, must fail that test. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands on signoff/pending with its reason, and such a commit is not signed off.
 
 The specification is locked in signoff/sram10t.limits.toml and signoff/sram10t_full.limits.toml, which are copies of the shared lock and are never edited here.
 

@@ -7,7 +7,7 @@ The cell is drawn in three device strips between the VSS edge (bottom) and the V
 | Band or strip | Holds | Height set by |
 |---|---|---|
 | Bottom band | VSS met1 rail, gate contact of MNR with its stack to the R met3 line | poly.2 to the mirrored copy's pad and licon.14 to the MNR diffusion (0.545 um) |
-| Read strip | MNR alone, its channel along x, Q contact at the left under the inverter-1 pad and DOUT contact to the right, p-tap at the right edge | width of MNR |
+| Read strip | MNR alone, its channel along x, Q contact at the left under the inverter-1 pad and DOUT contact to the right, p-tap at the right | width of MNR |
 | Lower band | gate contacts of inverter 1 (Q), MNH (WB) and MNW (W), WB met3 line over them | poly.8, poly.2 and licon.8a from the MNR gate below, licon.14 to the nfet row (0.78 um) |
 | Nfet row | MN1, MN2, MNH and MNW on one diffusion, QB, VSS, X, Q, DIN | widest nfet of the row |
 | Gap | gate contact of inverter 2 (QB), li straps of QB, X, Q and DIN between the rows, N-well edge, W met3 line | licon.14 below the pad and licon.9 with psdm above it (0.595 um) |
@@ -37,11 +37,11 @@ Four met3 lines run across the cell, 0.33 um wide (m3.1 is 0.30 um, and m3.4 add
 
 ## 3. Taps, rails and seams
 
-The cell keeps its own ties, so a lone cell is clean in Magic's full rules. The p-tap lies at the bottom right beyond the DOUT end of MNR and touches the VSS edge and the right edge, so mirrored copies share it. Where MNR is too short to hold its gate stack clear of the VSS column, the stack moves past its drain and the p-tap moves right. The n-tap lies at the top left beside the gate contacts of the top band, 0.18 um inside the edge (difftap.10 for a lone cell), so mirrored copies are 0.36 um apart against 0.27 um. The rails are 0.14 um inside the cell (0.28 um once mirrored) where gate stacks sit below them, and 0.315 um over the taps, at the VSS column and at the vias to the supply met2, where the mcons and via1s lie. The mcons of a rail are centred 0.20 um from the edge (0.23 um between mirrored copies against ct.2 0.19 um), and the supply via1s 0.18 um from the edge (0.21 um against via.2 0.17 um). VDD runs in met2 on the left edge, over the n-tap, and VSS on the right edge, over the p-tap, so both supply via1s sit on a wide part of their rail.
+The cell keeps its own ties, so a lone cell is clean in Magic's full rules. The p-tap lies at the bottom right beyond the DOUT end of MNR and ends 0.145 um inside the VSS edge and the right edge. Its psdm is drawn to both edges, so it encloses the tap by 0.145 um against psd.5a 0.125 um in a lone cell and at the edge of an array, and the taps of mirrored copies are 0.29 um apart against difftap.3 0.27 um. The li over the tap runs to both edges and joins the mirrored copy's. Where MNR is too short to hold its gate stack clear of the VSS column, the stack moves past its drain and the p-tap moves right. The n-tap lies at the top left beside the gate contacts of the top band, 0.18 um inside the edge (difftap.10 for a lone cell), so mirrored copies are 0.36 um apart against 0.27 um. The rails are 0.14 um inside the cell (0.28 um once mirrored) where gate stacks sit below them, and 0.315 um over the taps, at the VSS column and at the vias to the supply met2, where the mcons and via1s lie. The mcons of a rail are centred 0.20 um from the edge (0.23 um between mirrored copies against ct.2 0.19 um), and the supply via1s 0.18 um from the edge (0.21 um against via.2 0.17 um). VDD runs in met2 on the left edge, over the n-tap, and VSS on the right edge, over the p-tap, so both supply via1s sit on a wide part of their rail.
 
 The gap between the rows is 0.595 um, so low-threshold implant boxes of the two rows would lie 0.235 um apart against lvtn.1a 0.38 um. Where the boxes of both rows cover the same columns by at least 0.38 um they are joined across the gap, and otherwise the gap grows to 0.74 um.
 
-Every same-net spacing across a seam is therefore either shared or at least 0.02 um over its rule. The first cell had three such spacings exactly at their rules (tap 0.270, mcon 0.190 and via1 0.170 um).
+Every same-net spacing across a seam is therefore either shared or at least 0.02 um over its rule.
 
 ## 4. Size
 
@@ -66,4 +66,4 @@ The committed cell measures 4.78 by 4.20 um, 20.08 um2. Its band heights are giv
 | Island gap and MPR | 1.190 |
 | MPR to the VSS strip edge | 0.325 |
 
-The width is set by the diffusion of the pfet row: the two islands, the island gap of difftap.3 and the 0.18 um that a lone cell's N-well needs at each side. The met2 tracks right of MPW would need 4.765 um, and the read strip, with MNR 2.89 um long and the p-tap beyond it, 4.565 um. The height is the sum of the rows and of five bands that rules alone set, and the lower band, 0.78 um over the long gate of MNR, is the largest of them. The first floorplan gave 28.44 um2 for its own sizes, and the sizes committed here would measure 7.62 by 3.88 um, 29.57 um2, in it, because it laid MNR across the nfet row's width.
+The width is set by the diffusion of the pfet row: the two islands, the island gap of difftap.3 and the 0.18 um that a lone cell's N-well needs at each side. The met2 tracks right of MPW would need 4.765 um, and the read strip, with MNR 2.89 um long and the p-tap beyond it, 4.71 um. The height is the sum of the rows and of five bands that rules alone set, and the lower band, 0.78 um over the long gate of MNR, is the largest of them. The first floorplan gave 28.44 um2 for its own sizes, and the sizes committed here would measure 7.62 by 3.88 um, 29.57 um2, in it, because it laid MNR across the nfet row's width.

@@ -31,11 +31,11 @@ The WL line runs at the pads' height where the VSS rail is narrow, and it rises 
 
 ## 3. Taps, rails and seams
 
-The cell keeps its own ties, so a lone cell is clean in Magic's full rules. The p-tap lies between the word-line pads and touches the VSS edge, so copies mirrored about that edge share it, and its licons are centred 0.20 um from the edge (0.23 um between mirrored copies against licon.2 0.17 um). The n-tap lies right of the inverter-2 pad, 0.18 um inside the VDD edge and the right edge (difftap.10 for a lone cell), so mirrored copies are 0.36 um apart against 0.27 um. The rails are 0.14 um inside the cell and 0.315 um over the taps, where the mcons lie. The mcons are centred 0.20 um from the edge (0.23 um between mirrored copies against ct.2 0.19 um).
+The cell keeps its own ties, so a lone cell is clean in Magic's full rules. The p-tap lies between the word-line pads and ends 0.145 um inside the VSS edge, to which its psdm is drawn, so psdm encloses it by 0.145 um against psd.5a 0.125 um and the taps of copies mirrored about that edge are 0.29 um apart against difftap.3 0.27 um. Its li runs to the edge and joins the mirrored copy's. The tap is one licon high, and its licons are centred 0.275 um from the edge. The n-tap lies right of the inverter-2 pad, 0.18 um inside the VDD edge and the right edge (difftap.10 for a lone cell), so mirrored copies are 0.36 um apart against 0.27 um. The rails are 0.14 um inside the cell and 0.315 um over the taps, where the mcons lie. The mcons are centred 0.20 um from the edge (0.23 um between mirrored copies against ct.2 0.19 um).
 
 The bit-line diffusions end 0.145 um inside the side edges, so those of the next column lie 0.29 um away against difftap.3 0.27 um. A low-threshold box that reaches a bit-line end is drawn to the side edge, so that mirrored copies merge.
 
-Every spacing across a seam is therefore shared or at least 0.02 um over its rule. The first cell had its p-tap 0.270 um and its rail mcons 0.190 um from those of a mirrored copy, exactly at difftap.3 and ct.2.
+Every spacing across a seam is therefore shared or at least 0.02 um over its rule.
 
 The cell has no supply met2. In an array the VSS rails of different row pairs, and likewise the VDD rails, must be joined by the level above.
 
