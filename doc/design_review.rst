@@ -653,7 +653,7 @@ listed in the following table with the part that covers it.
        fine grid across the coarse boundary, and a run of all 64 cells at
        the value found, raised a fine step while a cell fails. Each load is
        read in a run of its own. The characterisation made 22 to 24 runs a
-       corner, 69 in all, 10288 s of one core.
+       corner, 69 in all, 25584 s of task time.
    * - V11
      - medium
      - The ss Liberty is not the slowest read, sf at -40 C is about 15%
@@ -716,7 +716,8 @@ The runs named in the following table cover the findings of section 6.
      - alybitsizer characterise-tile on the extracted tile at tt, ss_cold
        and ff_hot, 6 cores, its output committed as
        design/sram10t_8x8.timing.yaml.
-     - 69 ngspice runs, 10288 s of one core, 1753 s of wall time. No gap
+     - 69 ngspice runs, 25584 s of task time, 4364 s of wall time on 8
+       cores shared with signoff runs and the unit tests. No gap
        from 0.5 ns down to -1.0 ns lost a bit. The holds are negative at
        every corner, and every constraint was confirmed on all 64 cells.
    * - V3, V8, V12

@@ -287,7 +287,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R0) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB0) {
       direction : input;
@@ -304,7 +304,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R1) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB1) {
       direction : input;
@@ -321,7 +321,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R2) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB2) {
       direction : input;
@@ -338,7 +338,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R3) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB3) {
       direction : input;
@@ -355,7 +355,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R4) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB4) {
       direction : input;
@@ -372,7 +372,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R5) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB5) {
       direction : input;
@@ -389,7 +389,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R6) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB6) {
       direction : input;
@@ -406,7 +406,7 @@ library (sram10t_8x8_ff_hot) {
     }
     pin (R7) {
       direction : input;
-      capacitance : 0.06651;
+      capacitance : 0.0665;
     }
     pin (RB7) {
       direction : input;

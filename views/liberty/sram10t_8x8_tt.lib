@@ -179,9 +179,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -192,9 +192,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -205,9 +205,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -218,9 +218,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -231,9 +231,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -244,9 +244,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -257,9 +257,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }
@@ -270,9 +270,9 @@ library (sram10t_8x8_tt) {
         related_pin : "R0 R1 R2 R3 R4 R5 R6 R7";
         timing_type : three_state_enable;
         timing_sense : non_unate;
-        cell_rise (sram10t_8x8_load) { values ("4.271, 5.066, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
+        cell_rise (sram10t_8x8_load) { values ("4.271, 5.065, 6.656, 11.43, 19.38, 27.33, 35.28, 43.24"); }
         rise_transition (sram10t_8x8_load) { values ("8.011, 9.647, 12.92, 22.74, 39.1, 55.47, 71.84, 88.21"); }
-        cell_fall (sram10t_8x8_load) { values ("2.791, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
+        cell_fall (sram10t_8x8_load) { values ("2.79, 3.376, 4.545, 8.046, 13.87, 19.7, 25.53, 31.35"); }
         fall_transition (sram10t_8x8_load) { values ("5.772, 6.992, 9.435, 16.77, 28.99, 41.21, 53.44, 65.66"); }
       }
     }

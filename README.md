@@ -88,7 +88,7 @@ When no candidate of the hand stage meets every row, the sizer stops with an err
 
 The stretch row hold_leakage_hot (at most 1 nA at ff_hot) gives such an error once it is made binding. `alybitsizer study-leakage --sizes FILE --out FILE.md` runs the hand stage with that row binding, which ends in that error, and then runs three attempts derived from the sizes file on the schematic netlist in ngspice. The attempts put the standard pfet in MP1, MP2 and MPW, which each see the full supply in some hold state, first at the given W and L and then widened to 1.2 and 1.7 um. The section that it writes gives the leakage at ff_hot and tt, the worst write of each edge, the flips of read_no_flip at every corner, the worst hold SNM and the cell area of the layout plan for each attempt. `size --compare` appends the same section, for the sizes just written, to its comparison document as section 2, and `study-leakage --section N` appends it to an existing document. The attempts' sizes files are written beside the document. Section 2 of doc/sizing.md was appended so to the comparison of the committed run, in 971 s on 8 cores, of which the hand stage took 900 s (6820 candidates, when five generations gave no new one) and the 92 ngspice runs 71 s. With standard pfets the attempts leak 0.054 nA at ff_hot, but a write of a 1 takes 2.1 to 4.3 ns at the cold corners, and every candidate of the hand stage that meets read_snm_any_load, read_snm_mc_mean or write_time misses hold_leakage_hot, so the row is out of reach with the binding rows.
 
-`alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `make test`.
+`alybitsizer predict` (also part of `make`) prints each hand figure beside the same figure from the project's own bench deck run on the schematic, with the spec file's bench parameters, and beside the extracted figure of the last signoff run (build/signoff/sram10t/spec/values.csv), with the percent difference. A hold SNM prediction more than 15% from ngspice is printed as a miss. `alybitsizer predict --sizes design/sram6t.sizes.yaml` prints the peer's read SNM beside its peer_read bench and its other hand figures alone. The table below came from `alybitsizer predict` on the committed sizes after `signoff run signoff/sram10t.toml`, except the extracted read margins, which predict does not read and which come from the nominal read_disturb runs of that signoff run.
 
 | Row | Corner | Hand | Schematic | Extracted |
 |---|---|---:|---:|---:|
@@ -99,9 +99,9 @@ The stretch row hold_leakage_hot (at most 1 nA at ff_hot) gives such an error on
 | read_snm (mV) | ss_cold | 220.6 | 219.0 | 220.2 |
 | read_snm (mV) | ff_hot | 227.3 | 229.2 | 236.0 |
 | read_snm (mV) | sf_cold | 118.9 | 99.0 | 101.1 |
-| read margin (mV) | tt | 414.9 | 366.0 | 384.8 |
-| read margin (mV) | ss_cold | 462.5 | 357.5 | 374.1 |
-| read margin (mV) | ff_hot | 366.6 | 362.0 | 382.8 |
+| read margin (mV) | tt | 414.9 | 366.0 | 384.5 |
+| read margin (mV) | ss_cold | 462.5 | 357.5 | 373.8 |
+| read margin (mV) | ff_hot | 366.6 | 362.0 | 382.6 |
 | write_time (ns) | tt | 0.367 | 0.347 | 0.447 |
 | write_time (ns) | ss_cold | 0.507 | 0.437 | 0.576 |
 | write_time (ns) | ff_hot | 0.298 | 0.308 | 0.383 |
@@ -133,19 +133,19 @@ The minimum gap from W falling to R rising is 0.5 ns, both at 50%. The write ben
 
 The pattern bench is typed out by `alybitsizer pattern` (alybitsizer.pattern), which also plans the patterns and checks the plan. `make` writes it into build/benches, where signoff runs it, and the committed copy benches/pattern.sp is held to it by signoff's rebuilt check. A pattern writes all eight rows before it reads them, so only its first read follows a write at the least gap. Each walking pattern therefore writes last the row that it reads first, and eight walking patterns give every row such a read. The diagonal of ones visits shifts 0 to 3 and the diagonal of zeros shifts 4 to 7, so every pair of columns of the same parity differs in some row of some pattern, and the checkerboards cover the pairs of opposite parity. A checkerboard shifted by one column is its inverse, so the checkerboards run once. Each bit is sampled where R starts to fall and is counted as read only if a time point lies within 1 ps of its sample time, its own R is above 90% of vdd and the other R lines together are below 10% of vdd. The project's row pattern_bits_read holds the count to the plan's 640 bits.
 
-The drivers are behavioural sources whose edges are tanh steps of 0.1 ns from 10% to 90%, with a PWL marker that puts a breakpoint at the start of each write cycle, at the 50% points of every W edge and of every R rise, and at every sample. Between breakpoints the time step follows the circuit, up to 20 ns in the long reads. KLU is selected in the deck, because it factored the extracted tile about three times faster than ngspice's default solver. The reads last 150 ns, twice the slowest read of the seven corners (74.3 ns at sf_cold), and the project's row pattern_read_settle holds the slowest read to at most 100 ns. The pattern run of one corner took 746 to 818 s on one thread in the runs below, with every core of the machine busy.
+The drivers are behavioural sources whose edges are tanh steps of 0.1 ns from 10% to 90%, with a PWL marker that puts a breakpoint at the start of each write cycle, at the 50% points of every W edge and of every R rise, and at every sample. Between breakpoints the time step follows the circuit, up to 20 ns in the long reads. KLU is selected in the deck, because it factored the extracted tile about three times faster than ngspice's default solver. The reads last 150 ns, twice the slowest read of the seven corners (74.3 ns at sf_cold), and the project's row pattern_read_settle holds the slowest read to at most 100 ns. The pattern run of one corner took 1244 to 1269 s on one thread in the run below, with every core of the machine busy.
 
-The figures of the pattern run at each corner, from `make full`, are given in the following table. The CI run of section 6 gave the same figures at tt, ss_cold and ff_hot.
+The figures of the pattern run at each corner, from `make full` of 2026-12-27, are given in the following table. `signoff run signoff/sram10t.toml` of the same day gave the same figures at tt, ss_cold and ff_hot.
 
 | Corner | errors | bits_read | settle_ns (ns) | Run time (s) |
 |---|---:|---:|---:|---:|
-| tt | 0 | 640 | 27.3 | 787 |
-| ss_cold | 0 | 640 | 53.3 | 801 |
-| ff_hot | 0 | 640 | 18.5 | 792 |
-| sf_cold | 0 | 640 | 74.3 | 791 |
-| sf_hot | 0 | 640 | 26.3 | 794 |
-| fs_cold | 0 | 640 | 28.5 | 818 |
-| fs_hot | 0 | 640 | 23.1 | 809 |
+| tt | 0 | 640 | 26.1 | 1244 |
+| ss_cold | 0 | 640 | 53.3 | 1257 |
+| ff_hot | 0 | 640 | 18.5 | 1247 |
+| sf_cold | 0 | 640 | 74.3 | 1263 |
+| sf_hot | 0 | 640 | 27.0 | 1250 |
+| fs_cold | 0 | 640 | 28.5 | 1269 |
+| fs_hot | 0 | 640 | 23.1 | 1257 |
 
 The SNM is computed by alybitsizer.snm, the bench's post script, from the two curves that the deck writes. A butterfly with no lobe beside its metastable point is a measured SNM of zero, flagged monostable, and a curve that does not span the sweep or a file that does not parse is an error.
 
@@ -168,14 +168,14 @@ The project's own rows are given in the following table.
 |---|---|---|
 | read_after_write | 0 bits lost at every corner, R asserted 0.5 ns after W falls | at most 0 |
 | read_no_flip_mc | 0 flips in each of 40 samples at ss_cold | at most 0 |
-| read_margin_mc_mean | 377.3 mV, sigma 11.8 mV, at ss_cold (least margin of the CI corners: 384.8 mV tt, 374.1 mV ss_cold, 382.8 mV ff_hot) | at least 0 |
-| read_margin_mc_4sigma (goal) | 330.3 mV | at least 0 |
+| read_margin_mc_mean | 376.9 mV, sigma 11.7 mV, at ss_cold (least margin of the CI corners: 384.5 mV tt, 373.8 mV ss_cold, 382.6 mV ff_hot) | at least 0 |
+| read_margin_mc_4sigma (goal) | 329.9 mV | at least 0 |
 | write_time_mc | worst 0.637 ns of 40 samples at ss_cold | at most 1.0 ns |
 | read_snm_any_load | 220.2 mV at ss_cold (272.7 mV tt, 236.0 mV ff_hot) | at least 1 mV |
 | read_snm_mc_mean | 218.3 mV, sigma 11.7 mV, 40 samples at ss_cold | at least 1 mV |
 | read_snm_mc_4sigma (goal) | 171.5 mV | at least 0 |
 | pattern_bits_read | 640 at every corner | exactly 640 |
-| pattern_read_settle | 53.3 ns at ss_cold (27.3 ns tt, 18.5 ns ff_hot) | at most 100 ns |
+| pattern_read_settle | 53.3 ns at ss_cold (26.1 ns tt, 18.5 ns ff_hot) | at most 100 ns |
 
 The stretch rows gate nothing and are given in the following table.
 
@@ -194,11 +194,11 @@ The cell keeps its bit in a read into every load of the reference paper's sweep 
 | Load (fF) | tt (ns) | ss_cold (ns) | ff_hot (ns) | sf_cold (ns) |
 |---:|---:|---:|---:|---:|
 | 250 | 40.4 | 82.2 | 26.1 | 97.0 |
-| 500 | 80.2 | 162.7 | 51.9 | 192.0 |
+| 500 | 80.2 | 162.7 | 51.9 | 191.9 |
 | 750 | 119.9 | 243.3 | 77.7 | 286.9 |
 | 1000 | 159.7 | 323.8 | 103.6 | 381.8 |
 
-`make full` (`signoff run signoff/sram10t_full.toml`, run on 4 cores beside an earlier CI run, its spec check 1710 s) ended in SIGNOFF PASS, with every binding row and every project row met at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold, no read error of the tile's pattern test and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.4 mV, against 295.0 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 280.1 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
+`make full` (`signoff run signoff/sram10t_full.toml` of 2026-12-27, run alone on 8 cores, its spec check 1290 s) ended in SIGNOFF PASS, with every binding row and every project row met at all seven corners. Its worst figures were a hold SNM of 395.1 mV at fs_hot, no flip in any read, a write of 0.576 ns at ss_cold, no read error of the tile's pattern test and a mean hold SNM of 345.0 mV with a sigma of 9.1 mV over 500 samples at tt and 0.9 V (mean less 4 sigma 308.6 mV). Q comes closest to the trip point of inverter 1 at sf_hot (277.1 mV, against 294.8 mV at sf_cold), and there no sample of 40 flipped and Q kept a mean of 279.8 mV from the trip point with a sigma of 10.9 mV. At sf_cold, where the read SNM is least, it had a mean of 100.2 mV with a sigma of 17.7 mV over 40 samples (mean less 4 sigma 29.3 mV). The read SNM of the 10T cell beside that of the 6T peer, both after extraction, is given in the following table for each corner.
 
 | Corner | sram10t read SNM (mV) | sram6t read SNM (mV) |
 |---|---:|---:|
@@ -214,7 +214,7 @@ The 10T read SNM is the smallest lobe of two butterflies, one with Data_Out held
 
 ## 5. Views of the Tile
 
-The tile has a behavioural Verilog model and Liberty views at the three CI corners, both written by the tool from design/sram10t_8x8.timing.yaml. That file holds the figures of ngspice runs on the extracted tile, the very netlist that the models configuration simulates (build/extracted/sram10t_8x8.spice, which `make extracted` writes with `signoff extract signoff/sram10t.toml sram10t_8x8`). `make characterise-tile` rewrites it and the committed views, and runs outside CI. Its last run made 69 ngspice runs over the three corners, 10288 s of one core in all and 1753 s of wall time on 6 cores, with the netlist's digest in the file's header. `make tile-views` writes both views into build/ from the committed file, and the models configuration holds the committed copies in views/liberty and views/verilog equal to them.
+The tile has a behavioural Verilog model and Liberty views at the three CI corners, both written by the tool from design/sram10t_8x8.timing.yaml. That file holds the figures of ngspice runs on the extracted tile, the very netlist that the models configuration simulates (build/extracted/sram10t_8x8.spice, which `make extracted` writes with `signoff extract signoff/sram10t.toml sram10t_8x8`). `make characterise-tile` rewrites it and the committed views, and runs outside CI. Its last run made 69 ngspice runs over the three corners in 4364 s of wall time with 6 jobs, on 8 cores shared with signoff runs and the unit tests, and the file's header holds the netlist's digest and the runs' summed time (25584 s). `make tile-views` writes both views into build/ from the committed file, and the models configuration holds the committed copies in views/liberty and views/verilog equal to them.
 
 The tile is operated as given in the following table. A row line and its complement must switch together.
 
