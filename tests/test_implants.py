@@ -43,8 +43,15 @@ def implant_misses(layout, cell):
     return misses
 
 
-def _devices(table, cell):
-    return {name: sizes.Device(name=name, cell=cell, **values) for name, values in table.items()}
+# Committed sizes file and legal hand-made sizes of each cell
+SIZES = {"sram10t": (COMMITTED_SIZES, VALID_DEVICES), "sram6t": (COMMITTED_PEER_SIZES, VALID_PEER_DEVICES)}
+
+
+def _devices(cell, table):
+    path, valid = SIZES[cell]
+    if table == "committed":
+        return sizes.load(path).devices
+    return {name: sizes.Device(name=name, cell=cell, **values) for name, values in valid.items()}
 
 
 # ---------------------------------------------------------------------------
@@ -94,9 +101,7 @@ def test_tap_reaching_past_its_implant_fails():
 
 @pytest.mark.parametrize("table", ["committed", "valid"])
 def test_10t_cell_and_tile_enclose_every_diffusion_and_tap(table):
-    devices = (sizes.load(COMMITTED_SIZES).devices if table == "committed"
-               else _devices(VALID_DEVICES, "sram10t"))
-    layout, plan = sram10t.build(devices)
+    layout, plan = sram10t.build(_devices("sram10t", table))
     bitcell = layout.cell("sram10t")
     assert implant_misses(layout, bitcell) == []
     tile = array.build_array(layout, bitcell, plan, array.TILE, array.TILE)
@@ -105,7 +110,5 @@ def test_10t_cell_and_tile_enclose_every_diffusion_and_tap(table):
 
 @pytest.mark.parametrize("table", ["committed", "valid"])
 def test_6t_cell_encloses_every_diffusion_and_tap(table):
-    devices = (sizes.load(COMMITTED_PEER_SIZES).devices if table == "committed"
-               else _devices(VALID_PEER_DEVICES, "sram6t"))
-    layout, _ = sram6t.build(devices)
+    layout, _ = sram6t.build(_devices("sram6t", table))
     assert implant_misses(layout, layout.cell(sram6t.CELL_NAME)) == []
