@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # test_implants.py  Implant enclosure of diffusion and taps
 # ---------------------------------------------------------------------------
-# The kit's KLayout deck that signoff runs has no psd.5a or nsd.5a, so the
-# enclosure of every diffusion and tap by its nsdm or psdm is measured here
-# on each drawn cell and on the tile. Butting junctions are not exempted,
-# because no cell has one.
+# signoff's drc check passes a tap whose psdm ends at the tap's edge, so
+# the enclosure of every diffusion and tap by its nsdm or psdm (psd.5a and
+# nsd.5a) is measured here on each drawn cell and on the tile. Butting
+# junctions are not exempted, because no cell has one.
 
 import klayout.db as kdb
 import pytest
@@ -14,6 +14,7 @@ from alybitsizer.layout import array, sram6t, sram10t
 from alybitsizer.layout.layers import LAYERS
 from alybitsizer.layout.rules import rule
 from conftest import COMMITTED_PEER_SIZES, COMMITTED_SIZES, VALID_DEVICES, VALID_PEER_DEVICES
+from test_peer_layout import _devices as _hand_devices
 
 IMPLANTS = {"psdm": "psd.5a", "nsdm": "nsd.5a"}
 
@@ -51,7 +52,7 @@ def _devices(cell, table):
     path, valid = SIZES[cell]
     if table == "committed":
         return sizes.load(path).devices
-    return {name: sizes.Device(name=name, cell=cell, **values) for name, values in valid.items()}
+    return _hand_devices(valid, cell)
 
 
 # ---------------------------------------------------------------------------

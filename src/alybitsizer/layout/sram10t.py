@@ -69,11 +69,12 @@ SEAM_MARGIN = 0.02
 SEAM_MCON = rule("ct.2") / 2 + SEAM_MARGIN + HALF
 SEAM_VIA = rule("via.2") / 2 + SEAM_MARGIN + VIA1_HALF
 SEAM_LICON = rule("licon.2") / 2 + SEAM_MARGIN + HALF
+SEAM_DIFF = (ISLAND_GAP + SEAM_MARGIN) / 2
 
 # The p-tap ends this far inside the VSS and side edges, so that the psdm
 # drawn to the edge encloses it in a lone cell and at the edge of an array
 # (psd.5a), and mirrored copies keep difftap.3 and the margin apart.
-TAP_P_EDGE = max(rule("nsd.enc"), (ISLAND_GAP + SEAM_MARGIN) / 2)
+TAP_P_EDGE = max(rule("nsd.enc"), SEAM_DIFF)
 RAIL_WIDE = max(SEAM_MCON + HALF + rule("m1.4"), SEAM_VIA + VIA1_HALF + rule("via.4a"))
 STRIP_WIDE = SEAM_VIA + VIA1_HALF + rule("m2.4")
 SEAM_PAD = max(RAIL + M1_SPACE + LAND_Y,

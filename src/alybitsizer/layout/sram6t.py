@@ -15,7 +15,7 @@ from .sram10t import (
     END_EXT, GATE_CLEAR, HALF, ISLAND_GAP,
     LAND_X, LAND_Y, LI_LONG, LICON, M1_SPACE, M2_VIA1_X, M2_VIA1_Y, MCON_X,
     MCON_Y, NPC_HALF, PAD_HALF, PAD_TO_NDIFF, PAD_TO_PDIFF, RAIL, RAIL_WIDE,
-    SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
+    SEAM_DIFF, SEAM_MARGIN, SEAM_MCON, STRAP_CLEAR,
     TAP_N_EDGE, TAP_P_EDGE, TAP_N_HEIGHT, TRACK_HALF, island_lvtn, lvtn_joins, place_pfet_row,
     PlanError, _is_lvt, _island, _row_lvtn, _mcon, _merge_spans, _npc, _pad,
     _positions, _tap, _via1, pair_clear,
@@ -26,10 +26,6 @@ CELL_NAME = "sram6t"
 # ---------------------------------------------------------------------------
 # Dimensions from the rule table
 # ---------------------------------------------------------------------------
-
-# The bit-line ends of mirrored columns face each other across a side
-# edge, so each end keeps half the island spacing and half the margin.
-SEAM_DIFF = (ISLAND_GAP + SEAM_MARGIN) / 2
 
 # gate pad centre to the VSS or VDD edge
 SEAM_GATE = max(RAIL + M1_SPACE + MCON_Y,
